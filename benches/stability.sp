@@ -1,0 +1,52 @@
+* mirrorchop loop gains with the choppers held in each phase
+* =============================================================================
+* stability.sp  differential and common-mode loop gain by voltage injection
+* =============================================================================
+
+.include spice/mcore.spice
+.include benches/lib/bench.spice
+
+* supplies and a balanced bridge
+vavdd AVDD 0 {vdd}
+vimbalance vd 0 0
+xbridge AVDD 0 INP INN vd bridge
+
+* bias on, reset released, clock held high for phase 1
+xheld CHOP_CLK bias_en chop_en rst 0 held
+
+* The loop is broken between the outputs, which carry the 5 pF loads, and the
+* feedback chopper with the common-mode sense inputs. The feedback side is a
+* capacitive high impedance, so a series voltage source measures the loop.
+xdut AVDD 0 INP INN OUTP OUTN FBP FBN CHOP_CLK bias_en chop_en rst mcore
+cloadp OUTP 0 5p
+cloadn OUTN 0 5p
+vinjp FBP OUTP dc 0 ac 0.5
+vinjn FBN OUTN dc 0 ac -0.5
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* phase 1
+op
+ac dec 20 10 100meg
+let t = -(v(OUTP) - v(OUTN)) / (v(FBP) - v(FBN))
+wrdata loop_dm_p1.txt t
+alter vinjn ac = 0.5
+ac dec 20 10 100meg
+let t = -(v(OUTP) + v(OUTN)) / (v(FBP) + v(FBN))
+wrdata loop_cm_p1.txt t
+
+* phase 2
+alter v.xheld.vclock dc = 0
+alter vinjn ac = -0.5
+op
+ac dec 20 10 100meg
+let t = -(v(OUTP) - v(OUTN)) / (v(FBP) - v(FBN))
+wrdata loop_dm_p2.txt t
+alter vinjn ac = 0.5
+ac dec 20 10 100meg
+let t = -(v(OUTP) + v(OUTN)) / (v(FBP) + v(FBN))
+wrdata loop_cm_p2.txt t
+.endc
+.end

@@ -1,0 +1,170 @@
+# Sequencer
+
+## 1. Design
+
+The sequencer wakes mirrorchop from power-down. It is synthesisable
+SystemVerilog (module `sequencer`) on sky130_fd_sc_hd, clocked on the rising
+edge of CHOP_CLK (50 kHz). PD resets it asynchronously and is released
+through a two-flop synchroniser. A three-bit step counter then times the
+release of bias, chopping, reset and READY. The outputs chop_en, rst and
+READY are registered from the next step value, and each output port is a
+monotone gate of flop outputs, so that no output can glitch in normal
+operation or as PD is asserted. READY is gated by chop_en and by the rst
+flop, so it can never be high while chop_en is low or rst is high.
+
+In the whole circuit the logic runs inside ngspice through the XSPICE d_cosim
+model with Verilator. The subcircuit `sequencer_io` places it between kit
+standard cells at transistor level on DVDD.
+
+## 2. Ports
+
+The module has the following ports. The subcircuit `sequencer_io` adds DVDD
+and VSS and names the ready output READY.
+
+| Port    | Direction | Description                                          |
+|---------|-----------|------------------------------------------------------|
+| clk     | input     | CHOP_CLK, rising edge                                 |
+| pd      | input     | power-down, high is off, asynchronous                 |
+| bias_en | output    | enables the bias cell                                 |
+| chop_en | output    | enables the clock phases in clkgen                    |
+| rst     | output    | holds the virtual grounds and the Cf plates in reset  |
+| ready   | output    | the chop-period-averaged output is valid              |
+
+## 3. Wake-up sequence
+
+The outputs follow the rising clock edges counted after PD falls, as given in
+the following table. While PD is high the outputs are bias_en = 0,
+chop_en = 0, rst = 1 and ready = 0.
+
+| Edge | Output change   | Purpose                                          |
+|------|-----------------|--------------------------------------------------|
+| 2    | bias_en high    | synchroniser released                            |
+| 3    | chop_en high    | bias settled for one cycle, rst still high       |
+| 6    | rst low         | three cycles of chopping with the grounds forced |
+| 8    | ready high      | two whole cycles after rst falls                 |
+
+READY is therefore high between 140 us and 160 us after PD falls, and must
+never be later than 180 us.
+
+## 4. Registers
+
+The design holds eight flops, listed in the following table. All are cleared
+or set asynchronously by PD.
+
+| Register  | Bits | Value in power-down | Function                          |
+|-----------|------|---------------------|-----------------------------------|
+| sync      | 2    | 00                  | PD synchroniser, bias_en = sync[1] & sync[0] |
+| step      | 3    | 0                   | cycles since bias_en, held at 6   |
+| chop_q    | 1    | 0                   | chop_en from step 1               |
+| rst_q     | 1    | 1                   | rst until step 4                  |
+| ready_q   | 1    | 0                   | ready at step 6                   |
+
+## 5. Power-down and unused states
+
+PD clears every register at once, without a clock edge. The outputs then
+reach power-down through the kit cells within a few nanoseconds (section 9).
+Every unused state decodes to power-down: step 7 gives power-down outputs and
+restarts the count at 0, and a synchroniser state of 10 holds bias_en low. A
+runt PD pulse that resets only some flops therefore restarts the sequence,
+and the output gates keep READY low unless chop_en is high and the rst flop
+is clear. PD must be high during supply ramps, because nothing else resets
+the registers.
+
+## 6. Simulation with d_cosim
+
+Verilator's vlnggen reorders scalar ports, so the wrapper `sequencer_cosim`
+passes the pins through one input and one output vector. In the d_cosim
+instance a vector is listed from its left bit to its right bit. The vector
+order is given in the following table.
+
+| Vector        | Declared | Instance order                     |
+|---------------|----------|------------------------------------|
+| inputs        | [1:0]    | [pd clk]                           |
+| outputs       | [3:0]    | [ready rst_n chop_en bias_en]      |
+
+d_cosim starts every output at zero, so rst leaves the wrapper inverted
+(rst_n) and is restored by a kit inverter. The operating point then sees the
+power-down state on all four outputs.
+
+`make sequencer` (part of `make all`) builds the library
+build/sequencer/sequencer.so from the RTL with `ngspice vlnggen`, with the
+wrapper given first so that the library takes its name. The model line names
+the library as `$ROOT/build/sequencer/sequencer.so`. signoff replaces $ROOT
+with the project root when it reads a deck and every file that it includes,
+so the absolute path holds in each run folder. A plain ngspice run must
+substitute $ROOT first, since ngspice does not expand it.
+
+The bridges and kit cells of `sequencer_io` are set as given in the
+following table.
+
+| Element          | Setting                                                     |
+|------------------|-------------------------------------------------------------|
+| input cells      | sky130_fd_sc_hd__buf_1 on CHOP_CLK and PD                    |
+| adc_bridge       | threshold 0.8 V (in_low = in_high), delays 50 ps              |
+| d_cosim          | output delay 500 ps, for the clock-to-output time of the flops |
+| dac_bridge       | 0 V to dvdd, edges 200 ps                                     |
+| output cells     | buf_2 on bias_en and chop_en, inv_2 on rst, buf_4 on READY    |
+
+The dac_bridge high level is the deck's parameter dvdd, so every deck that
+includes the subcircuit must define it, and the level does not follow DVDD
+during a supply ramp. The Verilator shim keeps its last outputs in static
+storage, so one library serves one instance in one ngspice run.
+
+## 7. Synthesis
+
+The RTL was read with read_slang and mapped with Yosys onto the hd typical
+Liberty (tt, 25 C, 1.80 V) by `make sequencer_synth`, giving the cells in the
+following table.
+
+| Cells                         | Count |
+|-------------------------------|-------|
+| dfrtp_1                       | 7     |
+| dfstp_1                       | 1     |
+| combinational                 | 23    |
+| total (317.8 um2)             | 31    |
+
+Ten of the combinational cells are clkinv_1 on the reset pins, and ABC picks
+one lpflow_isobufsrc_1, which the layout flow must mark as not to be used.
+
+## 8. Bench
+
+The bench sequencer_io (configuration benches/curves/sequencer.toml) drives
+CHOP_CLK at 50 kHz and 50% duty through 1 kOhm with 5 ns edges, and PD through
+1 kOhm. PD falls mid-period, rises mid-period, falls 100 ns after a clock edge,
+and finally gives a 50 ns pulse while READY is high. bias_en, chop_en and rst
+are loaded with 50 fF and READY with 1 pF. Times are taken at half of dvdd
+from the PD pin. A measure that finds no event stops the run with exit
+status 1.
+
+## 9. Results
+
+The bench was run once at each corner with `signoff sim`, giving the figures
+in the following table (wake-up in us after PD falls, power-down in ns after
+PD rises).
+
+| Figure                              | tt     | ss_cold | ff_hot |
+|-------------------------------------|--------|---------|--------|
+| bias_en high, PD mid-period         | 35.00  | 35.00   | 35.00  |
+| chop_en high, PD mid-period         | 55.00  | 55.00   | 55.00  |
+| rst low, PD mid-period              | 115.00 | 115.00  | 115.00 |
+| READY high, PD mid-period           | 155.00 | 155.01  | 155.00 |
+| bias_en high, PD after an edge      | 39.90  | 39.90   | 39.90  |
+| chop_en high, PD after an edge      | 59.90  | 59.90   | 59.90  |
+| rst low, PD after an edge           | 119.90 | 119.90  | 119.90 |
+| READY high, PD after an edge        | 159.90 | 159.91  | 159.90 |
+| bias_en low after PD rises          | 1.2    | 2.2     | 1.5    |
+| chop_en low after PD rises          | 1.2    | 2.2     | 1.5    |
+| rst high after PD rises             | 1.3    | 2.3     | 1.5    |
+| READY low after PD rises            | 2.0    | 3.1     | 2.1    |
+| READY low after a 50 ns PD pulse    | 2.0    | 3.1     | 2.1    |
+| READY high again after that pulse   | 144.95 | 144.95  | 144.95 |
+
+The 50 ns pulse clears bias_en, chop_en and rst within the same times as a
+long PD. The power-down times carry the 0.1 ns resolution of the transient.
+
+## 10. Limitations
+
+The d_cosim model has no gate delays, so the protection against runt PD
+pulses in section 5 is shown by construction and not by simulation. The
+sequencer's own self-checking Verilator bench, its reset test in Icarus and
+its OpenROAD flow have not been written yet.
