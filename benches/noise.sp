@@ -5,7 +5,7 @@
 * ngspice has no periodic noise analysis, so the figure is an estimate at one
 * held phase. The default solver is kept because KLU breaks .noise.
 
-.include spice/mcore.spice
+.include spice/mloop.spice
 .include benches/lib/bench.spice
 
 * supplies and the bridge, whose imbalance source is the noise input
@@ -13,11 +13,16 @@ vavdd AVDD 0 {vdd}
 vimbalance vd 0 dc 0 ac 1
 xbridge AVDD 0 INP INN vd bridge
 
-* bias on, reset released, clock held high for phase 1
-xheld CHOP_CLK bias_en chop_en rst 0 held
+* bias on, reset released, choppers held in phase 1
+vbiasen bias_level 0 {dvdd}
+rbiasen bias_level bias_en 1k
+xbias AVDD 0 bias_en vbp vbn vbpc vbnc vcmo pda pdab bias
+xheld AVDD 0 ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb
++ held
 
 * core and its loads
-xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst mcore
+xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN vbp vbn vbpc vbnc vcmo pda pdab
++ ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb mloop
 cloadp OUTP 0 5p
 cloadn OUTN 0 5p
 

@@ -3,7 +3,7 @@
 * stability.sp  differential and common-mode loop gain by voltage injection
 * =============================================================================
 
-.include spice/mcore.spice
+.include spice/mloop.spice
 .include benches/lib/bench.spice
 
 * supplies and a balanced bridge
@@ -11,13 +11,18 @@ vavdd AVDD 0 {vdd}
 vimbalance vd 0 0
 xbridge AVDD 0 INP INN vd bridge
 
-* bias on, reset released, clock held high for phase 1
-xheld CHOP_CLK bias_en chop_en rst 0 held
+* bias on, reset released, choppers held in phase 1
+vbiasen bias_level 0 {dvdd}
+rbiasen bias_level bias_en 1k
+xbias AVDD 0 bias_en vbp vbn vbpc vbnc vcmo pda pdab bias
+xheld AVDD 0 ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb
++ held
 
 * The loop is broken between the outputs, which carry the 5 pF loads, and the
 * feedback chopper with the common-mode sense inputs. The feedback side is a
 * capacitive high impedance, so a series voltage source measures the loop.
-xdut AVDD 0 INP INN OUTP OUTN FBP FBN CHOP_CLK bias_en chop_en rst mcore
+xdut AVDD 0 INP INN OUTP OUTN FBP FBN vbp vbn vbpc vbnc vcmo pda pdab
++ ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb mloop
 cloadp OUTP 0 5p
 cloadn OUTN 0 5p
 vinjp FBP OUTP dc 0 ac 0.5
@@ -38,7 +43,7 @@ let t = -(v(OUTP) + v(OUTN)) / (v(FBP) + v(FBN))
 wrdata loop_cm_p1.txt t
 
 * phase 2
-alter v.xheld.vclock dc = 0
+alter v.xheld.vselect dc = 0
 alter vinjn ac = -0.5
 op
 ac dec 20 10 100meg

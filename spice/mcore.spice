@@ -2,9 +2,9 @@
 * mcore.spice  analog core of mirrorchop, every block at transistor level
 * =============================================================================
 * FBP and FBN are the feedback and common-mode sense inputs. The top ties them
-* to OUTP and OUTN; the stability bench breaks the loop there.
+* to OUTP and OUTN.
 
-.include spice/ota.spice
+.include spice/mloop.spice
 
 .subckt mcore AVDD VSS INP INN OUTP OUTN FBP FBN CHOP_CLK bias_en chop_en rst
 
@@ -14,27 +14,17 @@ xclock AVDD VSS CHOP_CLK chop_en rst ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b
 + c1 c1b c2 c2b rstv rstvb rstf rstfb clkgen
 
 * signal path
-xchopin  AVDD VSS INP INN cip cin ip1 ip1b ip2 ip2b chopper_tg
-xcaps    cip cin cfp cfn vgp vgn capbank
-xvgbias  AVDD VSS vgp vgn cfp cfn vcmi vcmo vbp rstv rstvb rstf rstfb pda pdab
-+ vgbias
-xota     AVDD VSS vgp vgn OUTP OUTN FBP FBN vbp vbpc vbn vbnc vcmo c1 c1b c2 c2b
-+ rstf rstfb pda ota
-xchopfb  AVDD VSS FBN FBP cfp cfn fp1 fp1b fp2 fp2b chopper_tg
+xloop AVDD VSS INP INN OUTP OUTN FBP FBN vbp vbn vbpc vbnc vcmo pda pdab
++ ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb mloop
 
 * wire loads, estimated
-cw_vgp   vgp   VSS 30f
-cw_vgn   vgn   VSS 30f
-cw_cip   cip   VSS 60f
-cw_cin   cin   VSS 60f
-cw_cfp   cfp   VSS 10f
-cw_cfn   cfn   VSS 10f
 cw_vbp   vbp   VSS 80f
 cw_vbn   vbn   VSS 80f
 cw_vbpc  vbpc  VSS 30f
 cw_vbnc  vbnc  VSS 30f
 cw_vcmo  vcmo  VSS 40f
-cw_vcmi  vcmi  VSS 20f
+cw_pda   pda   VSS 30f
+cw_pdab  pdab  VSS 30f
 cw_ip1   ip1   VSS 40f
 cw_ip1b  ip1b  VSS 40f
 cw_ip2   ip2   VSS 40f
@@ -51,7 +41,5 @@ cw_rstv  rstv  VSS 20f
 cw_rstvb rstvb VSS 20f
 cw_rstf  rstf  VSS 30f
 cw_rstfb rstfb VSS 30f
-cw_pda   pda   VSS 30f
-cw_pdab  pdab  VSS 30f
 
 .ends mcore

@@ -83,10 +83,13 @@ crfb   rstfb 0 15f
 * -----------------------------------------------------------------------------
 
 run
-let vdd  = v(AVDD)[0]
-let half = vdd / 2
-let low  = 0.1 * vdd
-let high = 0.9 * vdd
+let vdd      = v(AVDD)[0]
+let half     = vdd / 2
+let low      = 0.1 * vdd
+let high     = 0.9 * vdd
+let dvdd_low = vdd - 0.1
+set half_level = "$&half"
+set dvdd_low_level = "$&dvdd_low"
 
 * power-down: chop_en low, rst high, clk running (two whole periods)
 meas tran iavdd_pd    avg i(vavdd) from=10u to=50u
@@ -114,15 +117,15 @@ meas tran rs_rv  find v(rstv) at=85u
 meas tran rs_rf  find v(rstf) at=85u
 let reset_state_errors = (rs_ip1 lt high) + (rs_ip2 lt high) + (rs_fp1 gt low) + (rs_fp2 gt low) + (rs_c1 gt low) + (rs_c2 lt high) + (rs_rv lt high) + (rs_rf lt high)
 
-* running, phase 1 at 145 us: every output at its rail
-meas tran ru_ip1 find v(ip1)  at=145u
-meas tran ru_ip2 find v(ip2)  at=145u
-meas tran ru_fp1 find v(fp1)  at=145u
-meas tran ru_fp2 find v(fp2)  at=145u
-meas tran ru_c1  find v(c1)   at=145u
-meas tran ru_c2  find v(c2)   at=145u
-meas tran ru_rv  find v(rstv) at=145u
-meas tran ru_rf  find v(rstf) at=145u
+* running, phase 1 at 135 us: every output at its rail
+meas tran ru_ip1 find v(ip1)  at=135u
+meas tran ru_ip2 find v(ip2)  at=135u
+meas tran ru_fp1 find v(fp1)  at=135u
+meas tran ru_fp2 find v(fp2)  at=135u
+meas tran ru_c1  find v(c1)   at=135u
+meas tran ru_c2  find v(c2)   at=135u
+meas tran ru_rv  find v(rstv) at=135u
+meas tran ru_rf  find v(rstf) at=135u
 let run_state_errors = (ru_ip1 lt high) + (ru_ip2 gt low) + (ru_fp1 lt high) + (ru_fp2 gt low) + (ru_c1 lt high) + (ru_c2 gt low) + (ru_rv gt low) + (ru_rf gt low)
 
 * dynamic current with the choppers loading the phases (two whole periods)
@@ -147,24 +150,24 @@ alterparam t_rst = 1.01u
 reset
 tran 0.1n 21.1u
 
-meas tran delay_rstv    trig v(rst) val=$&half fall=1 targ v(rstv) val=$&half fall=1
-meas tran delay_rstf    trig v(rst) val=$&half fall=1 targ v(rstf) val=$&half fall=1
-meas tran delay_ip2_off trig v(rst) val=$&half fall=1 targ v(ip2)  val=$&half fall=1
-meas tran delay_fp1_on  trig v(rst) val=$&half fall=1 targ v(fp1)  val=$&half rise=1
+meas tran delay_rstv    trig v(rst) val=$half_level fall=1 targ v(rstv) val=$half_level fall=1
+meas tran delay_rstf    trig v(rst) val=$half_level fall=1 targ v(rstf) val=$half_level fall=1
+meas tran delay_ip2_off trig v(rst) val=$half_level fall=1 targ v(ip2)  val=$half_level fall=1
+meas tran delay_fp1_on  trig v(rst) val=$half_level fall=1 targ v(fp1)  val=$half_level rise=1
 let rstv_to_rstf = delay_rstf - delay_rstv
 let rstf_to_fp1  = delay_fp1_on - delay_rstf
 
 * clk falls at 11 us and rises at 21 us
-meas tran nonoverlap_ip_12 trig v(ip1) val=$&half fall=1 from=10.9u targ v(ip2) val=$&half rise=1 from=10.9u
-meas tran nonoverlap_ip_21 trig v(ip2) val=$&half fall=1 from=20.9u targ v(ip1) val=$&half rise=1 from=20.9u
-meas tran nonoverlap_fp_12 trig v(fp1) val=$&half fall=1 from=10.9u targ v(fp2) val=$&half rise=1 from=10.9u
-meas tran nonoverlap_fp_21 trig v(fp2) val=$&half fall=1 from=20.9u targ v(fp1) val=$&half rise=1 from=20.9u
-meas tran overlap_c_21 trig v(c2) val=$&half rise=1 from=10.9u targ v(c1) val=$&half fall=1 from=10.9u
-meas tran overlap_c_12 trig v(c1) val=$&half rise=1 from=20.9u targ v(c2) val=$&half fall=1 from=20.9u
+meas tran nonoverlap_ip_12 trig v(ip1) val=$half_level fall=1 from=10.9u targ v(ip2) val=$half_level rise=1 from=10.9u
+meas tran nonoverlap_ip_21 trig v(ip2) val=$half_level fall=1 from=20.9u targ v(ip1) val=$half_level rise=1 from=20.9u
+meas tran nonoverlap_fp_12 trig v(fp1) val=$half_level fall=1 from=10.9u targ v(fp2) val=$half_level rise=1 from=10.9u
+meas tran nonoverlap_fp_21 trig v(fp2) val=$half_level fall=1 from=20.9u targ v(fp1) val=$half_level rise=1 from=20.9u
+meas tran overlap_c_21 trig v(c2) val=$half_level rise=1 from=10.9u targ v(c1) val=$half_level fall=1 from=10.9u
+meas tran overlap_c_12 trig v(c1) val=$half_level rise=1 from=20.9u targ v(c2) val=$half_level fall=1 from=20.9u
 
 * complement skew at the phase-1 edge
-meas tran skew_ip1 trig v(ip1b) val=$&half fall=1 from=20.9u targ v(ip1) val=$&half rise=1 from=20.9u
-meas tran skew_c1  trig v(c1b)  val=$&half fall=1 from=20.9u targ v(c1)  val=$&half rise=1 from=20.9u
+meas tran skew_ip1 trig v(ip1b) val=$half_level fall=1 from=20.9u targ v(ip1) val=$half_level rise=1 from=20.9u
+meas tran skew_c1  trig v(c1b)  val=$half_level fall=1 from=20.9u targ v(c1)  val=$half_level rise=1 from=20.9u
 
 print delay_rstv delay_rstf rstv_to_rstf rstf_to_fp1 delay_ip2_off
 print nonoverlap_ip_12 nonoverlap_ip_21 nonoverlap_fp_12 nonoverlap_fp_21
@@ -174,11 +177,10 @@ print overlap_c_21 overlap_c_12 skew_ip1 skew_c1
 * Run 3: power-down with DVDD 0.1 V below AVDD
 * -----------------------------------------------------------------------------
 
-let dvdd_low = vdd - 0.1
 alterparam t_clk = 10u
 alterparam t_en  = 50.01u
 alterparam t_rst = 90.01u
-alterparam dvdd_in = $&dvdd_low
+alterparam dvdd_in = $dvdd_low_level
 reset
 tran 2n 50u
 meas tran iavdd_pd_low avg i(vavdd) from=10u to=50u

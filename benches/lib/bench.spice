@@ -39,16 +39,31 @@ rrst   rst_source   rst 1k
 * -----------------------------------------------------------------------------
 * Held choppers
 * -----------------------------------------------------------------------------
-* Static controls for the small-signal decks: bias on, chopping enabled, reset
-* released, and the clock held high, which holds every chopper in phase 1.
-* A deck reaches phase 2 with `alter v.xheld.vclock dc = 0`.
+* Static clock phases for the small-signal decks, which drive the signal path
+* directly because an operating point cannot settle clkgen's reset latch or
+* the bootstrap capacitors. Reset is released and every chopper is held in
+* phase 1; a deck reaches phase 2 with `alter v.xheld.vselect dc = 0`. Each
+* phase reaches its gates through 100 Ohm, like a clkgen driver.
 
-.subckt held CHOP_CLK bias_en chop_en rst VSS
-vclock clock_level VSS {dvdd}
-rclock clock_level CHOP_CLK 1k
-vbias  bias_level  VSS {dvdd}
-rbias  bias_level  bias_en 1k
-vchop  chop_level  VSS {dvdd}
-rchop  chop_level  chop_en 1k
-rrst   rst VSS 1k
+.subckt held AVDD VSS ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b
++ rstv rstvb rstf rstfb
+vselect select VSS 1
+bone     one     VSS v = v(AVDD,VSS) * v(select,VSS)
+bonebar  onebar  VSS v = v(AVDD,VSS) * (1 - v(select,VSS))
+rip1  one    ip1  100
+rip1b onebar ip1b 100
+rip2  onebar ip2  100
+rip2b one    ip2b 100
+rfp1  one    fp1  100
+rfp1b onebar fp1b 100
+rfp2  onebar fp2  100
+rfp2b one    fp2b 100
+rc1   one    c1   100
+rc1b  onebar c1b  100
+rc2   onebar c2   100
+rc2b  one    c2b  100
+rrstv  rstv  VSS  100
+rrstvb rstvb AVDD 100
+rrstf  rstf  VSS  100
+rrstfb rstfb AVDD 100
 .ends held
