@@ -56,6 +56,8 @@ gain: all venv
 
 check: all venv
 	python3 -m pytest -q tests
+	@echo "Open rows and parts (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -1,0 +1,153 @@
+# mirrorchop
+
+mirrorchop is a chopper-stabilized, capacitively coupled instrumentation
+amplifier for the bridge front end of a pressure and strain sensor chip. It is
+a SKY130 hard macro with a closed-loop gain of 32, set by 6.4 pF input
+capacitors against 200 fF feedback capacitors, and its target is an untrimmed
+input offset below 50 uV. It runs from 1.62 V to 1.98 V over -40 C to 85 C,
+powers down between samples and wakes within 250 us on a 50 kHz chopping clock.
+
+The first stage is a fully differential folded cascode with a PMOS input pair.
+It chops at both of its low-impedance node pairs, the NMOS folding nodes and
+the sources of the PMOS cascodes, so that the input pair, the NMOS sinks and
+the PMOS sources are all modulated and only the cascodes and the second stage
+stay at baseband. Every analog block is at transistor level on the kit's
+devices, and the wake-up sequencer is synthesisable SystemVerilog that runs
+inside ngspice through d_cosim with Verilator.
+
+## 1. Block diagram
+
+```
+             bootstrapped                   stage 1: PMOS pair, chopped at the
+bridge ─► input chopper ─► Cin 32 x 200 fF ─► vgp ─► folding nodes and cascode ─► stage 2 ─┬─► OUTP
+5 kOhm    (chopper_tg)      (capbank)        vgn     sources (stage1)             Miller     ├─► OUTN
+                                              ▲  ▲                                (stage2)   │
+                        pseudo-R and reset ───┘  └── Cf 1 x 200 fF ◄── feedback chopper ◄───┤
+                        to vcmi (vgbias)              (capbank)        (chopper_tg)         │
+                                      split sinks of stage 1 ◄── CMFB DDA (cmfb_dda) ◄──────┘ vcmo
+
+CHOP_CLK ─► sequencer (d_cosim) ─► bias_en, chop_en, rst ─► bias (beta multiplier) and clkgen
+PD ───────►                      ─► READY                    clkgen ─► phases of the four choppers
+```
+
+The leaf cells are xschem schematics in `xschem/`. The OTA (`spice/ota.spice`),
+the signal path (`spice/mloop.spice`), the analog core (`spice/mcore.spice`),
+the sequencer with its kit standard cells (`spice/sequencer_io.spice`) and
+the top (`spice/mirrorchop.spice`) are hand-written SPICE subcircuits above
+them. Each block is described in its own document in `doc/`.
+
+## 2. Ports
+
+The macro has the following ports.
+
+| Port       | Type   | Description                                                           |
+|------------|--------|-----------------------------------------------------------------------|
+| AVDD       | supply | analog supply, 1.62 V to 1.98 V                                       |
+| DVDD       | supply | sequencer supply, the same rail as AVDD within 0.1 V                  |
+| VSS        | ground | common ground and substrate                                           |
+| INP, INN   | input  | bridge outputs, common mode AVDD/2 +- 0.1 V                           |
+| OUTP, OUTN | output | differential output, common mode 7/11 of AVDD, 5 pF each to VSS       |
+| CHOP_CLK   | input  | 50 kHz chopping clock at DVDD levels, duty 50% +- 0.07%               |
+| PD         | input  | power-down, high is off, asynchronous, high during supply ramps       |
+| READY      | output | high when the chop-period-averaged output is valid                    |
+
+The duty tolerance of CHOP_CLK is the one that keeps the residue of the
+modulated offset, 2 (D - 0.5) Vos x 1.12, within the 5 uV that the offset
+budget allows for it. The offset bench runs at 50.07% duty.
+
+## 3. Results
+
+The figures below come from one run of `signoff run signoff/mirrorchop.toml`
+on the schematics (no layout is drawn yet), at the corners that each row
+names. Each row names the bench that made its figure.
+
+| Row                  | Limit               | Figure                                   | Bench     | Status |
+|----------------------|---------------------|------------------------------------------|-----------|--------|
+| function_typical     | 30.4 to 33.6 V/V    | 31.86 at tt                              | gain      | met    |
+| function             | 30.4 to 33.6 V/V    | 31.85 to 31.88 over tt, ss_cold, ff_hot  | gain      | met    |
+| closed_loop_gain     | 31.68 to 32.32 V/V  | 31.85 to 31.88, schematic only           | gain      | met on the schematic, extracted core not drawn |
+| input_offset         | +-50 uV, 3 sigma    | 60.3 uV, 30 samples at tt                | offset    | missed |
+| input_noise          | 45 nV/rtHz          | 44.0 at tt, 40.7 at ff_hot, 97.9 at ss_cold | noise  | missed at ss_cold |
+| phase_margin_dm      | 55 deg              | 91.6 at tt, 90.2 at ff_hot, 136 at ss_cold | stability | met on the schematic |
+| phase_margin_cm      | 55 deg              | 83.3 at tt, 75.9 at ff_hot, 85.6 at ss_cold | stability | met on the schematic |
+| wake_up_time         | 250 us              | 147.8 at tt, 152.6 at ss_cold, 145.1 at ff_hot | wake | met    |
+| supply_current       | 60 uA at tt         | 38.3 uA                                  | current   | met    |
+| powerdown_current    | 200 nA at ff_hot    | 152.2 nA                                 | powerdown | met    |
+| bias_startup         | 20 us               | 13.0 at tt, 9.6 at ss_cold, 14.2 at ff_hot | startup | met    |
+| model_gain_agreement | 0.3%                | not built                                | model     | pending |
+| cmrr_50hz (stretch)  | 100 dB              | not built                                | model     | pending |
+| sequencer_bench      | 0 failures          | not built                                | sequencer | pending |
+| sequencer_reset      | 0 unknown outputs   | not built                                | sequencer | pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | flow | pending |
+| wake_ready_average (own row) | 1%          | 0.001% at tt, 0.073% at ss_cold          | wake      | met    |
+
+The noise figure is an estimate from .noise with the choppers held, because
+ngspice has no periodic noise analysis. In a held operating point the chopper
+bootstrap capacitors carry no charge, so the input switches conduct as plain
+transmission gates, which puts them in their dead band at ss_cold. Every unmet
+row and every part not built yet is listed with its reason in
+`signoff/pending`.
+
+Two runs outside CI bear on the review findings. With the bridge replaced by
+a 10 Ohm source (`signoff sim signoff/mirrorchop.toml gain --corner tt --at
+rarm=5`) the gain is 31.97 V/V, against 31.86 V/V with the 5 kOhm bridge.
+The difference of 0.33% is the bridge sampling term 4 fch (Rs/2) Cin, which
+predicts 0.32%. With DVDD 0.1 V below AVDD
+(`signoff sim signoff/mirrorchop.toml powerdown --corner ff_hot --at
+dvdd=1.88`) the power-down current is 152.2 nA, the same as with the rails
+equal.
+
+## 4. Sign-off
+
+`signoff` is a tool that this project needs: it is installed on the machine,
+and CI runs it on every configuration in `signoff/`. Only a last line of
+SIGNOFF PASS is signed off. While rows are open the run ends SIGNOFF OPEN,
+and the open rows are those in `signoff/pending`.
+
+## 5. Getting started
+
+On a fresh machine with the tools of the chip kind, one command builds every
+view, sets up the Python packages and simulates the amplifier at the typical
+corner, printing its gain:
+
+    make gain
+
+and one command installs what the checks use and passes the tests, then runs
+`signoff run` on every configuration:
+
+    bash .ci/run
+
+`make check` runs the same tests and sign-off without the package installs.
+
+## 6. Compute budget
+
+The simulation time of one whole `signoff run` on 8 cores is given in the
+following table, from the per-run times of its logs. The wall time was
+5.5 minutes for the rows and about 5 minutes for the planted fault.
+
+| Bench     | Span               | Runs              | Minutes per run | CPU minutes |
+|-----------|--------------------|-------------------|-----------------|-------------|
+| gain      | 380 us transient   | 3 corners         | 2.2 to 2.4      | 6.8         |
+| wake      | 410 us transient   | 3 corners         | 1.6 to 2.2      | 5.5         |
+| offset    | 170 us transient   | 30 samples at tt  | 0.5 to 0.7      | 20.1        |
+| current   | 170 us transient   | tt                | 0.6             | 0.5         |
+| powerdown | 100 us transient   | ff_hot            | 0.3             | 0.3         |
+| stability | 4 ac sweeps        | 3 corners         | 0.1             | 0.3         |
+| noise     | .noise at 50 kHz   | 3 corners         | 0.1             | 0.2         |
+| startup   | 261 us transient   | 3 corners         | 0.05            | 0.1         |
+| total     |                    | 47                |                 | 33.8        |
+
+## 7. Repository
+
+The repository is laid out as follows.
+
+| Folder          | Content                                                           |
+|-----------------|-------------------------------------------------------------------|
+| xschem/         | leaf cells, one block a file                                      |
+| spice/          | OTA, signal path, core, sequencer wrapper and top subcircuits     |
+| rtl/, mk/       | sequencer and its d_cosim build                                   |
+| benches/        | ngspice decks of the sign-off rows and their shared sources       |
+| benches/curves/ | block curves run once outside CI, with their own configurations   |
+| tools/          | bench measurements and small generators, with tests in tests/     |
+| signoff/        | sign-off configuration, locked limits and the pending list        |
+| doc/            | block documents, design review, design-failure notes              |
