@@ -7,6 +7,7 @@
 
 .include spice/mloop.spice
 .include benches/lib/bench.spice
+.include benches/lib/held_boost.spice
 
 * supplies and the bridge, whose imbalance source is the noise input
 vavdd AVDD 0 {vdd}
@@ -21,8 +22,10 @@ xheld AVDD 0 ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf r
 + held
 
 * core and its loads
-xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN vbp vbn vbpc vbnc vcmo pda pdab
+xdut AVDD 0 INP INN OUTP OUTN FBP FBN vbp vbn vbpc vbnc vcmo pda pdab
 + ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb mloop
+vfbp FBP OUTP 0
+vfbn FBN OUTN 0
 cloadp OUTP 0 5p
 cloadn OUTN 0 5p
 

@@ -5,6 +5,7 @@
 
 .include spice/mloop.spice
 .include benches/lib/bench.spice
+.include benches/lib/held_boost.spice
 
 * supplies and a balanced bridge
 vavdd AVDD 0 {vdd}

@@ -40,13 +40,29 @@ T {96 um2 per side at 4 uA for gm/Id near 17, well tied to the tail} 60 -680 0 0
 C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=M1P L=1.5 W=64 nf=8}
 C {lab_pin.sym} 20 -670 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -20 -640 0 0 {name=l6 lab=vgp}
-C {lab_pin.sym} 20 -610 0 1 {name=l7 lab=fp}
+C {lab_pin.sym} 20 -610 0 1 {name=l7 lab=dp}
 C {lab_pin.sym} 20 -640 0 1 {name=l8 lab=tail}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -640 0 0 {name=M1N L=1.5 W=64 nf=8}
 C {lab_pin.sym} 420 -670 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 380 -640 0 0 {name=l10 lab=vgn}
-C {lab_pin.sym} 420 -610 0 1 {name=l11 lab=fn}
+C {lab_pin.sym} 420 -610 0 1 {name=l11 lab=dn}
 C {lab_pin.sym} 420 -640 0 1 {name=l12 lab=tail}
+
+T {Pair cascodes} -400 -300 0 0 0.3 0.3 {}
+T {Gate at VSS holds the pair drains near one threshold above ground,
+so a cascode mismatch that moves the folding nodes with each phase
+reaches neither the pair's output resistance nor its gate-drain
+capacitance. Wide and short: weak inversion keeps the drop small.} -340 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -140 0 0 {name=MPCP L=0.5 W=32 nf=4}
+C {lab_pin.sym} -380 -170 0 1 {name=l89 lab=dp}
+C {lab_pin.sym} -420 -140 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} -380 -110 0 1 {name=l91 lab=fp}
+C {lab_pin.sym} -380 -140 0 1 {name=l92 lab=dp}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -140 0 0 {name=MPCN L=0.5 W=32 nf=4}
+C {lab_pin.sym} -180 -170 0 1 {name=l93 lab=dn}
+C {lab_pin.sym} -220 -140 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} -180 -110 0 1 {name=l95 lab=fn}
+C {lab_pin.sym} -180 -140 0 1 {name=l96 lab=dn}
 
 T {Sinks} 0 -540 0 0 0.3 0.3 {}
 T {6 units of vbn for 4.5 uA, 300 um2 so flicker stays low} 60 -520 0 0 0.2 0.2 {}
@@ -96,26 +112,26 @@ C {lab_pin.sym} 1420 -750 0 1 {name=l43 lab=sp}
 C {lab_pin.sym} 1420 -780 0 1 {name=l44 lab=VSS}
 
 T {NMOS cascodes} 800 -660 0 0 0.3 0.3 {}
-T {moderate inversion at 2 uA, L of 1 um for output resistance} 860 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -580 0 0 {name=MCNP L=1 W=4 nf=1}
+T {W/L of the vbnc replica, 16 um2 so their mismatch moves the folding nodes little} 860 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -580 0 0 {name=MCNP L=2 W=8 nf=2}
 C {lab_pin.sym} 820 -610 0 1 {name=l45 lab=o1p}
 C {lab_pin.sym} 780 -580 0 0 {name=l46 lab=vbnc}
 C {lab_pin.sym} 820 -550 0 1 {name=l47 lab=sp}
 C {lab_pin.sym} 820 -580 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -580 0 0 {name=MCNN L=1 W=4 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -580 0 0 {name=MCNN L=2 W=8 nf=2}
 C {lab_pin.sym} 1020 -610 0 1 {name=l49 lab=o1n}
 C {lab_pin.sym} 980 -580 0 0 {name=l50 lab=vbnc}
 C {lab_pin.sym} 1020 -550 0 1 {name=l51 lab=sn}
 C {lab_pin.sym} 1020 -580 0 1 {name=l52 lab=VSS}
 
 T {PMOS cascodes} 800 -480 0 0 0.3 0.3 {}
-T {same 2 uA, W=4 L=1 as the bias replica of vbpc} 860 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MCPP L=1 W=4 nf=1}
+T {W/L of the vbpc replica, 16 um2 for matching} 860 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MCPP L=2 W=8 nf=2}
 C {lab_pin.sym} 820 -430 0 1 {name=l53 lab=qp}
 C {lab_pin.sym} 780 -400 0 0 {name=l54 lab=vbpc}
 C {lab_pin.sym} 820 -370 0 1 {name=l55 lab=o1p}
 C {lab_pin.sym} 820 -400 0 1 {name=l56 lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MCPN L=1 W=4 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MCPN L=2 W=8 nf=2}
 C {lab_pin.sym} 1020 -430 0 1 {name=l57 lab=qn}
 C {lab_pin.sym} 980 -400 0 0 {name=l58 lab=vbpc}
 C {lab_pin.sym} 1020 -370 0 1 {name=l59 lab=o1n}

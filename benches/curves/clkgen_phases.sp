@@ -93,6 +93,7 @@ set dvdd_low_level = "$&dvdd_low"
 
 * power-down: chop_en low, rst high, clk running (two whole periods)
 meas tran iavdd_pd    avg i(vavdd) from=10u to=50u
+meas tran iavdd_chopper_pd avg i(vavddc) from=10u to=50u
 meas tran pd_gate_max max v(xdut.clk_g) from=10u to=50u
 meas tran pd_gate_min min v(xdut.clk_g) from=10u to=50u
 let pd_node_swing = pd_gate_max - pd_gate_min
@@ -133,10 +134,11 @@ meas tran iavdd_run     avg i(vavdd)  from=110u to=150u
 meas tran iavdd_chopper avg i(vavddc) from=110u to=150u
 
 let iavdd_pd_na      = -iavdd_pd * 1e9
+let iavdd_chopper_pd_na = -iavdd_chopper_pd * 1e9
 let iavdd_run_ua     = -iavdd_run * 1e6
 let iavdd_chopper_ua = -iavdd_chopper * 1e6
 print iavdd_pd_na pd_node_swing pd_state_errors reset_state_errors run_state_errors
-print iavdd_run_ua iavdd_chopper_ua
+print iavdd_run_ua iavdd_chopper_ua iavdd_chopper_pd_na
 
 * -----------------------------------------------------------------------------
 * Run 2: reset release and phase edges, fine step

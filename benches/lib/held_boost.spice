@@ -1,0 +1,22 @@
+* =============================================================================
+* held_boost.spice  charged bootstrap gates of the held choppers
+* =============================================================================
+* Included at the top level of a small-signal deck whose signal path is xdut,
+* held by xheld. An operating point cannot charge the boost capacitors of
+* chopper_tg, so without these sources a held switch would sit at a plain
+* gate drive, in its dead band at ss_cold. Each conducting NMOS gate is held
+* where a freshly charged boost capacitor puts it, at its input plus 0.93
+* AVDD (chopper_tg document, section 1), and each off gate at VSS, where its
+* discharge path holds it. The node names are those of the flattened netlist.
+
+.param boost = 0.93
+
+bboost_in1 xdut.xchopin.gate1 0 v = v(xheld.select) * (v(INP) + boost * v(AVDD))
+bboost_in2 xdut.xchopin.gate2 0 v = v(xheld.select) * (v(INN) + boost * v(AVDD))
+bboost_in3 xdut.xchopin.gate3 0 v = (1 - v(xheld.select)) * (v(INP) + boost * v(AVDD))
+bboost_in4 xdut.xchopin.gate4 0 v = (1 - v(xheld.select)) * (v(INN) + boost * v(AVDD))
+
+bboost_fb1 xdut.xchopfb.gate1 0 v = v(xheld.select) * (v(FBN) + boost * v(AVDD))
+bboost_fb2 xdut.xchopfb.gate2 0 v = v(xheld.select) * (v(FBP) + boost * v(AVDD))
+bboost_fb3 xdut.xchopfb.gate3 0 v = (1 - v(xheld.select)) * (v(FBN) + boost * v(AVDD))
+bboost_fb4 xdut.xchopfb.gate4 0 v = (1 - v(xheld.select)) * (v(FBP) + boost * v(AVDD))
