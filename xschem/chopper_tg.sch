@@ -21,7 +21,7 @@ T {Layout: MN, MBI, MPG and MGC of each switch sit in their own p-well
 over deep n-well tied to AVDD, because their bodies follow a, b or an
 internal node. MCH and MTR share an n-well on the top plate.} 0 -380 0 0 0.25 0.25 {}
 T {The gate node floats at the input plus 0.93 AVDD while the phase is
-high. A switch held on through reset droops by about 15 mV in 100 us
+high. A switch held on through reset droops by about 17 mV in 100 us
 at ff_hot. After a long hold it keeps at least a plain gate drive, and
 it is fully boosted again from its next off phase.} 0 -290 0 0 0.25 0.25 {}
 T {switch 1: a to ya, phase 1} 0 -140 0 0 0.3 0.3 {}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l101 lab=ya}
 C {lab_pin.sym} -20 0 0 0 {name=l102 lab=gate1}
 C {lab_pin.sym} 20 30 0 1 {name=l103 lab=a}
 C {lab_pin.sym} 20 0 0 1 {name=l104 lab=a}
-T {W=2: 0.42 kOhm at ss_cold with
+T {W=2: 0.49 kOhm at ss_cold with
 Vgs held at 0.93 AVDD} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -60,15 +60,16 @@ C {lab_pin.sym} 1220 30 0 1 {name=l113 lab=top1}
 C {lab_pin.sym} 1220 0 0 1 {name=l114 lab=top1}
 T {hvt, L=1: leaks little off the
 top plate in a 100 us hold} 1140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MTR1 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MTR1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l115 lab=top1}
 C {lab_pin.sym} -20 400 0 0 {name=l116 lab=pgate1}
 C {lab_pin.sym} 20 430 0 1 {name=l117 lab=gate1}
 C {lab_pin.sym} 20 400 0 1 {name=l118 lab=top1}
-T {W=0.84: gate rises in ns} -60 450 0 0 0.2 0.2 {}
+T {hvt W=0.84: gate rises in ns,
+no leak from top plate when off} -60 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MBI1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,15 +99,15 @@ C {lab_pin.sym} 1180 400 0 0 {name=l128 lab=p1}
 C {lab_pin.sym} 1220 430 0 1 {name=l129 lab=bottom1}
 C {lab_pin.sym} 1220 400 0 1 {name=l130 lab=VSS}
 T {minimum: starts MTR1} 1140 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPU1 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MPU1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l131 lab=AVDD}
 C {lab_pin.sym} -20 800 0 0 {name=l132 lab=p1}
 C {lab_pin.sym} 20 830 0 1 {name=l133 lab=pgate1}
 C {lab_pin.sym} 20 800 0 1 {name=l134 lab=AVDD}
-T {minimum: parks MTR1 off} -60 850 0 0 0.2 0.2 {}
+T {minimum hvt: parks MTR1 off} -60 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MBD1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,10 +169,10 @@ C {lab_pin.sym} 2980 0 0 0 {name=l212 lab=gate2}
 C {lab_pin.sym} 3020 30 0 1 {name=l213 lab=top2}
 C {lab_pin.sym} 3020 0 0 1 {name=l214 lab=top2}
 T {as MCH1, matched} 2940 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MTR2 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 400 0 0 {name=MTR2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l215 lab=top2}
 C {lab_pin.sym} 1780 400 0 0 {name=l216 lab=pgate2}
 C {lab_pin.sym} 1820 430 0 1 {name=l217 lab=gate2}
@@ -204,10 +205,10 @@ C {lab_pin.sym} 2980 400 0 0 {name=l228 lab=p1}
 C {lab_pin.sym} 3020 430 0 1 {name=l229 lab=bottom2}
 C {lab_pin.sym} 3020 400 0 1 {name=l230 lab=VSS}
 T {as MPE1, matched} 2940 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=MPU2 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 800 0 0 {name=MPU2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=l231 lab=AVDD}
 C {lab_pin.sym} 1780 800 0 0 {name=l232 lab=p1}
 C {lab_pin.sym} 1820 830 0 1 {name=l233 lab=pgate2}
@@ -272,10 +273,10 @@ C {lab_pin.sym} 4780 0 0 0 {name=l312 lab=gate3}
 C {lab_pin.sym} 4820 30 0 1 {name=l313 lab=top3}
 C {lab_pin.sym} 4820 0 0 1 {name=l314 lab=top3}
 T {as MCH1, matched} 4740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MTR3 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 400 0 0 {name=MTR3 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 3620 370 0 1 {name=l315 lab=top3}
 C {lab_pin.sym} 3580 400 0 0 {name=l316 lab=pgate3}
 C {lab_pin.sym} 3620 430 0 1 {name=l317 lab=gate3}
@@ -308,10 +309,10 @@ C {lab_pin.sym} 4780 400 0 0 {name=l328 lab=p2}
 C {lab_pin.sym} 4820 430 0 1 {name=l329 lab=bottom3}
 C {lab_pin.sym} 4820 400 0 1 {name=l330 lab=VSS}
 T {as MPE1, matched} 4740 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 800 0 0 {name=MPU3 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 800 0 0 {name=MPU3 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 3620 770 0 1 {name=l331 lab=AVDD}
 C {lab_pin.sym} 3580 800 0 0 {name=l332 lab=p2}
 C {lab_pin.sym} 3620 830 0 1 {name=l333 lab=pgate3}
@@ -376,10 +377,10 @@ C {lab_pin.sym} 6580 0 0 0 {name=l412 lab=gate4}
 C {lab_pin.sym} 6620 30 0 1 {name=l413 lab=top4}
 C {lab_pin.sym} 6620 0 0 1 {name=l414 lab=top4}
 T {as MCH1, matched} 6540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 400 0 0 {name=MTR4 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5400 400 0 0 {name=MTR4 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 5420 370 0 1 {name=l415 lab=top4}
 C {lab_pin.sym} 5380 400 0 0 {name=l416 lab=pgate4}
 C {lab_pin.sym} 5420 430 0 1 {name=l417 lab=gate4}
@@ -412,10 +413,10 @@ C {lab_pin.sym} 6580 400 0 0 {name=l428 lab=p2}
 C {lab_pin.sym} 6620 430 0 1 {name=l429 lab=bottom4}
 C {lab_pin.sym} 6620 400 0 1 {name=l430 lab=VSS}
 T {as MPE1, matched} 6540 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 800 0 0 {name=MPU4 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5400 800 0 0 {name=MPU4 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 5420 770 0 1 {name=l431 lab=AVDD}
 C {lab_pin.sym} 5380 800 0 0 {name=l432 lab=p2}
 C {lab_pin.sym} 5420 830 0 1 {name=l433 lab=pgate4}

@@ -58,44 +58,43 @@ budget allows for it. The offset bench runs at 50.07% duty.
 ## 3. Results
 
 The figures below come from one run of `signoff run signoff/mirrorchop.toml`
-on the schematics (no layout is drawn yet), at the corners that each row
-names. Each row names the bench that made its figure.
+on the schematics, at the corners that each row names; no layout is drawn
+yet. Each row names the bench that made its figure.
 
-| Row                  | Limit               | Figure                                   | Bench     | Status |
-|----------------------|---------------------|------------------------------------------|-----------|--------|
-| function_typical     | 30.4 to 33.6 V/V    | 31.86 at tt                              | gain      | met    |
-| function             | 30.4 to 33.6 V/V    | 31.85 to 31.88 over tt, ss_cold, ff_hot  | gain      | met    |
-| closed_loop_gain     | 31.68 to 32.32 V/V  | 31.85 to 31.88, schematic only           | gain      | met on the schematic, extracted core not drawn |
-| input_offset         | +-50 uV, 3 sigma    | 60.3 uV, 30 samples at tt                | offset    | missed |
-| input_noise          | 45 nV/rtHz          | 44.0 at tt, 40.7 at ff_hot, 97.9 at ss_cold | noise  | missed at ss_cold |
-| phase_margin_dm      | 55 deg              | 91.6 at tt, 90.2 at ff_hot, 136 at ss_cold | stability | met on the schematic |
-| phase_margin_cm      | 55 deg              | 83.3 at tt, 75.9 at ff_hot, 85.6 at ss_cold | stability | met on the schematic |
-| wake_up_time         | 250 us              | 147.8 at tt, 152.6 at ss_cold, 145.1 at ff_hot | wake | met    |
-| supply_current       | 60 uA at tt         | 38.3 uA                                  | current   | met    |
-| powerdown_current    | 200 nA at ff_hot    | 152.2 nA                                 | powerdown | met    |
-| bias_startup         | 20 us               | 13.0 at tt, 9.6 at ss_cold, 14.2 at ff_hot | startup | met    |
-| model_gain_agreement | 0.3%                | not built                                | model     | pending |
-| cmrr_50hz (stretch)  | 100 dB              | not built                                | model     | pending |
-| sequencer_bench      | 0 failures          | not built                                | sequencer | pending |
-| sequencer_reset      | 0 unknown outputs   | not built                                | sequencer | pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | flow | pending |
-| wake_ready_average (own row) | 1%          | 0.001% at tt, 0.073% at ss_cold          | wake      | met    |
+| Row                  | Limit               | tt       | ss_cold  | ff_hot   | Bench     | Status |
+|----------------------|---------------------|----------|----------|----------|-----------|--------|
+| function_typical     | 30.4 to 33.6 V/V    | 31.86    |          |          | gain      | met    |
+| function             | 30.4 to 33.6 V/V    | 31.86    | 31.85    | 31.88    | gain      | met    |
+| closed_loop_gain     | 31.68 to 32.32 V/V  | 31.86    | 31.85    | 31.88    | gain      | met on the schematic; extracted core not drawn |
+| input_offset         | 50 uV, abs(mean) + 3 sigma | 30.8 (30 samples) |  |        | offset    | met    |
+| input_noise          | 45 nV/rtHz          | 41.5     | 40.1     | 39.9     | noise     | met (estimate) |
+| phase_margin_dm      | 55 deg              | 89.8     | 90.6     | 90.0     | stability | met on the schematic |
+| phase_margin_cm      | 55 deg              | 77.8     | 86.1     | 75.8     | stability | met on the schematic |
+| wake_up_time         | 250 us              | 147.8    | 152.6    | 145.1    | wake      | met    |
+| supply_current       | 60 uA               | 38.3     |          |          | current   | met    |
+| powerdown_current    | 200 nA              |          |          | 152.2    | powerdown | met    |
+| bias_startup         | 20 us               | 13.0     | 9.6      | 14.2     | startup   | met    |
+| model_gain_agreement | 0.3%                | not built |         |          | model     | pending |
+| cmrr_50hz (stretch)  | 100 dB              | not built |         |          | model     | pending |
+| sequencer_bench      | 0 failures          | not built |         |          | sequencer | pending |
+| sequencer_reset      | 0 unknown outputs   | not built |         |          | sequencer | pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow | pending |
+| wake_ready_average (own row) | 1%          | 0.004    | 0.072    | 0.002    | wake      | met    |
 
 The noise figure is an estimate from .noise with the choppers held, because
-ngspice has no periodic noise analysis. In a held operating point the chopper
-bootstrap capacitors carry no charge, so the input switches conduct as plain
-transmission gates, which puts them in their dead band at ss_cold. Every unmet
-row and every part not built yet is listed with its reason in
-`signoff/pending`.
+ngspice has no periodic noise analysis. An operating point cannot charge the
+chopper's bootstrap capacitors, so the small-signal decks hold each
+conducting chopper gate at its charged level, the input plus 0.93 AVDD, as
+the chopper document gives it. Every unmet row and every part not built yet
+is listed with its reason in `signoff/pending`, which `make check` prints.
 
-Two runs outside CI bear on the review findings. With the bridge replaced by
+Some runs outside CI bear on the review findings. With the bridge replaced by
 a 10 Ohm source (`signoff sim signoff/mirrorchop.toml gain --corner tt --at
 rarm=5`) the gain is 31.97 V/V, against 31.86 V/V with the 5 kOhm bridge.
 The difference of 0.33% is the bridge sampling term 4 fch (Rs/2) Cin, which
-predicts 0.32%. With DVDD 0.1 V below AVDD
-(`signoff sim signoff/mirrorchop.toml powerdown --corner ff_hot --at
-dvdd=1.88`) the power-down current is 152.2 nA, the same as with the rails
-equal.
+predicts 0.32%. With DVDD 0.1 V below AVDD (`signoff sim
+signoff/mirrorchop.toml powerdown --corner ff_hot --at dvdd=1.88`) the
+power-down current is 152.2 nA, the same as with the rails equal.
 
 ## 4. Sign-off
 
@@ -121,21 +120,22 @@ and one command installs what the checks use and passes the tests, then runs
 
 ## 6. Compute budget
 
-The simulation time of one whole `signoff run` on 8 cores is given in the
-following table, from the per-run times of its logs. The wall time was
-5.5 minutes for the rows and about 5 minutes for the planted fault.
+The simulation time of the whole `signoff run` is given in the following
+table, from the per-run times in its logs. On 8 cores the run took 3.8
+minutes of wall time for 24.5 CPU minutes, and the planted fault reuses its
+start-up runs.
 
 | Bench     | Span               | Runs              | Minutes per run | CPU minutes |
 |-----------|--------------------|-------------------|-----------------|-------------|
-| gain      | 380 us transient   | 3 corners         | 2.2 to 2.4      | 6.8         |
-| wake      | 410 us transient   | 3 corners         | 1.6 to 2.2      | 5.5         |
-| offset    | 170 us transient   | 30 samples at tt  | 0.5 to 0.7      | 20.1        |
-| current   | 170 us transient   | tt                | 0.6             | 0.5         |
-| powerdown | 100 us transient   | ff_hot            | 0.3             | 0.3         |
+| gain      | 380 us transient   | 3 corners         | 1.6 to 1.7      | 4.8         |
+| wake      | 410 us transient   | 3 corners         | 1.3 to 1.4      | 4.0         |
+| offset    | 170 us transient   | 30 samples at tt  | 0.4 to 0.6      | 14.5        |
+| current   | 170 us transient   | tt                | 0.5             | 0.5         |
+| powerdown | 100 us transient   | ff_hot            | 0.2             | 0.2         |
 | stability | 4 ac sweeps        | 3 corners         | 0.1             | 0.3         |
-| noise     | .noise at 50 kHz   | 3 corners         | 0.1             | 0.2         |
+| noise     | .noise at 50 kHz   | 3 corners         | 0.04            | 0.1         |
 | startup   | 261 us transient   | 3 corners         | 0.05            | 0.1         |
-| total     |                    | 47                |                 | 33.8        |
+| total     |                    | 49                |                 | 24.5        |
 
 ## 7. Repository
 

@@ -56,9 +56,10 @@ switches are identical copies.
 | MP     | pfet_01v8     | 2 x 0.15    | same width as MN, so that clock feedthrough partly cancels |
 | CB     | cap_mim_m3_1  | 7 x 7       | 102 fF keeps Vgs at 0.93 AVDD after charge sharing      |
 | MCH    | pfet_01v8_hvt | 0.42 x 1    | recharges CB, leaks little from the top plate in a hold |
-| MTR    | pfet_01v8     | 0.84 x 0.15 | moves the boost charge to the gate within a few ns      |
+| MTR    | pfet_01v8_hvt | 0.84 x 0.15 | moves the boost charge to the gate, hvt so that it does not leak AVDD to the gate path when off |
 | MBI    | nfet_01v8     | 0.84 x 0.15 | ties the bottom plate to the input                      |
-| MPG, MPE, MPU | nfet, nfet, pfet | 0.42 x 0.15 | drive the gate of MTR                        |
+| MPG, MPE | nfet_01v8  | 0.42 x 0.15 | drive the gate of MTR                                   |
+| MPU    | pfet_01v8_hvt | 0.42 x 0.15 | parks MTR off, hvt for leakage                          |
 | MBD    | nfet_01v8     | 0.42 x 0.15 | empties the bottom plate in the off phase               |
 | MGC    | nfet_01v8     | 0.42 x 0.15 | cascode, keeps MGD below AVDD                           |
 | MGD    | nfet_01v8     | 0.42 x 0.5  | discharges the gate, long to cut leakage in a hold      |
@@ -74,10 +75,10 @@ the driven side. The input range is AVDD/2 +- 0.1 V and the feedback range is
 
 | Corner      | Boot, mid | Boot, input max | Boot, feedback max | Boot, 0 V to AVDD max | Plain rails, input max | Plain tied, input max | Plain tied, feedback max |
 |-------------|-----------|-----------------|--------------------|-----------------------|------------------------|-----------------------|--------------------------|
-| tt          | 0.483     | 0.493           | 0.483              | 0.503                 | 8.86                   | 2.45                  | 3.86                     |
+| tt          | 0.473     | 0.483           | 0.473              | 0.492                 | 8.86                   | 2.45                  | 3.86                     |
 | ss_cold     | 0.490     | 0.490           | 0.490              | 0.490                 | 690                    | 30.9                  | 36.4                     |
-| ff_hot      | 0.442     | 0.452           | 0.438              | 0.488                 | 1.92                   | 1.12                  | 2.25                     |
-| ff_cold_low | 0.422     | 0.424           | 0.423              | 0.424                 | 70.7                   | 8.55                  | 10.7                     |
+| ff_hot      | 0.441     | 0.451           | 0.438              | 0.487                 | 1.92                   | 1.12                  | 2.25                     |
+| ff_cold_low | 0.413     | 0.414           | 0.413              | 0.414                 | 70.7                   | 8.55                  | 10.7                     |
 
 The limits are 1 kOhm for the input chopper at every corner and 25 kOhm for
 the feedback chopper. ff_cold_low is ff at -40 C and 1.62 V. Switches 1 and 2
@@ -103,14 +104,14 @@ Tying the bodies removes body effect but not the dead band. At ss_cold a plain
 gate of this size still reads 31 kOhm at the bridge common mode and 36 kOhm in
 the feedback range, so it would need to be about 30 times wider to meet
 1 kOhm, with the charge injection growing in proportion. The bootstrapped gate
-keeps Ron between 0.38 kOhm and 0.50 kOhm over the whole range at every corner
+keeps Ron between 0.34 kOhm and 0.49 kOhm over the whole range at every corner
 run, which costs about 0.06% of gain through the bridge sampling term. The
 same cell therefore serves the feedback chopper with a margin of 50.
 
 ## 6. Hold and power-down
 
 In reset all four gates of the input chopper are held on, and the boosted gate
-then floats. It droops by 8.6 mV at ss_cold, 10.6 mV at tt and 16.4 mV at
+then floats. It droops by 8.7 mV at ss_cold, 10.6 mV at tt and 16.5 mV at
 ff_hot over the 100 us ramp of the bench. Over a long power-down the droop
 ends near a plain gate drive, because MCH and MTR keep the gate close to
 AVDD, so the switch is never left off. A 20 ms hold at AVDD/2 was run once
