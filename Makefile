@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV     := build/venv
 
-# Bench scripts run as python3, so the virtual environment leads the path.
+# Bench scripts run as python3, so the virtual environment comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {=====================================================
-chopper_tg.sch  bootstrapped transmission-gate chopper
+chopper_tg.sch  bootstrapped chopper, typed out by tools/chopper_tg_sch.py
 =====================================================} -600 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -560 -360 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -560 -330 0 0 {name=p2 lab=VSS}

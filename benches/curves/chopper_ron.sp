@@ -3,8 +3,7 @@ chopper_ron: on-resistance of chopper_tg over the common-mode range
 * chopper_ron.sp  chopper switch on-resistance against common mode
 * =============================================================================
 
-.param vcmo = {0.64 * vdd}
-.param tramp = 100u
+.param tramp  = 100u
 .param tstart = 4u
 
 * -----------------------------------------------------------------------------
@@ -64,9 +63,9 @@ set wr_vecnames
 run
 
 * time at which the ramp crosses a common-mode voltage
-let vdd    = v(AVDD)[0]
-let tstart = 4e-6
-let tramp  = 100e-6
+let vdd     = v(AVDD)[0]
+let tstart  = 4e-6
+let tramp   = 100e-6
 let t_in_lo = tstart + tramp * (vdd / 2 - 0.1) / vdd
 let t_in_hi = tstart + tramp * (vdd / 2 + 0.1) / vdd
 let t_mid   = tstart + tramp * 0.5

@@ -19,6 +19,10 @@ common mode. The boost charge comes from AVDD, and the charge that follows the
 input is drawn equally from a and b because one switch on each side turns on
 in every phase.
 
+The four switches are identical, so the sheet is typed out by
+tools/chopper_tg_sch.py from the first switch, which is written there as a
+template with the reasons for its sizes.
+
 No two terminals of any device differ by much more than AVDD, although the
 gate rises to the input plus AVDD. The cascode MGC, which sees the largest
 drain to source voltage, reaches 1.20 V over the feedback range and 1.64 V
@@ -121,7 +125,7 @@ results are given in the following table.
 | Corner  | Vgs at 100 us (V) | Vgs at 1 ms (V) | Vgs at 20 ms (V) | Ron at 20 ms (kOhm) |
 |---------|-------------------|-----------------|------------------|---------------------|
 | ss_cold | 1.52              | 1.50            | 1.23             | 0.70                |
-| ff_hot  | 1.73              | 1.66            | 0.87             | 1.31                |
+| ff_hot  | 1.74              | 1.66            | 0.87             | 1.31                |
 
 A switch that stays on from reset into the first phase 1 runs with that
 weaker drive until its first off phase, which refreshes the boost. Even a

@@ -24,6 +24,10 @@ least one non-overlap before the chopper plates move. The feedback chopper is
 enabled from rstf_dly, two inverters after rstf, so that it turns on only
 after rstf has fallen.
 
+Every gate is a static inverter, NAND2 or NOR2, so the sheet is typed out by
+tools/clkgen_sch.py from its list of gates and sizes. A change is made there
+and the sheet is written again.
+
 Every PMOS is a pfet_01v8_hvt, and the gates that see DVDD-level inputs (MP1,
 MP3A, MP5) have L=1, because a DVDD high 0.1 V below AVDD leaves those PMOS
 slightly on.
@@ -77,22 +81,23 @@ separate copy of AVDD, so the clkgen current is measured alone. Timing is
 taken at half of AVDD in a run with a 0.1 ns step. The results are given in
 the following table.
 
-| Figure                                   | tt     | ss_cold | ff_hot |
-|------------------------------------------|--------|---------|--------|
-| non-overlap ip2 to ip1 (ns)              | 29.0   | 42.4    | 22.9   |
-| non-overlap ip1 to ip2 (ns)              | 29.0   | 42.4    | 22.9   |
-| non-overlap fp2 to fp1 (ns)              | 29.0   | 42.4    | 22.9   |
-| non-overlap fp1 to fp2 (ns)              | 29.0   | 42.3    | 22.9   |
-| overlap c1 and c2, phase 1 edge (ns)     | 3.74   | 6.16    | 2.79   |
-| overlap c1 and c2, phase 2 edge (ns)     | 3.71   | 6.10    | 2.77   |
-| rst to rstv (ns)                         | 3.6    | 5.6     | 2.9    |
-| rstv to rstf (ns)                        | 30.1   | 44.1    | 23.6   |
-| rstf to fp1 on (ns)                      | 0.45   | 0.75    | 0.34   |
-| skew ip1b to ip1 (ns)                    | 0.09   | 0.13    | 0.07   |
-| AVDD current, chopping (uA)              | 0.064  | 0.057   | 0.077  |
-| AVDD current, power-down, DVDD = AVDD (nA) | 0.13 | 0.09    | 1.35   |
-| AVDD current, power-down, DVDD = AVDD - 0.1 V (nA) | 0.13 | 0.09 | 1.35 |
-| boost current of both choppers, chopping (uA) | 0.009 | 0.008 | 0.160 |
+| Figure                                              | tt     | ss_cold | ff_hot |
+|-----------------------------------------------------|--------|---------|--------|
+| non-overlap ip2 to ip1 (ns)                         | 29.0   | 42.4    | 22.9   |
+| non-overlap ip1 to ip2 (ns)                         | 29.0   | 42.4    | 22.9   |
+| non-overlap fp2 to fp1 (ns)                         | 29.0   | 42.4    | 22.9   |
+| non-overlap fp1 to fp2 (ns)                         | 29.0   | 42.3    | 22.9   |
+| overlap of c1 and c2, clk rising (ns)               | 3.74   | 6.16    | 2.79   |
+| overlap of c1 and c2, clk falling (ns)              | 3.71   | 6.10    | 2.77   |
+| rst to rstv (ns)                                    | 3.6    | 5.6     | 2.9    |
+| rstv to rstf (ns)                                   | 30.1   | 44.1    | 23.6   |
+| rstf to fp1 on (ns)                                 | 0.45   | 0.75    | 0.34   |
+| skew of ip1b to ip1 (ns)                            | 0.09   | 0.13    | 0.07   |
+| AVDD current while chopping (uA)                    | 0.064  | 0.057   | 0.077  |
+| AVDD current in power-down, DVDD = AVDD (nA)        | 0.13   | 0.09    | 1.35   |
+| AVDD current in power-down, DVDD = AVDD - 0.1 V (nA)| 0.13   | 0.09    | 1.35   |
+| both choppers, AVDD current while chopping (uA)     | 0.008  | 0.008   | 0.010  |
+| both choppers, AVDD current in power-down (nA)      | 0.04   | 0.03    | 0.48   |
 
 In both held states and in phase 1 of normal chopping every output was within
 10% of its rail at all three corners, and the gated clock node moved by less
@@ -100,13 +105,9 @@ than 30 uV in power-down. The bench was run with
 
     signoff sim benches/curves/chopper.toml clkgen_phases --corner CORNER
 
-for CORNER in tt, ss_cold and ff_hot. The crossing corners were not run for
-clkgen.
+for CORNER in tt, ss_cold and ff_hot.
 
 ## 5. Open items
 
-The boost current of the choppers at ff_hot (0.16 uA while chopping) is
-leakage of the standard-threshold PMOS in the bootstrap and belongs to the
-power-down budget of the input chopper, which is held on in power-down. It
-has not been reduced yet. The gate loads of stage 1 and vgbias are estimates
-until those cells are final.
+The gate loads of stage 1 and vgbias are estimates until those cells are
+final. The crossing corners and mismatch were not run for clkgen.
