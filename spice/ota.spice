@@ -9,8 +9,8 @@
 
 * stages
 xstage1 AVDD VSS vgp vgn o1p o1n vbp vbpc vbn vbnc vcmfb c1 c1b c2 c2b rstf
-+ stage1
-xstage2 AVDD VSS o1p o1n outp outn vbp rstf rstfb stage2
++ pda stage1
+xstage2 AVDD VSS o1p o1n outp outn vbp rstf rstfb pda stage2
 xcmfb   AVDD VSS senp senn vcmo vcmfb vbn pda cmfb_dda
 
 * wire loads, estimated

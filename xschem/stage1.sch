@@ -23,6 +23,7 @@ C {ipin.sym} -400 -520 0 0 {name=p13 lab=c1b}
 C {ipin.sym} -400 -500 0 0 {name=p14 lab=c2}
 C {ipin.sym} -400 -480 0 0 {name=p15 lab=c2b}
 C {ipin.sym} -400 -460 0 0 {name=p16 lab=rstf}
+C {ipin.sym} -400 -440 0 0 {name=p17 lab=pda}
 T {The chopper at the folding nodes swaps the pair and sink currents together,
 and the one at the PMOS cascode sources swaps the source currents, so only the
 cascodes stay at baseband. c1 is the straight phase and c2 the crossed one.} -400 -420 0 0 0.25 0.25 {}
@@ -172,6 +173,19 @@ C {lab_pin.sym} 1020 -70 0 1 {name=l81 lab=AVDD}
 C {lab_pin.sym} 980 -40 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 1020 -10 0 1 {name=l83 lab=un}
 C {lab_pin.sym} 1020 -40 0 1 {name=l84 lab=AVDD}
+
+T {Power-down park} 400 -240 0 0 0.3 0.3 {}
+T {minimum: hold the stage-2 gates at VSS} 460 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=MPKP L=0.15 W=0.42 nf=1}
+C {lab_pin.sym} 420 -190 0 1 {name=l97 lab=o1p}
+C {lab_pin.sym} 380 -160 0 0 {name=l98 lab=pda}
+C {lab_pin.sym} 420 -130 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 420 -160 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MPKN L=0.15 W=0.42 nf=1}
+C {lab_pin.sym} 620 -190 0 1 {name=l101 lab=o1n}
+C {lab_pin.sym} 580 -160 0 0 {name=l102 lab=pda}
+C {lab_pin.sym} 620 -130 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 620 -160 0 1 {name=l104 lab=VSS}
 
 T {Reset short} 0 -240 0 0 0.3 0.3 {}
 T {holds the stage-1 outputs together while the loop is open in reset} 60 -220 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ C {opin.sym} -400 -460 0 0 {name=p6 lab=outn}
 C {ipin.sym} -400 -440 0 0 {name=p7 lab=vbp}
 C {ipin.sym} -400 -420 0 0 {name=p8 lab=rstf}
 C {ipin.sym} -400 -400 0 0 {name=p9 lab=rstfb}
+C {ipin.sym} -400 -380 0 0 {name=p10 lab=pda}
 
 T {Loads} 0 -660 0 0 0.3 0.3 {}
 T {8 units of vbp for 8 uA, Vdsat near 0.3 V leaves the swing above vcmo} 60 -640 0 0 0.2 0.2 {}
@@ -62,6 +63,19 @@ C {lab_pin.sym} 1080 -560 0 0 {name=l24 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -440 0 0 {name=CCN model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -470 0 1 {name=l25 lab=zn}
 C {lab_pin.sym} 1100 -410 0 1 {name=l26 lab=outn}
+
+T {Power-down park} 0 -240 0 0 0.3 0.3 {}
+T {minimum: hold the outputs at VSS} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MPKP L=0.15 W=0.42 nf=1}
+C {lab_pin.sym} 20 -190 0 1 {name=l35 lab=outp}
+C {lab_pin.sym} -20 -160 0 0 {name=l36 lab=pda}
+C {lab_pin.sym} 20 -130 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 20 -160 0 1 {name=l38 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=MPKN L=0.15 W=0.42 nf=1}
+C {lab_pin.sym} 420 -190 0 1 {name=l39 lab=outn}
+C {lab_pin.sym} 380 -160 0 0 {name=l40 lab=pda}
+C {lab_pin.sym} 420 -130 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 420 -160 0 1 {name=l42 lab=VSS}
 
 T {Output short} 800 -300 0 0 0.3 0.3 {}
 T {a transmission gate at vcmo, ties OUTP to OUTN while reset holds the loop open} 860 -280 0 0 0.2 0.2 {}

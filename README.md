@@ -63,23 +63,23 @@ yet. Each row names the bench that made its figure.
 
 | Row                  | Limit               | tt       | ss_cold  | ff_hot   | Bench     | Status |
 |----------------------|---------------------|----------|----------|----------|-----------|--------|
-| function_typical     | 30.4 to 33.6 V/V    | 31.86    |          |          | gain      | met    |
-| function             | 30.4 to 33.6 V/V    | 31.86    | 31.85    | 31.88    | gain      | met    |
-| closed_loop_gain     | 31.68 to 32.32 V/V  | 31.86    | 31.85    | 31.88    | gain      | met on the schematic; extracted core not drawn |
-| input_offset         | 50 uV, abs(mean) + 3 sigma | 30.8 (30 samples) |  |        | offset    | met    |
+| function_typical     | 30.4 to 33.6 V/V    | 31.87    |          |          | gain      | met    |
+| function             | 30.4 to 33.6 V/V    | 31.87    | 31.85    | 31.88    | gain      | met    |
+| closed_loop_gain     | 31.68 to 32.32 V/V  | 31.87    | 31.85    | 31.88    | gain      | met on the schematic; extracted core not drawn |
+| input_offset         | 50 uV, abs(mean) + 3 sigma | 23.9 (30 samples) |  |        | offset    | met    |
 | input_noise          | 45 nV/rtHz          | 41.5     | 40.1     | 39.9     | noise     | met (estimate) |
 | phase_margin_dm      | 55 deg              | 89.8     | 90.6     | 90.0     | stability | met on the schematic |
 | phase_margin_cm      | 55 deg              | 77.8     | 86.1     | 75.8     | stability | met on the schematic |
 | wake_up_time         | 250 us              | 147.8    | 152.6    | 145.1    | wake      | met    |
 | supply_current       | 60 uA               | 38.3     |          |          | current   | met    |
-| powerdown_current    | 200 nA              |          |          | 152.2    | powerdown | met    |
+| powerdown_current    | 200 nA              |          |          | 1.96     | powerdown | met    |
 | bias_startup         | 20 us               | 13.0     | 9.6      | 14.2     | startup   | met    |
 | model_gain_agreement | 0.3%                | not built |         |          | model     | pending |
 | cmrr_50hz (stretch)  | 100 dB              | not built |         |          | model     | pending |
 | sequencer_bench      | 0 failures          | not built |         |          | sequencer | pending |
 | sequencer_reset      | 0 unknown outputs   | not built |         |          | sequencer | pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow | pending |
-| wake_ready_average (own row) | 1%          | 0.004    | 0.072    | 0.002    | wake      | met    |
+| wake_ready_average (own row) | 1%          | 0.003    | 0.073    | 0.002    | wake      | met    |
 
 The noise figure is an estimate from .noise with the choppers held, because
 ngspice has no periodic noise analysis. An operating point cannot charge the
@@ -90,11 +90,11 @@ is listed with its reason in `signoff/pending`, which `make check` prints.
 
 Some runs outside CI bear on the review findings. With the bridge replaced by
 a 10 Ohm source (`signoff sim signoff/mirrorchop.toml gain --corner tt --at
-rarm=5`) the gain is 31.97 V/V, against 31.86 V/V with the 5 kOhm bridge.
-The difference of 0.33% is the bridge sampling term 4 fch (Rs/2) Cin, which
+rarm=5`) the gain is 31.97 V/V, against 31.87 V/V with the 5 kOhm bridge.
+The difference of 0.32% is the bridge sampling term 4 fch (Rs/2) Cin, which
 predicts 0.32%. With DVDD 0.1 V below AVDD (`signoff sim
 signoff/mirrorchop.toml powerdown --corner ff_hot --at dvdd=1.88`) the
-power-down current is 152.2 nA, the same as with the rails equal.
+power-down current is 1.97 nA, against 1.96 nA with the rails equal.
 
 ## 4. Sign-off
 
@@ -121,21 +121,21 @@ and one command installs what the checks use and passes the tests, then runs
 ## 6. Compute budget
 
 The simulation time of the whole `signoff run` is given in the following
-table, from the per-run times in its logs. On 8 cores the run took 3.8
-minutes of wall time for 24.5 CPU minutes, and the planted fault reuses its
-start-up runs.
+table, from the per-run times in the logs of a CI run on a clean clone. On 8
+cores `bash .ci/run` took 3.5 minutes of wall time for 18.4 CPU minutes of
+simulation, and the planted fault reuses its start-up runs.
 
 | Bench     | Span               | Runs              | Minutes per run | CPU minutes |
 |-----------|--------------------|-------------------|-----------------|-------------|
-| gain      | 380 us transient   | 3 corners         | 1.6 to 1.7      | 4.8         |
-| wake      | 410 us transient   | 3 corners         | 1.3 to 1.4      | 4.0         |
-| offset    | 170 us transient   | 30 samples at tt  | 0.4 to 0.6      | 14.5        |
-| current   | 170 us transient   | tt                | 0.5             | 0.5         |
+| gain      | 380 us transient   | 3 corners         | 1.1 to 1.3      | 3.6         |
+| wake      | 410 us transient   | 3 corners         | 1.1 to 1.2      | 3.4         |
+| offset    | 170 us transient   | 30 samples at tt  | 0.3 to 0.4      | 10.5        |
+| current   | 170 us transient   | tt                | 0.3             | 0.3         |
 | powerdown | 100 us transient   | ff_hot            | 0.2             | 0.2         |
-| stability | 4 ac sweeps        | 3 corners         | 0.1             | 0.3         |
-| noise     | .noise at 50 kHz   | 3 corners         | 0.04            | 0.1         |
-| startup   | 261 us transient   | 3 corners         | 0.05            | 0.1         |
-| total     |                    | 49                |                 | 24.5        |
+| stability | 4 ac sweeps        | 3 corners         | 0.1             | 0.2         |
+| noise     | .noise at 50 kHz   | 3 corners         | 0.03            | 0.1         |
+| startup   | 261 us transient   | 3 corners         | 0.03            | 0.1         |
+| total     |                    | 49                |                 | 18.4        |
 
 ## 7. Repository
 

@@ -36,7 +36,8 @@ current and, through stage 2, the output again.
 
 During reset (rstf high) stage 1 shorts o1p to o1n and stage 2 shorts OUTP to
 OUTN, so that neither output is driven to a rail while the loop is open. In
-power-down every current source is off through the bias lines, and cmfb_dda
+power-down every current source is off through the bias lines, stage 1
+parks the stage-2 gates and stage 2 parks the outputs at VSS, and cmfb_dda
 parks vcmfb at VSS.
 
 ## 2. Ports
@@ -46,8 +47,8 @@ order.
 
 | Cell     | Ports                                                                      |
 |----------|----------------------------------------------------------------------------|
-| stage1   | AVDD VSS vgp vgn o1p o1n vbp vbpc vbn vbnc vcmfb c1 c1b c2 c2b rstf        |
-| stage2   | AVDD VSS o1p o1n outp outn vbp rstf rstfb                                  |
+| stage1   | AVDD VSS vgp vgn o1p o1n vbp vbpc vbn vbnc vcmfb c1 c1b c2 c2b rstf pda    |
+| stage2   | AVDD VSS o1p o1n outp outn vbp rstf rstfb pda                              |
 | cmfb_dda | AVDD VSS outp outn vcmo vcmfb vbn pda                                      |
 
 The OTA subcircuit (spice/ota.spice) adds the common-mode sense inputs senp
@@ -95,6 +96,7 @@ over +-0.2 V per side, so ss_cold is still short of it.
 ## 5. Offset
 
 The offset bench (30 samples at tt, 50.07% clock duty, bench-driven reset
-release) gave |mean| + 3 sigma of 30.8 uV, sigma 10.0 uV. The design note on
+release) gave |mean| + 3 sigma of 23.9 uV in the CI run of the whole
+circuit. The design note on
 offset from cascode mismatch through the overlapping internal chopper
 describes how the first stage 1 reached 60 uV and what changed.
