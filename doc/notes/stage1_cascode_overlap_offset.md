@@ -22,7 +22,9 @@ The NMOS and PMOS cascodes are now W=8 L=2 (the same W/L as the bias replicas,
 four times the area), which halves their threshold mismatch, and the input
 pair has its own PMOS cascodes with the gate at VSS, which hold the pair drains
 still. The offset bench then gave 30.8 uV (sigma 10.0 uV) over the same 30
-samples. The two changes do not share the credit equally. With one NMOS
+samples. The two changes do not share the credit equally. The runs below,
+like the width test above, used scratch copies of the offset deck at tt with
+a netlist edited by hand, which are not kept. With one NMOS
 cascode made 10% wide in the new stage 1 and no other mismatch, the offset was
 25.6 uV, and 35.8 uV with the pair cascodes removed, so the pair cascodes take
 off about a third and the rest of that case still flows through the overlap.
