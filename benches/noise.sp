@@ -8,6 +8,7 @@
 .include spice/mloop.spice
 .include benches/lib/bench.spice
 .include benches/lib/held_boost.spice
+.include benches/lib/held_vg.spice
 
 * supplies and the bridge, whose imbalance source is the noise input
 vavdd AVDD 0 {vdd}

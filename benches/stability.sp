@@ -6,6 +6,7 @@
 .include spice/mloop.spice
 .include benches/lib/bench.spice
 .include benches/lib/held_boost.spice
+.include benches/lib/held_vg.spice
 
 * supplies and a balanced bridge
 vavdd AVDD 0 {vdd}
