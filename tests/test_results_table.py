@@ -1,0 +1,91 @@
+# =============================================================================
+# test_results_table.py  known answers for the README results table
+# =============================================================================
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import results_table  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+LIMITS = os.path.join(CASES, "results_limits.toml")
+VALUES = os.path.join(CASES, "results_values.csv")
+
+
+def rows_by_name():
+    runs = [("mirrorchop", results_table.read_rows(LIMITS), results_table.read_values(VALUES))]
+    lines = results_table.table(runs, {"mirrorchop:spec:gain"})
+    return {line.split("|")[1].strip(): [part.strip() for part in line.split("|")[1:-1]]
+            for line in lines[2:]}
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def test_corner_cells_and_status():
+    gain = rows_by_name()["gain"]
+    assert gain[2:5] == ["31.87", "31.7", "32.4"]
+    assert gain[6] == "missed, pending"
+
+
+def test_three_sigma_takes_the_larger_magnitude():
+    offset = rows_by_name()["offset"]
+    assert offset[2] == "22.5 (30 samples)"
+    assert offset[6] == "met"
+    assert offset[1] == "50 uV, abs(mean) + 3 sigma"
+
+
+def test_qualified_place_stays_beside_its_corner():
+    noise = rows_by_name()["noise"]
+    assert noise[3] == "44.1 (temp=85.0)"
+    assert noise[2] == "41"
+
+
+@pytest.mark.parametrize("values", [[61.0, 58.0], [58.0, 61.0]])
+def test_worst_against_a_lone_min_in_both_orders(values):
+    assert results_table.worst({"min": 55}, values) == 58.0
+    assert results_table.worst({"max": 45}, values) == 61.0
+
+
+@pytest.mark.parametrize("values", [[31.70, 32.40], [32.40, 31.70]])
+def test_worst_of_a_band_in_both_orders(values):
+    assert results_table.worst({"min": 31.68, "max": 32.32}, values) == 32.40
+
+
+# -----------------------------------------------------------------------------
+# Bad input
+# -----------------------------------------------------------------------------
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(tmp_path / "none.csv"))
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,thirty,V/V,schematic\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(path))
+
+
+def test_wrong_header_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("name,value\ngain,31.8\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(path))
+
+
+def test_readme_without_markers_fails():
+    with pytest.raises(results_table.TableError):
+        results_table.replace("no table here", ["| a |"], "a run")
+
+
+def test_readme_table_is_replaced():
+    text = f"head\n{results_table.BEGIN}\nold\n{results_table.END}\ntail\n"
+    new = results_table.replace(text, ["| new |"], "the run")
+    assert "old" not in new and "| new |" in new and new.endswith("tail\n")
+    assert "Generated from the values of the run." in new

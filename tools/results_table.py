@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+# =============================================================================
+# results_table.py  README results table from signoff values
+# =============================================================================
+
+import argparse
+import csv
+import math
+import os
+import sys
+import tomllib
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BEGIN = "<!-- results table: written by tools/results_table.py, do not edit -->"
+END = "<!-- end of results table -->"
+
+
+class TableError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def read_rows(config):
+    """Spec rows of a configuration and of every file it includes."""
+    if not os.path.isfile(config):
+        raise TableError(f"no configuration {config}")
+    with open(config, "rb") as handle:
+        try:
+            data = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise TableError(f"{config}: {error}")
+    rows = []
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        rows += read_rows(path)
+    rows += data.get("spec", [])
+    return rows
+
+
+def read_values(path):
+    """Values of signoff's values.csv, by row name."""
+    if not os.path.isfile(path):
+        raise TableError(f"no values file {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        wanted = {"row", "where", "value", "unit", "netlist"}
+        if reader.fieldnames is None or not wanted <= set(reader.fieldnames):
+            raise TableError(f"{path}: header is not {', '.join(sorted(wanted))}")
+        values = {}
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path} line {number}: unreadable value {record['value']!r}")
+            if not math.isfinite(value) or not record["where"]:
+                raise TableError(f"{path} line {number}: no usable value or place")
+            values.setdefault(record["row"], []).append(
+                (record["where"], value, record["netlist"]))
+    return values
+
+
+def read_pending(path):
+    keys = set()
+    if os.path.isfile(path):
+        with open(path) as handle:
+            keys = {line.split()[0] for line in handle if line.strip()}
+    return keys
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def split_where(where):
+    """Corner and qualifier of a place such as 'tt, 3sigma of 30 samples'."""
+    corner, _, rest = where.replace(",", " ", 1).partition(" ")
+    return corner, rest.strip()
+
+
+def within(row, value):
+    low, high = row.get("min"), row.get("max")
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def worst(row, values):
+    """The value that leaves the most margin unused: the lowest against a
+    lone min, the highest against a lone max, the farthest from the middle
+    of a band."""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        middle = (low + high) / 2
+        return max(values, key=lambda value: abs(value - middle))
+    if low is not None:
+        return min(values)
+    return max(values)
+
+
+def cell(row, entries):
+    """Text of one corner's cell from its (qualifier, value) entries."""
+    if not entries:
+        return ""
+    values = [value for _, value in entries]
+    if row.get("statistic") == "3sigma":
+        samples = row.get("samples", "")
+        return f"{max(abs(value) for value in values):.4g} ({samples} samples)"
+    qualifiers = sorted({qualifier for qualifier, _ in entries if qualifier})
+    text = f"{worst(row, values):.4g}"
+    return f"{text} ({', '.join(qualifiers)})" if qualifiers else text
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    low, high = row.get("min"), row.get("max")
+    if row.get("statistic") == "3sigma":
+        return f"{high:g} {unit}, abs(mean) + 3 sigma"
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g} {unit}"
+    if low is not None:
+        return f"at least {low:g} {unit}"
+    return f"at most {high:g} {unit}"
+
+
+def status(name, row, entries, pending):
+    key = f"{name}:spec:{row['name']}"
+    if not entries:
+        return "pending, not run" if key in pending else "not run"
+    met = all(within(row, value) for _, value, _ in entries)
+    text = "met" if met else "missed"
+    if row.get("stretch"):
+        text += " (stretch, gates nothing)"
+    return text + (", pending" if key in pending else "")
+
+
+def table(runs, pending):
+    """Markdown rows for (configuration name, spec rows, values) runs."""
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for name, rows, values in runs:
+        for row in rows:
+            entries = values.get(row["name"], [])
+            cells = []
+            for corner in CORNERS:
+                here = [(split_where(where)[1], value) for where, value, _ in entries
+                        if split_where(where)[0] == corner]
+                cells.append(cell(row, here))
+            netlists = ", ".join(sorted({netlist for _, _, netlist in entries})) or "none"
+            title = row["name"] if name == "mirrorchop" else f"{name}: {row['name']}"
+            lines.append(f"| {title} | {limit(row)} | " + " | ".join(cells)
+                         + f" | {netlists} | {status(name, row, entries, pending)} |")
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# README
+# -----------------------------------------------------------------------------
+
+def replace(text, lines, run):
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise TableError("the README must hold the table markers once each")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    body = "\n".join([BEGIN, f"Generated from the values of {run}.", "", *lines, END])
+    return head + body + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", metavar="CONFIG=VALUES",
+                        help="a configuration and the values.csv of its run")
+    parser.add_argument("--run", required=True, help="the run that made the values")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--readme", help="rewrite this file's table in place")
+    args = parser.parse_args(argv)
+    try:
+        runs = []
+        for pair in args.runs:
+            config, separator, values = pair.partition("=")
+            if not separator:
+                raise TableError(f"{pair} is not CONFIG=VALUES")
+            name = os.path.splitext(os.path.basename(config))[0]
+            runs.append((name, read_rows(config), read_values(values)))
+        lines = table(runs, read_pending(args.pending))
+        if args.readme:
+            with open(args.readme) as handle:
+                text = replace(handle.read(), lines, args.run)
+            with open(args.readme, "w") as handle:
+                handle.write(text)
+        else:
+            print("\n".join(lines))
+    except TableError as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
