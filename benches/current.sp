@@ -3,7 +3,7 @@
 * current.sp  AVDD current averaged over whole chopping periods
 * =============================================================================
 
-.include spice/mcore.spice
+.include spice/analog.spice
 .include benches/lib/bench.spice
 
 * supplies and a 1 mV bridge
@@ -13,7 +13,7 @@ xbridge AVDD 0 INP INN vd bridge
 xwakeup CHOP_CLK bias_en chop_en rst 0 wakeup
 
 * core and its loads
-xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst mcore
+xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst analog
 cloadp OUTP 0 5p
 cloadn OUTN 0 5p
 

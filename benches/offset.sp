@@ -3,7 +3,7 @@
 * offset.sp  averaged output of a balanced bridge, referred to the input
 * =============================================================================
 
-.include spice/mcore.spice
+.include spice/analog.spice
 .include benches/lib/bench.spice
 
 * supplies and a balanced bridge
@@ -16,7 +16,7 @@ xbridge AVDD 0 INP INN vd bridge
 xwakeup CHOP_CLK bias_en chop_en rst 0 wakeup high=10.014u
 
 * core and its loads
-xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst mcore
+xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst analog
 cloadp OUTP 0 5p
 cloadn OUTN 0 5p
 

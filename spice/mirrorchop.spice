@@ -2,14 +2,14 @@
 * mirrorchop.spice  top of the chopper instrumentation amplifier macro
 * =============================================================================
 
-.include spice/mcore.spice
+.include spice/analog.spice
 .include spice/sequencer_io.spice
 
 .subckt mirrorchop AVDD DVDD VSS INP INN OUTP OUTN CHOP_CLK PD READY
 
 xsequencer DVDD VSS CHOP_CLK PD bias_en chop_en rst READY sequencer_io
-xcore      AVDD VSS INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst
-+ mcore
+xanalog    AVDD VSS INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst
++ analog
 
 * wire loads, estimated
 cw_inp     INP      VSS 40f

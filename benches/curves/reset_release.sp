@@ -5,7 +5,7 @@
 * If reset left the bridge voltage on Cin, the output would alternate between
 * zero and 64 times the input after release, 320 mV peak to peak at 5 mV.
 
-.include spice/mcore.spice
+.include spice/analog.spice
 .include benches/lib/bench.spice
 
 * supplies and a 5 mV bridge
@@ -15,7 +15,7 @@ xbridge AVDD 0 INP INN vd bridge
 xwakeup CHOP_CLK bias_en chop_en rst 0 wakeup
 
 * core and its loads
-xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst mcore
+xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst analog
 cloadp OUTP 0 5p
 cloadn OUTN 0 5p
 

@@ -11,12 +11,12 @@
 
 .param boost = 0.93
 
-bboost_in1 xdut.xchopin.gate1 0 v = v(xheld.select) * (v(INP) + boost * v(AVDD))
-bboost_in2 xdut.xchopin.gate2 0 v = v(xheld.select) * (v(INN) + boost * v(AVDD))
-bboost_in3 xdut.xchopin.gate3 0 v = (1 - v(xheld.select)) * (v(INP) + boost * v(AVDD))
-bboost_in4 xdut.xchopin.gate4 0 v = (1 - v(xheld.select)) * (v(INN) + boost * v(AVDD))
+bboost_in1 xdut.xcore.xchopin.gate1 0 v = v(xheld.select) * (v(INP) + boost * v(AVDD))
+bboost_in2 xdut.xcore.xchopin.gate2 0 v = v(xheld.select) * (v(INN) + boost * v(AVDD))
+bboost_in3 xdut.xcore.xchopin.gate3 0 v = (1 - v(xheld.select)) * (v(INP) + boost * v(AVDD))
+bboost_in4 xdut.xcore.xchopin.gate4 0 v = (1 - v(xheld.select)) * (v(INN) + boost * v(AVDD))
 
-bboost_fb1 xdut.xchopfb.gate1 0 v = v(xheld.select) * (v(FBN) + boost * v(AVDD))
-bboost_fb2 xdut.xchopfb.gate2 0 v = v(xheld.select) * (v(FBP) + boost * v(AVDD))
-bboost_fb3 xdut.xchopfb.gate3 0 v = (1 - v(xheld.select)) * (v(FBN) + boost * v(AVDD))
-bboost_fb4 xdut.xchopfb.gate4 0 v = (1 - v(xheld.select)) * (v(FBP) + boost * v(AVDD))
+bboost_fb1 xdut.xcore.xchopfb.gate1 0 v = v(xheld.select) * (v(FBN) + boost * v(AVDD))
+bboost_fb2 xdut.xcore.xchopfb.gate2 0 v = v(xheld.select) * (v(FBP) + boost * v(AVDD))
+bboost_fb3 xdut.xcore.xchopfb.gate3 0 v = (1 - v(xheld.select)) * (v(FBN) + boost * v(AVDD))
+bboost_fb4 xdut.xcore.xchopfb.gate4 0 v = (1 - v(xheld.select)) * (v(FBP) + boost * v(AVDD))

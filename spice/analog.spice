@@ -1,12 +1,12 @@
 * =============================================================================
-* mcore.spice  analog core of mirrorchop, every block at transistor level
+* analog.spice  analog part of mirrorchop, bias, clocks and signal path
 * =============================================================================
 * FBP and FBN are the feedback and common-mode sense inputs. The top ties them
 * to OUTP and OUTN.
 
 .include spice/mloop.spice
 
-.subckt mcore AVDD VSS INP INN OUTP OUTN FBP FBN CHOP_CLK bias_en chop_en rst
+.subckt analog AVDD VSS INP INN OUTP OUTN FBP FBN CHOP_CLK bias_en chop_en rst
 
 * bias and clocks
 xbias  AVDD VSS bias_en vbp vbn vbpc vbnc vcmo pda pdab bias
@@ -42,4 +42,4 @@ cw_rstvb rstvb VSS 20f
 cw_rstf  rstf  VSS 30f
 cw_rstfb rstfb VSS 30f
 
-.ends mcore
+.ends analog
