@@ -29,11 +29,11 @@ C {ipin.sym} -560 -180 0 0 {name=p7 lab=p1}
 C {ipin.sym} -560 -150 0 0 {name=p8 lab=p1b}
 C {ipin.sym} -560 -120 0 0 {name=p9 lab=p2}
 C {ipin.sym} -560 -90 0 0 {name=p10 lab=p2b}
-T {Layout: MN, MBI, MPG and MGC of each switch sit in their own p-well
-over deep n-well tied to AVDD, because their bodies follow a, b or an
-internal node. MCH and MTR share an n-well on the top plate.} 0 -380 0 0 0.25 0.25 {}
+T {Bodies: every NMOS at VSS and MP at AVDD, so no deep n-well is
+needed. MCH and MTR share an n-well on the top plate, because the top
+plate rises to the input plus AVDD.} 0 -380 0 0 0.25 0.25 {}
 T {The gate node floats at the input plus 0.93 AVDD while the phase is
-high. A switch held on through reset droops by about 17 mV in 100 us
+high. A switch held on through reset droops by about 30 mV in 100 us
 at ff_hot. After a long hold it keeps at least a plain gate drive, and
 it is fully boosted again from its next off phase.} 0 -290 0 0 0.25 0.25 {}
 """
@@ -52,7 +52,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} XB -30 0 1 {name=lK01 lab=OUT}
 C {lab_pin.sym} XZ 0 0 0 {name=lK02 lab=gateK}
 C {lab_pin.sym} XB 30 0 1 {name=lK03 lab=IN}
-C {lab_pin.sym} XB 0 0 1 {name=lK04 lab=IN}
+C {lab_pin.sym} XB 0 0 1 {name=lK04 lab=VSS}
 T {C_MN} XT 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} XC 0 0 0 {name=MPK L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,7 +61,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} XD -30 0 1 {name=lK05 lab=IN}
 C {lab_pin.sym} XY 0 0 0 {name=lK06 lab=PB}
 C {lab_pin.sym} XD 30 0 1 {name=lK07 lab=OUT}
-C {lab_pin.sym} XD 0 0 1 {name=lK08 lab=IN}
+C {lab_pin.sym} XD 0 0 1 {name=lK08 lab=AVDD}
 T {C_MP} XU 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} XE 0 0 0 {name=CBK model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} XE -30 0 1 {name=lK09 lab=topK}
@@ -92,7 +92,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} XD 370 0 1 {name=lK19 lab=bottomK}
 C {lab_pin.sym} XY 400 0 0 {name=lK20 lab=gateK}
 C {lab_pin.sym} XD 430 0 1 {name=lK21 lab=IN}
-C {lab_pin.sym} XD 400 0 1 {name=lK22 lab=bottomK}
+C {lab_pin.sym} XD 400 0 1 {name=lK22 lab=VSS}
 T {C_MBI} XU 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} XE 400 0 0 {name=MPGK L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} XH 370 0 1 {name=lK23 lab=pgateK}
 C {lab_pin.sym} XX 400 0 0 {name=lK24 lab=gateK}
 C {lab_pin.sym} XH 430 0 1 {name=lK25 lab=bottomK}
-C {lab_pin.sym} XH 400 0 1 {name=lK26 lab=bottomK}
+C {lab_pin.sym} XH 400 0 1 {name=lK26 lab=VSS}
 T {C_MPG} XV 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} XF 400 0 0 {name=MPEK L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -137,7 +137,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} XH 770 0 1 {name=lK39 lab=gateK}
 C {lab_pin.sym} XX 800 0 0 {name=lK40 lab=AVDD}
 C {lab_pin.sym} XH 830 0 1 {name=lK41 lab=stackK}
-C {lab_pin.sym} XH 800 0 1 {name=lK42 lab=stackK}
+C {lab_pin.sym} XH 800 0 1 {name=lK42 lab=VSS}
 T {C_MGC} XV 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} XF 800 0 0 {name=MGDK L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,7 +151,7 @@ T {C_MGD} XS 850 0 0 0.2 0.2 {}
 """
 
 COMMENTS = {
-    "C_MN": "W=2: 0.49 kOhm at ss_cold with\nVgs held at 0.93 AVDD",
+    "C_MN": "W=2: 0.79 kOhm worst (ss_hot),\nbody at VSS, Vgs held at 0.93 AVDD",
     "C_MP": "width of MN1 so that clock\nfeedthrough partly cancels",
     "C_CB": "boost cap 7 x 7 um, 102 fF:\nVgs is 0.93 AVDD after sharing",
     "C_MCH": "hvt, L=1: leaks little off the\ntop plate in a 100 us hold",

@@ -17,11 +17,11 @@ C {ipin.sym} -560 -180 0 0 {name=p7 lab=p1}
 C {ipin.sym} -560 -150 0 0 {name=p8 lab=p1b}
 C {ipin.sym} -560 -120 0 0 {name=p9 lab=p2}
 C {ipin.sym} -560 -90 0 0 {name=p10 lab=p2b}
-T {Layout: MN, MBI, MPG and MGC of each switch sit in their own p-well
-over deep n-well tied to AVDD, because their bodies follow a, b or an
-internal node. MCH and MTR share an n-well on the top plate.} 0 -380 0 0 0.25 0.25 {}
+T {Bodies: every NMOS at VSS and MP at AVDD, so no deep n-well is
+needed. MCH and MTR share an n-well on the top plate, because the top
+plate rises to the input plus AVDD.} 0 -380 0 0 0.25 0.25 {}
 T {The gate node floats at the input plus 0.93 AVDD while the phase is
-high. A switch held on through reset droops by about 17 mV in 100 us
+high. A switch held on through reset droops by about 30 mV in 100 us
 at ff_hot. After a long hold it keeps at least a plain gate drive, and
 it is fully boosted again from its next off phase.} 0 -290 0 0 0.25 0.25 {}
 T {switch 1: a to ya, phase 1} 0 -140 0 0 0.3 0.3 {}
@@ -32,9 +32,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l101 lab=ya}
 C {lab_pin.sym} -20 0 0 0 {name=l102 lab=gate1}
 C {lab_pin.sym} 20 30 0 1 {name=l103 lab=a}
-C {lab_pin.sym} 20 0 0 1 {name=l104 lab=a}
-T {W=2: 0.49 kOhm at ss_cold with
-Vgs held at 0.93 AVDD} -60 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 0 0 1 {name=l104 lab=VSS}
+T {W=2: 0.79 kOhm worst (ss_hot),
+body at VSS, Vgs held at 0.93 AVDD} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -42,7 +42,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l105 lab=a}
 C {lab_pin.sym} 380 0 0 0 {name=l106 lab=p1b}
 C {lab_pin.sym} 420 30 0 1 {name=l107 lab=ya}
-C {lab_pin.sym} 420 0 0 1 {name=l108 lab=a}
+C {lab_pin.sym} 420 0 0 1 {name=l108 lab=AVDD}
 T {width of MN1 so that clock
 feedthrough partly cancels} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CB1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
@@ -77,7 +77,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l119 lab=bottom1}
 C {lab_pin.sym} 380 400 0 0 {name=l120 lab=gate1}
 C {lab_pin.sym} 420 430 0 1 {name=l121 lab=a}
-C {lab_pin.sym} 420 400 0 1 {name=l122 lab=bottom1}
+C {lab_pin.sym} 420 400 0 1 {name=l122 lab=VSS}
 T {W=0.84: bottom plate follows
 the input within the rise} 340 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MPG1 L=0.15 W=0.42 nf=1 mult=1
@@ -87,7 +87,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l123 lab=pgate1}
 C {lab_pin.sym} 780 400 0 0 {name=l124 lab=gate1}
 C {lab_pin.sym} 820 430 0 1 {name=l125 lab=bottom1}
-C {lab_pin.sym} 820 400 0 1 {name=l126 lab=bottom1}
+C {lab_pin.sym} 820 400 0 1 {name=l126 lab=VSS}
 T {minimum: holds MTR1 gate
 at the bottom plate} 740 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MPE1 L=0.15 W=0.42 nf=1 mult=1
@@ -124,7 +124,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l139 lab=gate1}
 C {lab_pin.sym} 780 800 0 0 {name=l140 lab=AVDD}
 C {lab_pin.sym} 820 830 0 1 {name=l141 lab=stack1}
-C {lab_pin.sym} 820 800 0 1 {name=l142 lab=stack1}
+C {lab_pin.sym} 820 800 0 1 {name=l142 lab=VSS}
 T {minimum: cascode keeps MGD1
 below AVDD} 740 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MGD1 L=0.5 W=0.42 nf=1 mult=1
@@ -145,7 +145,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l201 lab=yb}
 C {lab_pin.sym} 1780 0 0 0 {name=l202 lab=gate2}
 C {lab_pin.sym} 1820 30 0 1 {name=l203 lab=b}
-C {lab_pin.sym} 1820 0 0 1 {name=l204 lab=b}
+C {lab_pin.sym} 1820 0 0 1 {name=l204 lab=VSS}
 T {as MN1, matched} 1740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -154,7 +154,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l205 lab=b}
 C {lab_pin.sym} 2180 0 0 0 {name=l206 lab=p1b}
 C {lab_pin.sym} 2220 30 0 1 {name=l207 lab=yb}
-C {lab_pin.sym} 2220 0 0 1 {name=l208 lab=b}
+C {lab_pin.sym} 2220 0 0 1 {name=l208 lab=AVDD}
 T {as MP1, matched} 2140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CB2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l209 lab=top2}
@@ -185,7 +185,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l219 lab=bottom2}
 C {lab_pin.sym} 2180 400 0 0 {name=l220 lab=gate2}
 C {lab_pin.sym} 2220 430 0 1 {name=l221 lab=b}
-C {lab_pin.sym} 2220 400 0 1 {name=l222 lab=bottom2}
+C {lab_pin.sym} 2220 400 0 1 {name=l222 lab=VSS}
 T {as MBI1, matched} 2140 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MPG2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,7 +194,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 370 0 1 {name=l223 lab=pgate2}
 C {lab_pin.sym} 2580 400 0 0 {name=l224 lab=gate2}
 C {lab_pin.sym} 2620 430 0 1 {name=l225 lab=bottom2}
-C {lab_pin.sym} 2620 400 0 1 {name=l226 lab=bottom2}
+C {lab_pin.sym} 2620 400 0 1 {name=l226 lab=VSS}
 T {as MPG1, matched} 2540 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=MPE2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -230,7 +230,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 770 0 1 {name=l239 lab=gate2}
 C {lab_pin.sym} 2580 800 0 0 {name=l240 lab=AVDD}
 C {lab_pin.sym} 2620 830 0 1 {name=l241 lab=stack2}
-C {lab_pin.sym} 2620 800 0 1 {name=l242 lab=stack2}
+C {lab_pin.sym} 2620 800 0 1 {name=l242 lab=VSS}
 T {as MGC1, matched} 2540 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=MGD2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -249,7 +249,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=l301 lab=yb}
 C {lab_pin.sym} 3580 0 0 0 {name=l302 lab=gate3}
 C {lab_pin.sym} 3620 30 0 1 {name=l303 lab=a}
-C {lab_pin.sym} 3620 0 0 1 {name=l304 lab=a}
+C {lab_pin.sym} 3620 0 0 1 {name=l304 lab=VSS}
 T {as MN1, matched} 3540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,7 +258,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 1 {name=l305 lab=a}
 C {lab_pin.sym} 3980 0 0 0 {name=l306 lab=p2b}
 C {lab_pin.sym} 4020 30 0 1 {name=l307 lab=yb}
-C {lab_pin.sym} 4020 0 0 1 {name=l308 lab=a}
+C {lab_pin.sym} 4020 0 0 1 {name=l308 lab=AVDD}
 T {as MP1, matched} 3940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 0 0 0 {name=CB3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4400 -30 0 1 {name=l309 lab=top3}
@@ -289,7 +289,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 370 0 1 {name=l319 lab=bottom3}
 C {lab_pin.sym} 3980 400 0 0 {name=l320 lab=gate3}
 C {lab_pin.sym} 4020 430 0 1 {name=l321 lab=a}
-C {lab_pin.sym} 4020 400 0 1 {name=l322 lab=bottom3}
+C {lab_pin.sym} 4020 400 0 1 {name=l322 lab=VSS}
 T {as MBI1, matched} 3940 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 400 0 0 {name=MPG3 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -298,7 +298,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 370 0 1 {name=l323 lab=pgate3}
 C {lab_pin.sym} 4380 400 0 0 {name=l324 lab=gate3}
 C {lab_pin.sym} 4420 430 0 1 {name=l325 lab=bottom3}
-C {lab_pin.sym} 4420 400 0 1 {name=l326 lab=bottom3}
+C {lab_pin.sym} 4420 400 0 1 {name=l326 lab=VSS}
 T {as MPG1, matched} 4340 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 400 0 0 {name=MPE3 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -334,7 +334,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 770 0 1 {name=l339 lab=gate3}
 C {lab_pin.sym} 4380 800 0 0 {name=l340 lab=AVDD}
 C {lab_pin.sym} 4420 830 0 1 {name=l341 lab=stack3}
-C {lab_pin.sym} 4420 800 0 1 {name=l342 lab=stack3}
+C {lab_pin.sym} 4420 800 0 1 {name=l342 lab=VSS}
 T {as MGC1, matched} 4340 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 800 0 0 {name=MGD3 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -353,7 +353,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5420 -30 0 1 {name=l401 lab=ya}
 C {lab_pin.sym} 5380 0 0 0 {name=l402 lab=gate4}
 C {lab_pin.sym} 5420 30 0 1 {name=l403 lab=b}
-C {lab_pin.sym} 5420 0 0 1 {name=l404 lab=b}
+C {lab_pin.sym} 5420 0 0 1 {name=l404 lab=VSS}
 T {as MN1, matched} 5340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -362,7 +362,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820 -30 0 1 {name=l405 lab=b}
 C {lab_pin.sym} 5780 0 0 0 {name=l406 lab=p2b}
 C {lab_pin.sym} 5820 30 0 1 {name=l407 lab=ya}
-C {lab_pin.sym} 5820 0 0 1 {name=l408 lab=b}
+C {lab_pin.sym} 5820 0 0 1 {name=l408 lab=AVDD}
 T {as MP1, matched} 5740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 0 0 0 {name=CB4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6200 -30 0 1 {name=l409 lab=top4}
@@ -393,7 +393,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820 370 0 1 {name=l419 lab=bottom4}
 C {lab_pin.sym} 5780 400 0 0 {name=l420 lab=gate4}
 C {lab_pin.sym} 5820 430 0 1 {name=l421 lab=b}
-C {lab_pin.sym} 5820 400 0 1 {name=l422 lab=bottom4}
+C {lab_pin.sym} 5820 400 0 1 {name=l422 lab=VSS}
 T {as MBI1, matched} 5740 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6200 400 0 0 {name=MPG4 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -402,7 +402,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 370 0 1 {name=l423 lab=pgate4}
 C {lab_pin.sym} 6180 400 0 0 {name=l424 lab=gate4}
 C {lab_pin.sym} 6220 430 0 1 {name=l425 lab=bottom4}
-C {lab_pin.sym} 6220 400 0 1 {name=l426 lab=bottom4}
+C {lab_pin.sym} 6220 400 0 1 {name=l426 lab=VSS}
 T {as MPG1, matched} 6140 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6600 400 0 0 {name=MPE4 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -438,7 +438,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 770 0 1 {name=l439 lab=gate4}
 C {lab_pin.sym} 6180 800 0 0 {name=l440 lab=AVDD}
 C {lab_pin.sym} 6220 830 0 1 {name=l441 lab=stack4}
-C {lab_pin.sym} 6220 800 0 1 {name=l442 lab=stack4}
+C {lab_pin.sym} 6220 800 0 1 {name=l442 lab=VSS}
 T {as MGC1, matched} 6140 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6600 800 0 0 {name=MGD4 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -13,9 +13,9 @@ Each gate is an NMOS switch whose gate is bootstrapped to a constant Vgs, in
 parallel with a PMOS switch driven by the phase complement. A 102 fF boost
 capacitor is charged to AVDD in the off phase and is placed between the input
 and the NMOS gate in the on phase, so that the gate sits at the input plus
-about 0.93 AVDD over the whole range from 0 V to AVDD. The bodies of both
-switch devices are tied to the driven side, so that Ron does not depend on the
-common mode. The boost charge comes from AVDD, and the charge that follows the
+about 0.93 AVDD over the whole range from 0 V to AVDD. Every NMOS body is at
+VSS and the body of MP is at AVDD, so the cell needs no isolated p-well. The
+boost charge comes from AVDD, and the charge that follows the
 input is drawn equally from a and b because one switch on each side turns on
 in every phase.
 
@@ -26,9 +26,10 @@ template with the reasons for its sizes.
 No two terminals of any device differ by much more than AVDD, although the
 gate rises to the input plus AVDD. The cascode MGC, which sees the largest
 drain to source voltage, reaches 1.20 V over the feedback range and 1.64 V
-with the input at AVDD at ff_hot. NMOS devices whose body follows a, b or an
-internal node (MN, MBI, MPG, MGC) must be placed in isolated p-wells over deep
-n-well tied to AVDD.
+with the input at AVDD at ff_hot. The drain junction of MGC to the substrate
+sees the whole boosted gate, up to 3.8 V at ff_hot, which is well inside the
+junction breakdown. MCH and MTR sit in an n-well of their own on the top
+plate, because the top plate rises to the input plus AVDD.
 
 ## 2. Ports
 
@@ -75,18 +76,26 @@ across the switch while the common mode was ramped from 0 V to AVDD over
 100 us in phase 1. The same bench measures two plain gates of the same size
 with static gates, one with bodies at the rails and one with bodies tied to
 the driven side. The input range is AVDD/2 +- 0.1 V and the feedback range is
-0.64 AVDD +- 0.25 V. The results are given in the following table (kOhm).
+7/11 AVDD +- 0.4 V. The results for the bootstrapped switch with its bodies at
+the rails are given in the following table (kOhm).
 
-| Corner      | Boot, mid | Boot, input max | Boot, feedback max | Boot, 0 V to AVDD max | Plain rails, input max | Plain tied, input max | Plain tied, feedback max |
-|-------------|-----------|-----------------|--------------------|-----------------------|------------------------|-----------------------|--------------------------|
-| tt          | 0.473     | 0.483           | 0.473              | 0.492                 | 8.86                   | 2.45                  | 3.86                     |
-| ss_cold     | 0.490     | 0.490           | 0.490              | 0.490                 | 690                    | 30.9                  | 36.4                     |
-| ff_hot      | 0.441     | 0.451           | 0.438              | 0.487                 | 1.92                   | 1.12                  | 2.25                     |
-| ff_cold_low | 0.413     | 0.414           | 0.413              | 0.414                 | 70.7                   | 8.55                  | 10.7                     |
+| Corner        | Mid-rail | Input range max | Feedback range max | 0 V to AVDD max |
+|---------------|----------|-----------------|--------------------|-----------------|
+| tt            | 0.540    | 0.541           | 0.541              | 0.541           |
+| ss_cold       | 0.567    | 0.574           | 0.579              | 0.579           |
+| ff_hot        | 0.500    | 0.513           | 0.517              | 0.529           |
+| ss_hot        | 0.784    | 0.785           | 0.785              | 0.785           |
+| ff_cold       | 0.377    | 0.379           | 0.379              | 0.379           |
+| ff_low        | 0.626    | 0.635           | 0.636              | 0.636           |
+| ss_cold_rclow | 0.588    | 0.596           | 0.602              | 0.602           |
+| ff_hot_rchigh | 0.486    | 0.499           | 0.502              | 0.514           |
+| ff_cold_low   | 0.458    | 0.460           | 0.460              | 0.460           |
 
-The limits are 1 kOhm for the input chopper at every corner and 25 kOhm for
-the feedback chopper. ff_cold_low is ff at -40 C and 1.62 V. Switches 1 and 2
-read the same to four digits.
+The limit is 1 kOhm for both choppers at every corner. ff_cold_low is ff at
+-40 C and 1.62 V, and the other crossings are those of the block curves.
+Switches 1 and 2 read the same to four digits. The plain gates of the same
+bench read up to 690 kOhm (bodies at the rails) and 36 kOhm (bodies tied) at
+ss_cold, so only the bootstrap removes the dead band.
 
 ![Ron against common mode](img/chopper_ron.png)
 
@@ -94,43 +103,57 @@ The figures and the curves were made from the project root with
 
     signoff sim benches/curves/chopper.toml chopper_ron --corner CORNER
 
-for CORNER in tt, ss_cold, ff_hot and ff_cold_low. Each run writes its curve
-to build/signoff/chopper.sim.chopper_ron/spec/chopper_ron/CORNER/chopper_ron.csv
-(columns time, v(a), ron_boot, ron_rails, ron_tied), which is not kept in the
-repository. The plot was made with matplotlib from the tt, ss_cold and ff_hot
-files by
+for CORNER in tt, ss_cold, ff_hot and ff_cold_low, and for the crossings in a
+copy of that configuration that includes the corners of the block curves and
+is not kept. The ranges were read from the curve, which each run writes to
+build/signoff/chopper.sim.chopper_ron/spec/chopper_ron/CORNER/chopper_ron.csv
+(columns time, v(a), ron_boot, ron_rails, ron_tied), not kept in the
+repository. The plot was made from the tt, ss_cold and ff_hot files by
 
     python3 tools/plot_chopper_ron.py tt=TT.csv ss_cold=SS.csv ff_hot=FF.csv -o doc/img/chopper_ron.png
 
-## 5. Choice of switch
+The ramp turns the switch on once, at 0 V. A clocked copy of the deck that is
+not kept (50 kHz phases, 100 ns non-overlap, both inputs at a fixed level)
+checked that the boost also builds up when a switch turns on at any level.
+At 0, 0.25, 0.5, 0.64, 0.86 and 1.0 of AVDD, in the third period, Vgs of the
+conducting switches was 1.44 V to 1.81 V at every corner and crossing above,
+and Ron agreed with the ramp within 3%.
 
-Tying the bodies removes body effect but not the dead band. At ss_cold a plain
-gate of this size still reads 31 kOhm at the bridge common mode and 36 kOhm in
-the feedback range, so it would need to be about 30 times wider to meet
-1 kOhm, with the charge injection growing in proportion. The bootstrapped gate
-keeps Ron between 0.34 kOhm and 0.49 kOhm over the whole range at every corner
-run, which costs about 0.06% of gain through the bridge sampling term. The
-same cell therefore serves the feedback chopper with a margin of 50.
+## 5. Choice of switch and bodies
+
+Tying the bodies to the driven side removes body effect but not the dead band.
+At ss_cold a plain gate of this size still reads 31 kOhm at the bridge common
+mode and 36 kOhm in the feedback range, so it would need to be about 30 times
+wider to meet 1 kOhm, with the charge injection growing in proportion. The
+bootstrapped gate holds Vgs near 0.93 AVDD, which leaves enough overdrive
+for the NMOS even with its body at VSS. With every body at a rail Ron stays
+at or below 0.79 kOhm over the whole range at every corner and crossing
+(ss_hot worst), against 0.49 kOhm with the bodies tied to the driven side,
+and the eight isolated p-wells of each chopper are saved. The cost through
+the bridge sampling term is about 0.1% of gain at ss_hot.
 
 ## 6. Hold and power-down
 
 In reset all four gates of the input chopper are held on, and the boosted gate
-then floats. It droops by 8.7 mV at ss_cold, 10.6 mV at tt and 16.5 mV at
-ff_hot over the 100 us ramp of the bench. Over a long power-down the droop
-ends near a plain gate drive, because MCH and MTR keep the gate close to
-AVDD, so the switch is never left off. A 20 ms hold at AVDD/2 was run once
-in a copy of the Ron deck that is not kept, at ff_hot and ss_cold, and the
-results are given in the following table.
+then floats. It droops by 18 mV at ss_cold, 24 mV at tt and 30 mV at ff_hot
+over the 100 us ramp of the bench. Over a long power-down the droop ends near
+a plain gate drive, because MCH and MTR keep the gate close to AVDD. A 20 ms
+hold at AVDD/2 was run once in a copy of the Ron deck that is not kept, and
+the results are given in the following table.
 
 | Corner  | Vgs at 100 us (V) | Vgs at 1 ms (V) | Vgs at 20 ms (V) | Ron at 20 ms (kOhm) |
 |---------|-------------------|-----------------|------------------|---------------------|
-| ss_cold | 1.52              | 1.50            | 1.23             | 0.70                |
-| ff_hot  | 1.74              | 1.66            | 0.87             | 1.31                |
+| tt      | 1.65              | 1.59            | 0.70             | 33                  |
+| ss_cold | 1.51              | 1.48            | 0.81             | 104                 |
+| ff_hot  | 1.73              | 1.62            | 0.85             | 2.7                 |
 
-A switch that stays on from reset into the first phase 1 runs with that
-weaker drive until its first off phase, which refreshes the boost. Even a
-Ron of 36 kOhm gives a time constant of 0.25 us with the 2.5 kOhm bridge side
-and 6.4 pF, so the plates still settle within that first half period.
+With the NMOS body at VSS a plain gate drive leaves little overdrive at
+mid-rail, so after a long hold the switch is much weaker than when boosted
+(with the bodies tied to the driven side it read 0.70 kOhm at ss_cold after
+20 ms). A switch that stays on from reset into the first phase 1 runs with
+that weaker drive until its first off phase, which refreshes the boost. A Ron
+of 104 kOhm gives a time constant of 0.67 us with 6.4 pF, so the plates still
+settle within that first 10 us half period.
 
 ## 7. Capacitor bank
 
@@ -153,6 +176,6 @@ Cin/Cf is 32 at each of them because every capacitor is the same unit.
 
 ## 8. Open items
 
-Charge injection and clock feedthrough of the switch have not been simulated,
-and the PMOS width was not tuned for them. The bench holds one phase on and
-does not measure the turn-on time of the bootstrap. Mismatch was not run.
+The turn-on time of the bootstrap was not measured. Charge injection and
+clock feedthrough of the switch have not been simulated,
+and the PMOS width was not tuned for them. Mismatch was not run.
