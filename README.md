@@ -30,11 +30,14 @@ CHOP_CLK ─► sequencer (d_cosim) ─► bias_en, chop_en, rst ─► bias (be
 PD ───────►                      ─► READY                    clkgen ─► phases of the four choppers
 ```
 
-The leaf cells are xschem schematics in `xschem/`. The OTA (`spice/ota.spice`),
-the signal path (`spice/mloop.spice`), the analog core (`spice/mcore.spice`),
-the sequencer with its kit standard cells (`spice/sequencer_io.spice`) and
-the top (`spice/mirrorchop.spice`) are hand-written SPICE subcircuits above
-them. Each block is described in its own document in `doc/`.
+The leaf cells are xschem schematics in `xschem/`. The core, the input
+chopper, the feedback chopper and stage 1, is one xschem sheet
+(`xschem/core.sch`) that places three leaf cells, and it is the one block
+drawn in Magic (`layout/core.tcl`). The signal path (`spice/mloop.spice`),
+the analog part with bias and clocks (`spice/analog.spice`), the sequencer
+with its kit standard cells (`spice/sequencer_io.spice`) and the top
+(`spice/mirrorchop.spice`) are hand-written SPICE subcircuits above them.
+Each block is described in its own document in `doc/`.
 
 ## 2. Ports
 
