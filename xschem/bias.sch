@@ -82,22 +82,22 @@ C {lab_pin.sym} 20 -730 0 1 {name=lMP2_S lab=AVDD}
 C {lab_pin.sym} -20 -700 0 0 {name=lMP2_G lab=vbp}
 C {lab_pin.sym} 20 -670 0 1 {name=lMP2_D lab=vbp}
 C {lab_pin.sym} 20 -700 0 1 {name=lMP2_B lab=AVDD}
-T {unit PMOS, feeds the vbn diode} 360 -650 0 0 0.2 0.2 {}
+T {unit PMOS, feeds the core diode vbnr} 360 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MP1 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -730 0 1 {name=lMP1_S lab=AVDD}
 C {lab_pin.sym} 380 -700 0 0 {name=lMP1_G lab=vbp}
-C {lab_pin.sym} 420 -670 0 1 {name=lMP1_D lab=vbn}
+C {lab_pin.sym} 420 -670 0 1 {name=lMP1_D lab=vbnr}
 C {lab_pin.sym} 420 -700 0 1 {name=lMP1_B lab=AVDD}
-T {4/3 unit width, so the W=2.5 unit carries 0.75 of the PMOS unit} 760 -650 0 0 0.2 0.2 {}
+T {4/3 unit width: K = 4 core of the beta multiplier, kept as drawn} 760 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=MN1 L=20 W=3.33 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -730 0 1 {name=lMN1_D lab=vbn}
-C {lab_pin.sym} 780 -700 0 0 {name=lMN1_G lab=vbn}
+C {lab_pin.sym} 820 -730 0 1 {name=lMN1_D lab=vbnr}
+C {lab_pin.sym} 780 -700 0 0 {name=lMN1_G lab=vbnr}
 C {lab_pin.sym} 820 -670 0 1 {name=lMN1_S lab=VSS}
 C {lab_pin.sym} 820 -700 0 1 {name=lMN1_B lab=VSS}
 T {K = 4, one of four} -40 -350 0 0 0.2 0.2 {}
@@ -106,7 +106,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=lMN2A_D lab=vbp}
-C {lab_pin.sym} -20 -400 0 0 {name=lMN2A_G lab=vbn}
+C {lab_pin.sym} -20 -400 0 0 {name=lMN2A_G lab=vbnr}
 C {lab_pin.sym} 20 -370 0 1 {name=lMN2A_S lab=rtop}
 C {lab_pin.sym} 20 -400 0 1 {name=lMN2A_B lab=VSS}
 T {K = 4, two of four} 360 -350 0 0 0.2 0.2 {}
@@ -115,7 +115,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=lMN2B_D lab=vbp}
-C {lab_pin.sym} 380 -400 0 0 {name=lMN2B_G lab=vbn}
+C {lab_pin.sym} 380 -400 0 0 {name=lMN2B_G lab=vbnr}
 C {lab_pin.sym} 420 -370 0 1 {name=lMN2B_S lab=rtop}
 C {lab_pin.sym} 420 -400 0 1 {name=lMN2B_B lab=VSS}
 T {K = 4, three of four} 760 -350 0 0 0.2 0.2 {}
@@ -124,7 +124,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=lMN2C_D lab=vbp}
-C {lab_pin.sym} 780 -400 0 0 {name=lMN2C_G lab=vbn}
+C {lab_pin.sym} 780 -400 0 0 {name=lMN2C_G lab=vbnr}
 C {lab_pin.sym} 820 -370 0 1 {name=lMN2C_S lab=rtop}
 C {lab_pin.sym} 820 -400 0 1 {name=lMN2C_B lab=VSS}
 T {K = 4, four of four} 1160 -350 0 0 0.2 0.2 {}
@@ -133,7 +133,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=lMN2D_D lab=vbp}
-C {lab_pin.sym} 1180 -400 0 0 {name=lMN2D_G lab=vbn}
+C {lab_pin.sym} 1180 -400 0 0 {name=lMN2D_G lab=vbnr}
 C {lab_pin.sym} 1220 -370 0 1 {name=lMN2D_S lab=rtop}
 C {lab_pin.sym} 1220 -400 0 1 {name=lMN2D_B lab=VSS}
 T {about 97 kOhm, sets 1.0 uA per unit at tt} 1560 -650 0 0 0.2 0.2 {}
@@ -160,25 +160,25 @@ C {lab_pin.sym} 20 -130 0 1 {name=lMS3A_S lab=AVDD}
 C {lab_pin.sym} -20 -100 0 0 {name=lMS3A_G lab=pda}
 C {lab_pin.sym} 20 -70 0 1 {name=lMS3A_D lab=suen}
 C {lab_pin.sym} 20 -100 0 1 {name=lMS3A_B lab=AVDD}
-T {weak sense pull-up, gate on vbn so it starves once running} 360 -50 0 0 0.2 0.2 {}
+T {weak sense pull-up, gate on vbnr so it starves once running} 360 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -100 0 0 {name=MS3 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=lMS3_S lab=suen}
-C {lab_pin.sym} 380 -100 0 0 {name=lMS3_G lab=vbn}
+C {lab_pin.sym} 380 -100 0 0 {name=lMS3_G lab=vbnr}
 C {lab_pin.sym} 420 -70 0 1 {name=lMS3_D lab=sup}
 C {lab_pin.sym} 420 -100 0 1 {name=lMS3_B lab=AVDD}
-T {strong sense pull-down, trips well below vbn at every corner} 760 -50 0 0 0.2 0.2 {}
+T {strong sense pull-down, trips well below vbnr at every corner} 760 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MS2 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=lMS2_D lab=sup}
-C {lab_pin.sym} 780 -100 0 0 {name=lMS2_G lab=vbn}
+C {lab_pin.sym} 780 -100 0 0 {name=lMS2_G lab=vbnr}
 C {lab_pin.sym} 820 -70 0 1 {name=lMS2_S lab=VSS}
 C {lab_pin.sym} 820 -100 0 1 {name=lMS2_B lab=VSS}
-T {pulls vbp low until vbn rises} 1160 -50 0 0 0.2 0.2 {}
+T {pulls vbp low until vbnr rises} 1160 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MS1 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -252,8 +252,8 @@ C {lab_pin.sym} 20 470 0 1 {name=lMC1_S lab=AVDD}
 C {lab_pin.sym} -20 500 0 0 {name=lMC1_G lab=vbp}
 C {lab_pin.sym} 20 530 0 1 {name=lMC1_D lab=vbnc}
 C {lab_pin.sym} 20 500 0 1 {name=lMC1_B lab=AVDD}
-T {half of the W=4 L=1 cascode at half its current} -40 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MC2 L=1 W=2 nf=1 mult=1
+T {the stage-1 NMOS cascode itself at its own 1 uA} -40 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MC2 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -266,22 +266,18 @@ C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=R2 W=0.35 L=349 model=res_hig
 C {lab_pin.sym} 400 770 0 1 {name=lR2_P lab=cn}
 C {lab_pin.sym} 400 830 0 1 {name=lR2_M lab=VSS}
 C {lab_pin.sym} 380 800 0 0 {name=lR2_B lab=VSS}
-T {I R1-ratioed drop, 0.45 V at tt} 760 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=R3 W=0.35 L=515 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 470 0 1 {name=lR3_P lab=AVDD}
-C {lab_pin.sym} 800 530 0 1 {name=lR3_M lab=cp}
-C {lab_pin.sym} 780 500 0 0 {name=lR3_B lab=VSS}
-T {half of the W=4 L=1 cascode at half its current, body on AVDD as in stage 1} 1160 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MC3 L=1 W=2 nf=1 mult=1
+T {one fifth of the unit W/L at one unit current: Vsg is |Vt| plus about 2.2 unit
+overdrives, so the cascode sources follow the source overdrive over corners} 1160 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MC3 L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 1 {name=lMC3_S lab=cp}
+C {lab_pin.sym} 1220 470 0 1 {name=lMC3_S lab=AVDD}
 C {lab_pin.sym} 1180 500 0 0 {name=lMC3_G lab=vbpc}
 C {lab_pin.sym} 1220 530 0 1 {name=lMC3_D lab=vbpc}
 C {lab_pin.sym} 1220 500 0 1 {name=lMC3_B lab=AVDD}
-T {same as MN1, sinks one unit current} 1160 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MC4 L=20 W=3.33 nf=1 mult=1
+T {one vbn unit, sinks one PMOS unit current} 1160 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MC4 L=20 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -348,3 +344,41 @@ T {holds vcmo through the Cf-plate reset kick, tau about 1.7 us} 1560 1150 0 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=CD W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 1070 0 1 {name=lCD_P lab=vcmo}
 C {lab_pin.sym} 1600 1130 0 1 {name=lCD_M lab=VSS}
+T {------------------------------------------ OTA NMOS unit gate} 0 1450 0 0 0.3 0.3 {}
+T {one PMOS unit, so a vbn unit carries exactly one PMOS unit} -40 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MNP L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=lMNP_S lab=AVDD}
+C {lab_pin.sym} -20 1600 0 0 {name=lMNP_G lab=vbp}
+C {lab_pin.sym} 20 1630 0 1 {name=lMNP_D lab=vbn}
+C {lab_pin.sym} 20 1600 0 1 {name=lMNP_B lab=AVDD}
+T {cascode on vbnc holds the reference drain at the sink drain level, so
+channel-length modulation cancels and the fold stays balanced} 360 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MNC L=2 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 1 {name=lMNC_D lab=vbn}
+C {lab_pin.sym} 380 1600 0 0 {name=lMNC_G lab=vbnc}
+C {lab_pin.sym} 420 1630 0 1 {name=lMNC_S lab=nref}
+C {lab_pin.sym} 420 1600 0 1 {name=lMNC_B lab=VSS}
+T {the W=2.5 L=20 unit} 760 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MNR L=20 W=2.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 1 {name=lMNR_D lab=nref}
+C {lab_pin.sym} 780 1600 0 0 {name=lMNR_G lab=vbn}
+C {lab_pin.sym} 820 1630 0 1 {name=lMNR_S lab=VSS}
+C {lab_pin.sym} 820 1600 0 1 {name=lMNR_B lab=VSS}
+T {vbnr to VSS} 1160 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MK2R L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 1 {name=lMK2R_D lab=vbnr}
+C {lab_pin.sym} 1180 1600 0 0 {name=lMK2R_G lab=pda}
+C {lab_pin.sym} 1220 1630 0 1 {name=lMK2R_S lab=VSS}
+C {lab_pin.sym} 1220 1600 0 1 {name=lMK2R_B lab=VSS}

@@ -20,37 +20,37 @@ share node x and the vcmo-side drains share node y, so the current in y falls
 as the output common mode rises, and its mirror lowers vcmfb.} -400 -480 0 0 0.25 0.25 {}
 
 T {PMOS loads} 0 -760 0 0 0.3 0.3 {}
-T {wide so that x and y sit high enough for the pairs at ss_cold} 60 -740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MLX L=2 W=16 nf=2}
+T {wide and short: the low Vsg keeps x and y high enough for +-0.2 V a side at ss_cold} 60 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MLX L=0.5 W=32 nf=4}
 C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=AVDD}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=x}
 C {lab_pin.sym} 20 -670 0 1 {name=l3 lab=x}
 C {lab_pin.sym} 20 -700 0 1 {name=l4 lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MLY L=2 W=16 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MLY L=0.5 W=32 nf=4}
 C {lab_pin.sym} 420 -730 0 1 {name=l5 lab=AVDD}
 C {lab_pin.sym} 380 -700 0 0 {name=l6 lab=y}
 C {lab_pin.sym} 420 -670 0 1 {name=l7 lab=y}
 C {lab_pin.sym} 420 -700 0 1 {name=l8 lab=AVDD}
 T {1:1 mirror of y into the vcmfb diode} 860 -740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MO L=2 W=16 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MO L=0.5 W=32 nf=4}
 C {lab_pin.sym} 820 -730 0 1 {name=l9 lab=AVDD}
 C {lab_pin.sym} 780 -700 0 0 {name=l10 lab=y}
 C {lab_pin.sym} 820 -670 0 1 {name=l11 lab=vcmfb}
 C {lab_pin.sym} 820 -700 0 1 {name=l12 lab=AVDD}
 
 T {Pair A, OUTP against vcmo} 0 -560 0 0 0.3 0.3 {}
-T {moderate inversion keeps Vgs low, so the tails keep 0.2 V} 60 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MA1 L=1 W=8 nf=2}
+T {weak inversion keeps Vgs low, so the tails keep 0.3 V at ss_cold} 60 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MA1 L=1 W=16 nf=4}
 C {lab_pin.sym} 20 -510 0 1 {name=l13 lab=x}
 C {lab_pin.sym} -20 -480 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 20 -450 0 1 {name=l15 lab=sa1}
 C {lab_pin.sym} 20 -480 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=MA2 L=1 W=8 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=MA2 L=1 W=16 nf=4}
 C {lab_pin.sym} 420 -510 0 1 {name=l17 lab=y}
 C {lab_pin.sym} 380 -480 0 0 {name=l18 lab=vcmo}
 C {lab_pin.sym} 420 -450 0 1 {name=l19 lab=sa2}
 C {lab_pin.sym} 420 -480 0 1 {name=l20 lab=VSS}
-T {about 200 kOhm against 0.75 uA tails keeps the pair linear near +-0.2 V} 260 -400 0 0 0.2 0.2 {}
+T {about 200 kOhm against 1 uA tails keeps the pair linear beyond +-0.2 V} 260 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -360 0 0 {name=RDA W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -390 0 1 {name=l21 lab=sa1}
 C {lab_pin.sym} 200 -330 0 1 {name=l22 lab=sa2}
@@ -68,12 +68,12 @@ C {lab_pin.sym} 420 -210 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 420 -240 0 1 {name=l31 lab=VSS}
 
 T {Pair B, OUTN against vcmo} 800 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -480 0 0 {name=MB1 L=1 W=8 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -480 0 0 {name=MB1 L=1 W=16 nf=4}
 C {lab_pin.sym} 820 -510 0 1 {name=l32 lab=x}
 C {lab_pin.sym} 780 -480 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 820 -450 0 1 {name=l34 lab=sb1}
 C {lab_pin.sym} 820 -480 0 1 {name=l35 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -480 0 0 {name=MB2 L=1 W=8 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -480 0 0 {name=MB2 L=1 W=16 nf=4}
 C {lab_pin.sym} 1220 -510 0 1 {name=l36 lab=y}
 C {lab_pin.sym} 1180 -480 0 0 {name=l37 lab=vcmo}
 C {lab_pin.sym} 1220 -450 0 1 {name=l38 lab=sb2}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1220 -210 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1220 -240 0 1 {name=l50 lab=VSS}
 
 T {Output diode} 1600 -760 0 0 0.3 0.3 {}
-T {2 units of the sink geometry, so the split sinks copy its 1.5 uA} 1660 -740 0 0 0.2 0.2 {}
+T {2 units of the sink geometry, so the split sinks copy the 2 uA of y} 1660 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -680 0 0 {name=MND L=20 W=5 nf=2}
 C {lab_pin.sym} 1620 -710 0 1 {name=l51 lab=vcmfb}
 C {lab_pin.sym} 1580 -680 0 0 {name=l52 lab=vcmfb}

@@ -29,21 +29,21 @@ and the one at the PMOS cascode sources swaps the source currents, so only the
 cascodes stay at baseband. c1 is the straight phase and c2 the crossed one.} -400 -420 0 0 0.25 0.25 {}
 
 T {Tail} 0 -860 0 0 0.3 0.3 {}
-T {8 units of vbp for 8 uA, long L for low noise and matching} 60 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MT L=8 W=16 nf=8}
+T {10 units of vbp for 10 uA: 5 uA a side lowers the input-referred noise of the sinks} 60 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MT L=8 W=20 nf=10}
 C {lab_pin.sym} 20 -830 0 1 {name=l1 lab=AVDD}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -770 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=AVDD}
 
 T {Input pair} 0 -700 0 0 0.3 0.3 {}
-T {96 um2 per side at 4 uA for gm/Id near 17, well tied to the tail} 60 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=M1P L=1.5 W=64 nf=8}
+T {120 um2 per side at 5 uA, the current density of the vcmi replica, gm/Id near 16} 60 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=M1P L=1.5 W=80 nf=10}
 C {lab_pin.sym} 20 -670 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -20 -640 0 0 {name=l6 lab=vgp}
 C {lab_pin.sym} 20 -610 0 1 {name=l7 lab=dp}
 C {lab_pin.sym} 20 -640 0 1 {name=l8 lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -640 0 0 {name=M1N L=1.5 W=64 nf=8}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -640 0 0 {name=M1N L=1.5 W=80 nf=10}
 C {lab_pin.sym} 420 -670 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 380 -640 0 0 {name=l10 lab=vgn}
 C {lab_pin.sym} 420 -610 0 1 {name=l11 lab=dn}
@@ -66,18 +66,18 @@ C {lab_pin.sym} -180 -110 0 1 {name=l95 lab=fn}
 C {lab_pin.sym} -180 -140 0 1 {name=l96 lab=dn}
 
 T {Sinks} 0 -540 0 0 0.3 0.3 {}
-T {6 units of vbn for 4.5 uA, 300 um2 so flicker stays low} 60 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MSKP L=20 W=15 nf=6}
+T {4 units of vbn for 4 uA, 200 um2. The fold of 6 uA (pair 5, branch 1) less the 2 uA of a balanced CMFB} 60 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MSKP L=20 W=10 nf=4}
 C {lab_pin.sym} 20 -510 0 1 {name=l13 lab=fp}
 C {lab_pin.sym} -20 -480 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 20 -450 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -480 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=MSKN L=20 W=15 nf=6}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=MSKN L=20 W=10 nf=4}
 C {lab_pin.sym} 420 -510 0 1 {name=l17 lab=fn}
 C {lab_pin.sym} 380 -480 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 420 -450 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -480 0 1 {name=l20 lab=VSS}
-T {2 units on the common-mode loop for 1.5 uA, same L as the fixed part} 60 -400 0 0 0.2 0.2 {}
+T {2 units on the common-mode loop, the y current of a balanced CMFB} 60 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -360 0 0 {name=MSCP L=20 W=5 nf=2}
 C {lab_pin.sym} 20 -390 0 1 {name=l21 lab=fp}
 C {lab_pin.sym} -20 -360 0 0 {name=l22 lab=vcmfb}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1420 -750 0 1 {name=l43 lab=sp}
 C {lab_pin.sym} 1420 -780 0 1 {name=l44 lab=VSS}
 
 T {NMOS cascodes} 800 -660 0 0 0.3 0.3 {}
-T {W/L of the vbnc replica, 16 um2 so their mismatch moves the folding nodes little} 860 -640 0 0 0.2 0.2 {}
+T {the vbnc replica and the vbn reference cascode are the same device at the same 1 uA} 860 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -580 0 0 {name=MCNP L=2 W=8 nf=2}
 C {lab_pin.sym} 820 -610 0 1 {name=l45 lab=o1p}
 C {lab_pin.sym} 780 -580 0 0 {name=l46 lab=vbnc}
@@ -126,13 +126,13 @@ C {lab_pin.sym} 1020 -550 0 1 {name=l51 lab=sn}
 C {lab_pin.sym} 1020 -580 0 1 {name=l52 lab=VSS}
 
 T {PMOS cascodes} 800 -480 0 0 0.3 0.3 {}
-T {W/L of the vbpc replica, 16 um2 for matching} 860 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MCPP L=2 W=8 nf=2}
+T {wide and short: at 1 uA the low Vsg leaves the sources 0.1 V at ss_cold and ff at 1.62 V} 860 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MCPP L=1 W=16 nf=2}
 C {lab_pin.sym} 820 -430 0 1 {name=l53 lab=qp}
 C {lab_pin.sym} 780 -400 0 0 {name=l54 lab=vbpc}
 C {lab_pin.sym} 820 -370 0 1 {name=l55 lab=o1p}
 C {lab_pin.sym} 820 -400 0 1 {name=l56 lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MCPN L=2 W=8 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MCPN L=1 W=16 nf=2}
 C {lab_pin.sym} 1020 -430 0 1 {name=l57 lab=qn}
 C {lab_pin.sym} 980 -400 0 0 {name=l58 lab=vbpc}
 C {lab_pin.sym} 1020 -370 0 1 {name=l59 lab=o1n}
@@ -162,20 +162,20 @@ C {lab_pin.sym} 1420 -190 0 1 {name=l75 lab=qp}
 C {lab_pin.sym} 1420 -220 0 1 {name=l76 lab=AVDD}
 
 T {PMOS sources} 800 -120 0 0 0.3 0.3 {}
-T {2 units of vbp for 2 uA, gm/Id near 5.5 so their noise stays small} 860 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=MSRP L=8 W=4 nf=2}
+T {1 unit of vbp for the 1 uA branch, gm/Id near 5.5 so their noise stays small} 860 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=MSRP L=8 W=2 nf=1}
 C {lab_pin.sym} 820 -70 0 1 {name=l77 lab=AVDD}
 C {lab_pin.sym} 780 -40 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 820 -10 0 1 {name=l79 lab=up}
 C {lab_pin.sym} 820 -40 0 1 {name=l80 lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=MSRN L=8 W=4 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=MSRN L=8 W=2 nf=1}
 C {lab_pin.sym} 1020 -70 0 1 {name=l81 lab=AVDD}
 C {lab_pin.sym} 980 -40 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 1020 -10 0 1 {name=l83 lab=un}
 C {lab_pin.sym} 1020 -40 0 1 {name=l84 lab=AVDD}
 
 T {Power-down park} 400 -240 0 0 0.3 0.3 {}
-T {minimum: hold the stage-2 gates at VSS} 460 -220 0 0 0.2 0.2 {}
+T {minimum: hold the stage-2 gates and the folding nodes at VSS} 460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=MPKP L=0.15 W=0.42 nf=1}
 C {lab_pin.sym} 420 -190 0 1 {name=l97 lab=o1p}
 C {lab_pin.sym} 380 -160 0 0 {name=l98 lab=pda}
@@ -194,3 +194,13 @@ C {lab_pin.sym} 20 -190 0 1 {name=l85 lab=o1p}
 C {lab_pin.sym} -20 -160 0 0 {name=l86 lab=rstf}
 C {lab_pin.sym} 20 -130 0 1 {name=l87 lab=o1n}
 C {lab_pin.sym} 20 -160 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MPKFP L=0.15 W=0.42 nf=1}
+C {lab_pin.sym} 420 -90 0 1 {name=l105 lab=fp}
+C {lab_pin.sym} 380 -60 0 0 {name=l106 lab=pda}
+C {lab_pin.sym} 420 -30 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 420 -60 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MPKFN L=0.15 W=0.42 nf=1}
+C {lab_pin.sym} 620 -90 0 1 {name=l109 lab=fn}
+C {lab_pin.sym} 580 -60 0 0 {name=l110 lab=pda}
+C {lab_pin.sym} 620 -30 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 620 -60 0 1 {name=l112 lab=VSS}

@@ -32,14 +32,14 @@ C {lab_pin.sym} 420 -570 0 1 {name=l7 lab=outn}
 C {lab_pin.sym} 420 -600 0 1 {name=l8 lab=AVDD}
 
 T {Common-source pair} 0 -460 0 0 0.3 0.3 {}
-T {gm/Id near 15 at 8 uA puts the output pole near 4 MHz into 5 pF,
-and Vgs near 0.65 V keeps the stage-1 cascodes saturated} 60 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -380 0 0 {name=M2P L=1 W=8 nf=2}
+T {narrow and long: Vgs near 0.82 V at 8 uA lifts o1p, so the NMOS cascode and sink
+of stage 1 both keep 0.1 V at every corner; the output pole stays above 1.5 MHz} 60 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -380 0 0 {name=M2P L=2 W=2 nf=1}
 C {lab_pin.sym} 20 -410 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} -20 -380 0 0 {name=l10 lab=o1p}
 C {lab_pin.sym} 20 -350 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 -380 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -380 0 0 {name=M2N L=1 W=8 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -380 0 0 {name=M2N L=2 W=2 nf=1}
 C {lab_pin.sym} 420 -410 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 380 -380 0 0 {name=l14 lab=o1n}
 C {lab_pin.sym} 420 -350 0 1 {name=l15 lab=VSS}

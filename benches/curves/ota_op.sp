@@ -1,0 +1,79 @@
+* mirrorchop OTA operating point at its real virtual-ground level
+* =============================================================================
+* ota_op.sp  Vds minus Vdsat and gm/gds of every OTA device
+* =============================================================================
+* The small-signal decks leave the virtual grounds to gmin. Here a 1e12 H
+* inductor from each virtual ground to vcmi holds it there at DC only, so the
+* operating point is the one that the pseudo-resistors set in the chopped
+* circuit. The choppers are held in phase 1.
+
+.include spice/mloop.spice
+.include benches/lib/bench.spice
+.include benches/lib/held_boost.spice
+
+* supplies and a balanced bridge
+vavdd AVDD 0 {vdd}
+vimbalance vd 0 0
+xbridge AVDD 0 INP INN vd bridge
+
+* bias on, reset released, choppers held
+vbiasen bias_level 0 {dvdd}
+rbiasen bias_level bias_en 1k
+xbias AVDD 0 bias_en vbp vbn vbpc vbnc vcmo pda pdab bias
+xheld AVDD 0 ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb
++ held
+
+* core, loads and the DC hold of the virtual grounds
+xdut AVDD 0 INP INN OUTP OUTN FBP FBN vbp vbn vbpc vbnc vcmo pda pdab
++ ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb mloop
+vfbp FBP OUTP 0
+vfbn FBN OUTN 0
+cloadp OUTP 0 5p
+cloadn OUTN 0 5p
+lholdp xdut.vgp xdut.vcmi 1e12
+lholdn xdut.vgn xdut.vcmi 1e12
+
+.control
+op
+
+* node levels
+let level = v(xdut.vgp)
+echo "vgp_v = $&level"
+let level = v(xdut.vcmi)
+echo "vcmi_v = $&level"
+let level = v(xdut.xota.o1p)
+echo "o1p_v = $&level"
+let level = v(xdut.xota.xstage1.fp)
+echo "fp_v = $&level"
+let level = v(vbnc)
+echo "vbnc_v = $&level"
+let level = v(vbpc)
+echo "vbpc_v = $&level"
+let level = v(vbp)
+echo "vbp_v = $&level"
+let level = (v(OUTP) + v(OUTN)) / 2
+echo "outcm_v = $&level"
+let level = v(vcmo)
+echo "vcmo_v = $&level"
+let level = v(xdut.xota.vcmfb)
+echo "vcmfb_v = $&level"
+
+* every device: Vds - Vdsat in mV, gm/gds and Id in uA
+echo "device margin_mv gm_gds id_ua" > ota_op.txt
+foreach device xstage1.xmskp xstage1.xmskn xstage1.xmscp xstage1.xmscn xstage1.xmcnp xstage1.xmcnn xstage2.xm2p xstage2.xm2n xcmfb.xma1 xcmfb.xma2 xcmfb.xmb1 xcmfb.xmb2 xcmfb.xmta1 xcmfb.xmta2 xcmfb.xmtb1 xcmfb.xmtb2 xcmfb.xmnd
+  set full = "m.xdut.xota.{$device}.msky130_fd_pr__nfet_01v8"
+  let margin = (abs(@{$full}[vds]) - abs(@{$full}[vdsat])) * 1000
+  let ratio = @{$full}[gm] / @{$full}[gds]
+  let current = abs(@{$full}[id]) * 1e6
+  echo "$device $&margin $&ratio $&current" >> ota_op.txt
+end
+foreach device xstage1.xmt xstage1.xm1p xstage1.xm1n xstage1.xmpcp xstage1.xmpcn xstage1.xmcpp xstage1.xmcpn xstage1.xmsrp xstage1.xmsrn xstage2.xm3p xstage2.xm3n xcmfb.xmlx xcmfb.xmly xcmfb.xmo
+  set full = "m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8"
+  let margin = (abs(@{$full}[vds]) - abs(@{$full}[vdsat])) * 1000
+  let ratio = @{$full}[gm] / @{$full}[gds]
+  let current = abs(@{$full}[id]) * 1e6
+  echo "$device $&margin $&ratio $&current" >> ota_op.txt
+end
+shell cat ota_op.txt
+.endc
+.end
