@@ -1,6 +1,6 @@
 * mirrorchop analog supply current in power-down, clock running
 * =============================================================================
-* powerdown.sp  AVDD current with PD high and CHOP_CLK toggling
+* powerdown.sp  AVDD current and parked nodes with PD high, clock running
 * =============================================================================
 
 .include spice/mirrorchop.spice
@@ -27,8 +27,20 @@ cready READY 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vavdd)
+save i(vavdd) v(AVDD) v(xdut.xcore.xloop.xota.xstage1.fp) v(xdut.xcore.xloop.xota.xstage1.fn)
++ v(xdut.xcore.xloop.xota.xcmfb.x) v(xdut.xcore.xloop.xota.xcmfb.y)
 tran 20n 100u
 wrdata powerdown.txt i(vavdd)
+
+* parked nodes at the end of the record, in mV from their rail
+let last = length(time) - 1
+let level = 1000 * v(xdut.xcore.xloop.xota.xstage1.fp)[last]
+echo "fp_mv = $&level"
+let level = 1000 * v(xdut.xcore.xloop.xota.xstage1.fn)[last]
+echo "fn_mv = $&level"
+let level = 1000 * (v(AVDD)[last] - v(xdut.xcore.xloop.xota.xcmfb.x)[last])
+echo "x_mv = $&level"
+let level = 1000 * (v(AVDD)[last] - v(xdut.xcore.xloop.xota.xcmfb.y)[last])
+echo "y_mv = $&level"
 .endc
 .end

@@ -17,7 +17,7 @@ xcaps    cip cin cfp cfn vgp vgn capbank
 xvgbias  AVDD VSS vgp vgn cfp cfn vcmi vcmo vbp rstv rstvb rstf rstfb pda pdab
 + vgbias
 xota     AVDD VSS vgp vgn OUTP OUTN FBP FBN vbp vbpc vbn vbnc vcmo c1 c1b c2 c2b
-+ rstf rstfb pda ota
++ rstf rstfb pda pdab ota
 xchopfb  AVDD VSS FBN FBP cfp cfn fp1 fp1b fp2 fp2b chopper_tg
 
 * wire loads, estimated

@@ -15,6 +15,7 @@ C {ipin.sym} -400 -580 0 0 {name=p5 lab=vcmo}
 C {opin.sym} -400 -560 0 0 {name=p6 lab=vcmfb}
 C {ipin.sym} -400 -540 0 0 {name=p7 lab=vbn}
 C {ipin.sym} -400 -520 0 0 {name=p8 lab=pda}
+C {ipin.sym} -400 -500 0 0 {name=p9 lab=pdab}
 T {Each output is compared with vcmo in its own pair. The output-side drains
 share node x and the vcmo-side drains share node y, so the current in y falls
 as the output common mode rises, and its mirror lowers vcmfb.} -400 -480 0 0 0.25 0.25 {}
@@ -106,3 +107,14 @@ C {lab_pin.sym} 1620 -530 0 1 {name=l55 lab=vcmfb}
 C {lab_pin.sym} 1580 -500 0 0 {name=l56 lab=pda}
 C {lab_pin.sym} 1620 -470 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1620 -500 0 1 {name=l58 lab=VSS}
+T {parks x and y at AVDD in power-down, which holds the loads and MO off} 1660 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=MPX L=0.15 W=0.42 nf=1}
+C {lab_pin.sym} 1620 -330 0 1 {name=l60 lab=AVDD}
+C {lab_pin.sym} 1580 -300 0 0 {name=l61 lab=pdab}
+C {lab_pin.sym} 1620 -270 0 1 {name=l62 lab=x}
+C {lab_pin.sym} 1620 -300 0 1 {name=l63 lab=AVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPY L=0.15 W=0.42 nf=1}
+C {lab_pin.sym} 1820 -330 0 1 {name=l64 lab=AVDD}
+C {lab_pin.sym} 1780 -300 0 0 {name=l65 lab=pdab}
+C {lab_pin.sym} 1820 -270 0 1 {name=l66 lab=y}
+C {lab_pin.sym} 1820 -300 0 1 {name=l67 lab=AVDD}

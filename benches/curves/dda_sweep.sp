@@ -17,7 +17,7 @@ vcm cm 0 {vcmo_level}
 vdiff d 0 0
 bplus  outp 0 v = v(cm) + v(d)/2
 bminus outn 0 v = v(cm) - v(d)/2
-xdda AVDD 0 outp outn vcmo vcmfb vbn pda cmfb_dda
+xdda AVDD 0 outp outn vcmo vcmfb vbn pda pdab cmfb_dda
 
 * stage-1 split sinks as the load of vcmfb
 xsinkp fp vcmfb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 nf=2
