@@ -21,19 +21,22 @@ share node x and the vcmo-side drains share node y, so the current in y falls
 as the output common mode rises, and its mirror lowers vcmfb.} -400 -480 0 0 0.25 0.25 {}
 
 T {PMOS loads} 0 -760 0 0 0.3 0.3 {}
-T {wide and short: the low Vsg keeps x and y high enough for +-0.2 V a side at ss_cold} 60 -740 0 0 0.2 0.2 {}
+T {MLX is wide and short: its low Vsg keeps x high, because the output-side sources
+follow the outputs. MLY and MO stay at L=2, so the mirror into vcmfb keeps
+its ratio although MO sees a larger Vsd; at L=0.5 that error moved the output
+common mode by 17 mV at ff_hot.} 60 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MLX L=0.5 W=32 nf=4}
 C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=AVDD}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=x}
 C {lab_pin.sym} 20 -670 0 1 {name=l3 lab=x}
 C {lab_pin.sym} 20 -700 0 1 {name=l4 lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MLY L=0.5 W=32 nf=4}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MLY L=2 W=32 nf=4}
 C {lab_pin.sym} 420 -730 0 1 {name=l5 lab=AVDD}
 C {lab_pin.sym} 380 -700 0 0 {name=l6 lab=y}
 C {lab_pin.sym} 420 -670 0 1 {name=l7 lab=y}
 C {lab_pin.sym} 420 -700 0 1 {name=l8 lab=AVDD}
 T {1:1 mirror of y into the vcmfb diode} 860 -740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MO L=0.5 W=32 nf=4}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MO L=2 W=32 nf=4}
 C {lab_pin.sym} 820 -730 0 1 {name=l9 lab=AVDD}
 C {lab_pin.sym} 780 -700 0 0 {name=l10 lab=y}
 C {lab_pin.sym} 820 -670 0 1 {name=l11 lab=vcmfb}
