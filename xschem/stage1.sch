@@ -29,21 +29,21 @@ and the one at the PMOS cascode sources swaps the source currents, so only the
 cascodes stay at baseband. c1 is the straight phase and c2 the crossed one.} -400 -420 0 0 0.25 0.25 {}
 
 T {Tail} 0 -860 0 0 0.3 0.3 {}
-T {10 units of vbp for 10 uA: 5 uA a side lowers the input-referred noise of the sinks} 60 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MT L=8 W=20 nf=10}
+T {12 units of vbp for 12 uA: 6 uA a side lowers the input-referred noise of the sinks} 60 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MT L=8 W=24 nf=12}
 C {lab_pin.sym} 20 -830 0 1 {name=l1 lab=AVDD}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -770 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=AVDD}
 
 T {Input pair} 0 -700 0 0 0.3 0.3 {}
-T {120 um2 per side at 5 uA, the current density of the vcmi replica, gm/Id near 16} 60 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=M1P L=1.5 W=80 nf=10}
+T {144 um2 per side at 6 uA, the current density of the vcmi replica, gm/Id near 16} 60 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=M1P L=1.5 W=96 nf=12}
 C {lab_pin.sym} 20 -670 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -20 -640 0 0 {name=l6 lab=vgp}
 C {lab_pin.sym} 20 -610 0 1 {name=l7 lab=dp}
 C {lab_pin.sym} 20 -640 0 1 {name=l8 lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -640 0 0 {name=M1N L=1.5 W=80 nf=10}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -640 0 0 {name=M1N L=1.5 W=96 nf=12}
 C {lab_pin.sym} 420 -670 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 380 -640 0 0 {name=l10 lab=vgn}
 C {lab_pin.sym} 420 -610 0 1 {name=l11 lab=dn}
@@ -66,13 +66,13 @@ C {lab_pin.sym} -180 -110 0 1 {name=l95 lab=fn}
 C {lab_pin.sym} -180 -140 0 1 {name=l96 lab=dn}
 
 T {Sinks} 0 -540 0 0 0.3 0.3 {}
-T {4 units of vbn for 4 uA, 200 um2. The fold of 6 uA (pair 5, branch 1) less the 2 uA of a balanced CMFB} 60 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MSKP L=20 W=10 nf=4}
+T {5 units of vbn for 5 uA, 250 um2: the fold of 7 uA (pair 6, branch 1) less the 2 uA of a balanced CMFB} 60 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MSKP L=20 W=12.5 nf=5}
 C {lab_pin.sym} 20 -510 0 1 {name=l13 lab=fp}
 C {lab_pin.sym} -20 -480 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 20 -450 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -480 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=MSKN L=20 W=10 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=MSKN L=20 W=12.5 nf=5}
 C {lab_pin.sym} 420 -510 0 1 {name=l17 lab=fn}
 C {lab_pin.sym} 380 -480 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 420 -450 0 1 {name=l19 lab=VSS}

@@ -32,8 +32,8 @@ xlpdab pdab 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 * -----------------------------------------------------------------------------
 * Unit probes and cascode replicas
 * -----------------------------------------------------------------------------
-* Each cascode carries its real current from two unit sources (PMOS side) or
-* a two-finger copy of the core NMOS (NMOS side), and drains into AVDD/2.
+* Each cascode is a copy of the stage-1 one at its real current, one unit
+* source (PMOS side) or one vbn unit (NMOS side), and drains into AVDD/2.
 
 emid  mid 0 avdd 0 0.5
 xpu   dpu vbp avdd avdd sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,14 +42,13 @@ xnu   dnu vbn 0 0 sky130_fd_pr__nfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5
 vnu   mid dnu 0
 
 xps1  spc vbp avdd avdd sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xps2  spc vbp avdd avdd sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc1  dpc vbpc spc avdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc2  avdd vbpc avdd avdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc1  dpc vbpc spc avdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpc2  avdd vbpc avdd avdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 vpc   dpc mid 0
 
-xnc1  dnc vbnc snc 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc2  0 vbnc 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns   snc vbn 0 0 sky130_fd_pr__nfet_01v8 W=6.66 L=20 nf=2 ad=0.97 as=1.93 pd=7.24 ps=14.48
+xnc1  dnc vbnc snc 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xnc2  0 vbnc 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xns   snc vbn 0 0 sky130_fd_pr__nfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 vnc   mid dnc 0
 
 .option method=gear

@@ -75,5 +75,9 @@ foreach device xstage1.xmt xstage1.xm1p xstage1.xm1n xstage1.xmpcp xstage1.xmpcn
   echo "$device $&margin $&ratio $&current" >> ota_op.txt
 end
 shell cat ota_op.txt
+
+* stage-2 transconductance, for the nulling resistor
+let level = @m.xdut.xota.xstage2.xm2p.msky130_fd_pr__nfet_01v8[gm] * 1e6
+echo "gm2_us = $&level"
 .endc
 .end
