@@ -46,13 +46,13 @@ C {lab_pin.sym} 420 -350 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 -380 0 1 {name=l16 lab=VSS}
 
 T {Miller compensation} 800 -660 0 0 0.3 0.3 {}
-T {4 pF sets GBW near 3 MHz with 72 uS of input gm, so the loop at gain 32
-crosses near 80 kHz. Bottom plate on the output, the low-impedance side.} 860 -640 0 0 0.2 0.2 {}
+T {4 pF sets GBW near 3.8 MHz with about 95 uS of input gm, so the loop at gain 32
+crosses near 105 kHz. Bottom plate on the output, the low-impedance side.} 860 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -560 0 0 {name=RZP W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -590 0 1 {name=l17 lab=o1p}
 C {lab_pin.sym} 800 -530 0 1 {name=l18 lab=zp}
 C {lab_pin.sym} 780 -560 0 0 {name=l19 lab=VSS}
-T {about 12 kOhm, just above 1/gm2, moves the zero into the left half plane} 860 -580 0 0 0.2 0.2 {}
+T {about 12 kOhm against 1/gm2 of 14 to 20 kOhm, so the right-half-plane zero stays above 8 MHz} 860 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -440 0 0 {name=CCP model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -470 0 1 {name=l20 lab=zp}
 C {lab_pin.sym} 800 -410 0 1 {name=l21 lab=outp}

@@ -15,8 +15,12 @@ there, so the vbpc sink MC4 is near the edge of saturation.
 
 ## Status
 
-Not fixed in this cut. The current sources stay in saturation at ss_cold
-(0.28 V against a Vdsat of about 0.2 V for the PMOS unit, 0.25 V against
-about 0.15 V for the NMOS unit). A wider PMOS cascode in stage 1 (W=8 L=1 or
-more) would raise vbpc at ss_cold by about 0.1 V, and the replica MC3 would
-follow it at the same current density.
+The unit current of the beta multiplier still spreads by -34% and +51%, and
+its spread was not narrowed. The cascode levels now follow what they bias
+instead of a resistor drop. vbpc comes from a PMOS of one fifth of the unit
+W/L at one unit current, so the PMOS sources sit about 2.2 unit overdrives
+below AVDD and keep 94 mV or more above Vdsat at every corner and crossing.
+vbnc keeps its resistor, because the sink Vdsat grows with the unit current
+times the resistor, and the NMOS cascode drain is lifted by stage 2 instead.
+The margin of every OTA device and of every row of the specification is
+shown at both extremes and at the crossings in the OTA document.
