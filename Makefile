@@ -26,6 +26,9 @@ all: netlists
 
 netlists: $(NETLISTS)
 
+# xschem writes the child sheets into the core's netlist.
+build/xschem/core.spice: xschem/chopper_tg.sch xschem/stage1.sch
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \

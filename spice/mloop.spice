@@ -17,7 +17,7 @@ xcaps    cip cin cfp cfn vgp vgn capbank
 xvgbias  AVDD VSS vgp vgn cfp cfn vcmi vcmo vbp rstv rstvb rstf rstfb pda pdab
 + vgbias
 xstage2  AVDD VSS o1p o1n OUTP OUTN vbp rstf rstfb pda stage2
-xcmfb    AVDD VSS FBP FBN vcmo vcmfb vbn pda cmfb_dda
+xcmfb    AVDD VSS FBP FBN vcmo vcmfb vbn pda pdab cmfb_dda
 
 * Wire loads, estimated. The nets that end on the core's ports get their
 * capacitance from the core's extraction, so only vcmi keeps an estimate.
