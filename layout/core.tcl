@@ -1,0 +1,629 @@
+# =============================================================================
+# core.tcl  Magic layout of the choppers and stage 1
+# =============================================================================
+# Run from build/layout by the Makefile. Every device is placed through the
+# kit's Magic generators as single-finger units, and the wires are painted
+# from the track plan below: S/D and body drops on metal2 into the channel
+# under each row, gate drops into the channel above it, metal3 tracks along
+# the channels and metal2 trunks on the left edge.
+
+# -----------------------------------------------------------------------------
+# Device sizes
+# -----------------------------------------------------------------------------
+# name  {type  W(total)  L  units}. A device of n units is drawn as n
+# separate fingers of W/n each, which merge back in parallel in the extracted
+# netlist. The chopper rows hold one switch of each chopper per entry.
+
+array set size {
+    MN    {nfet_01v8      2     0.15  1}
+    MP    {pfet_01v8      2     0.15  1}
+    CB    {cap_mim_m3_1   7     7     1}
+    MCH   {pfet_01v8_hvt  0.42  1     1}
+    MTR   {pfet_01v8_hvt  0.84  0.15  1}
+    MBI   {nfet_01v8      0.84  0.15  1}
+    MPG   {nfet_01v8      0.42  0.15  1}
+    MPE   {nfet_01v8      0.42  0.15  1}
+    MPU   {pfet_01v8_hvt  0.42  0.15  1}
+    MBD   {nfet_01v8      0.42  0.15  1}
+    MGC   {nfet_01v8      0.42  0.15  1}
+    MGD   {nfet_01v8      0.42  0.5   1}
+
+    MT    {pfet_01v8      16    8     8}
+    M1P   {pfet_01v8      64    1.5   8}
+    M1N   {pfet_01v8      64    1.5   8}
+    MPCP  {pfet_01v8      32    0.5   4}
+    MPCN  {pfet_01v8      32    0.5   4}
+    MSKP  {nfet_01v8      15    20    6}
+    MSKN  {nfet_01v8      15    20    6}
+    MSCP  {nfet_01v8      5     20    2}
+    MSCN  {nfet_01v8      5     20    2}
+    SNP1  {nfet_01v8      2     0.15  1}
+    SNN1  {nfet_01v8      2     0.15  1}
+    SNP2  {nfet_01v8      2     0.15  1}
+    SNN2  {nfet_01v8      2     0.15  1}
+    MCNP  {nfet_01v8      8     2     2}
+    MCNN  {nfet_01v8      8     2     2}
+    MCPP  {pfet_01v8      8     2     2}
+    MCPN  {pfet_01v8      8     2     2}
+    SPP1  {pfet_01v8      4     0.15  1}
+    SPN1  {pfet_01v8      4     0.15  1}
+    SPP2  {pfet_01v8      4     0.15  1}
+    SPN2  {pfet_01v8      4     0.15  1}
+    MSRP  {pfet_01v8      4     8     2}
+    MSRN  {pfet_01v8      4     8     2}
+    MPKP  {nfet_01v8      0.42  0.15  1}
+    MPKN  {nfet_01v8      0.42  0.15  1}
+    MRS   {nfet_01v8      1     0.15  1}
+}
+
+# -----------------------------------------------------------------------------
+# Connections
+# -----------------------------------------------------------------------------
+# Stage 1 as in its sheet, {d g s b}. The chopper switch is a template in
+# which IN, OUT, P, PB and the switch number K are replaced.
+
+array set nets {
+    MT    {tail vbp AVDD AVDD}
+    M1P   {dp vgp tail tail}
+    M1N   {dn vgn tail tail}
+    MPCP  {fp VSS dp dp}
+    MPCN  {fn VSS dn dn}
+    MSKP  {fp vbn VSS VSS}
+    MSKN  {fn vbn VSS VSS}
+    MSCP  {fp vcmfb VSS VSS}
+    MSCN  {fn vcmfb VSS VSS}
+    SNP1  {fp c1 sp VSS}
+    SNN1  {fn c1 sn VSS}
+    SNP2  {fp c2 sn VSS}
+    SNN2  {fn c2 sp VSS}
+    MCNP  {o1p vbnc sp VSS}
+    MCNN  {o1n vbnc sn VSS}
+    MCPP  {o1p vbpc qp AVDD}
+    MCPN  {o1n vbpc qn AVDD}
+    SPP1  {qp c1b up AVDD}
+    SPN1  {qn c1b un AVDD}
+    SPP2  {qn c2b up AVDD}
+    SPN2  {qp c2b un AVDD}
+    MSRP  {up vbp AVDD AVDD}
+    MSRN  {un vbp AVDD AVDD}
+    MPKP  {o1p pda VSS VSS}
+    MPKN  {o1n pda VSS VSS}
+    MRS   {o1p rstf o1n VSS}
+}
+
+array set template {
+    MN    {OUT gateK IN VSS}
+    MP    {OUT PB IN AVDD}
+    CB    {topK bottomK}
+    MCH   {AVDD gateK topK topK}
+    MTR   {topK pgateK gateK topK}
+    MBI   {bottomK gateK IN VSS}
+    MPG   {pgateK gateK bottomK VSS}
+    MPE   {pgateK P bottomK VSS}
+    MPU   {AVDD P pgateK AVDD}
+    MBD   {bottomK PB VSS VSS}
+    MGC   {gateK AVDD stackK VSS}
+    MGD   {stackK PB VSS VSS}
+}
+
+# chopper prefix, a, b, ya, yb, p1, p1b, p2, p2b
+set choppers {
+    in {INP INN cip cin ip1 ip1b ip2 ip2b}
+    fb {FBN FBP cfp cfn fp1 fp1b fp2 fp2b}
+}
+
+set ports {AVDD VSS INP INN cip cin FBP FBN cfp cfn vgp vgn o1p o1n vbp vbpc
+           vbn vbnc vcmfb ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b
+           rstf pda}
+
+# -----------------------------------------------------------------------------
+# Rules of the drawing
+# -----------------------------------------------------------------------------
+
+set pitch    0.7
+set wtrack   0.4
+set wdrop    0.2
+set wtrunk   0.3
+set welgap   1.8
+set rowgap   1.2
+
+# -----------------------------------------------------------------------------
+# Painting
+# -----------------------------------------------------------------------------
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# pads 0.26 x 0.36, upright or lying (the gate pads, which sit close above
+# the S/D stripes)
+proc via1 {x y {lying 0}} {
+    set dx [expr {$lying ? 0.18 : 0.13}]
+    set dy [expr {$lying ? 0.13 : 0.18}]
+    paint_box metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    paint_box metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    paint_box via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    paint_box metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    paint_box metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    paint_box metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# -----------------------------------------------------------------------------
+# Device units
+# -----------------------------------------------------------------------------
+# A unit is {instance type w l d g s b}, or {instance cap_mim_m3_1 w l top
+# bottom} for a capacitor. The offsets below are those of the kit's
+# single-finger generator: S/D stripes at L/2 + 0.145 from the centre, gate
+# pads and guard-ring sides at W/2 plus a margin that differs for NMOS and
+# PMOS.
+
+proc unit_family {type} {
+    if {[string match nfet* $type]} { return n }
+    if {[string match pfet* $type]} { return p }
+    return c
+}
+
+proc unit_halfwidth {unit} {
+    lassign $unit name type w l
+    if {[unit_family $type] eq "c"} { return 4.43 }
+    return [expr {$l / 2.0 + 0.8}]
+}
+
+proc unit_height {unit} {
+    lassign $unit name type w l
+    switch [unit_family $type] {
+        n { return [expr {$w + 2.1}] }
+        p { return [expr {$w + 2.19}] }
+        c { return 9.7 }
+    }
+}
+
+proc unit_body {unit} {
+    if {[unit_family [lindex $unit 1]] eq "c"} { return "" }
+    return [lindex $unit 7]
+}
+
+# drops: list of {net x y side}, side lo or hi
+proc place_unit {unit cx base orient} {
+    lassign $unit name type w l
+    set fam [unit_family $type]
+    set drops {}
+
+    if {$fam eq "c"} {
+        set cy [expr {$base + 6.0}]
+        box 0um 0um 0um 0um
+        magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        move to [on_grid [expr {$cx - ($x2 - $x1) / 2.0}]]um [on_grid [expr {$cy - ($y2 - $y1) / 2.0}]]um
+        select clear
+        lassign [lrange $unit 4 5] top bottom
+
+        # top plate down to metal2, its metal3 1.34 um clear of the plate
+        paint_box metal4 [expr {$cx - 0.6}] [expr {$cy - 3.2}] [expr {$cx + 0.6}] [expr {$cy - 5.4}]
+        via3 $cx [expr {$cy - 5.2}]
+        paint_box metal3 [expr {$cx - 0.2}] [expr {$cy - 5.0}] [expr {$cx + 0.2}] [expr {$cy - 5.9}]
+        via2 $cx [expr {$cy - 5.7}]
+        lappend drops [list $top $cx [expr {$cy - 5.7}] lo]
+
+        # bottom plate beside the top plate
+        set xb [expr {$cx + 3.35}]
+        via2 $xb [expr {$cy - 3.2}]
+        lappend drops [list $bottom $xb [expr {$cy - 3.2}] lo]
+        return $drops
+    }
+
+    lassign [lrange $unit 4 7] d g s b
+    set cy [expr {$base + [unit_height $unit] / 2.0}]
+    set ringside [expr {$orient eq "up" ? "viagb" : "viagt"}]
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 $ringside 100
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [on_grid [expr {$cx - ($x2 - $x1) / 2.0}]]um [on_grid [expr {$cy - ($y2 - $y1) / 2.0}]]um
+    select clear
+
+    set dx     [expr {$l / 2.0 + 0.145}]
+    set gate   [expr {$w / 2.0 + ($fam eq "n" ? 0.275 : 0.32)}]
+    set ring   [expr {$w / 2.0 + ($fam eq "n" ? 0.785 : 0.83)}]
+    set sign   [expr {$orient eq "up" ? 1 : -1}]
+    set sdside [expr {$orient eq "up" ? "lo" : "hi"}]
+    set gside  [expr {$orient eq "up" ? "hi" : "lo"}]
+
+    # source and drain stripes
+    via1 [expr {$cx - $dx}] $cy
+    via1 [expr {$cx + $dx}] $cy
+    lappend drops [list $s [expr {$cx - $dx}] $cy $sdside]
+    lappend drops [list $d [expr {$cx + $dx}] $cy $sdside]
+
+    # body on the guard ring, on the S/D side
+    set xb [expr {$cx - $l / 2.0 - 0.6}]
+    set yb [expr {$cy - $sign * $ring}]
+    paint_box metal1 [expr {$cx - $l / 2.0 - 0.8}] [expr {$yb - 0.115}] [expr {$xb + 0.1}] [expr {$yb + 0.115}]
+    via1 $xb $yb
+    lappend drops [list $b $xb $yb $sdside]
+
+    # both gate pads grown to the metal1 minimum area
+    set yg [expr {$cy + $sign * $gate}]
+    foreach y [list $yg [expr {$cy - $sign * $gate}]] {
+        paint_box metal1 [expr {$cx - 0.18}] [expr {$y - 0.13}] [expr {$cx + 0.18}] [expr {$y + 0.13}]
+    }
+
+    # gate, or a dummy tied to its source on metal1
+    if {[string match dummy* $name]} {
+        set xs [expr {$cx - $dx}]
+        paint_box metal1 [expr {$xs - 0.115}] $cy [expr {$xs + 0.115}] [expr {$yg - $sign * 0.115}]
+        paint_box metal1 [expr {$xs - 0.115}] [expr {$yg - 0.115}] $cx [expr {$yg + 0.115}]
+    } else {
+        via1 $cx $yg 1
+        lappend drops [list $g $cx $yg $gside]
+    }
+    return $drops
+}
+
+# -----------------------------------------------------------------------------
+# Rows and channels
+# -----------------------------------------------------------------------------
+# A row is placed from x0 to the right on a common well edge. Neighbours with
+# the same body share their guard-ring side. Other PMOS neighbours keep the
+# n-well spacing, and capacitors keep 2 um.
+
+proc row_centres {units x0} {
+    global welgap
+    set centres {}
+    set previous ""
+    set x $x0
+    foreach unit $units {
+        set half [unit_halfwidth $unit]
+        if {$previous eq ""} {
+            set x [expr {$x0 + $half}]
+        } else {
+            set last [unit_halfwidth $previous]
+            set fam [unit_family [lindex $unit 1]]
+            if {$fam eq "c"} {
+                set x [expr {$x + $last + 2.0 + $half}]
+            } elseif {$fam eq [unit_family [lindex $previous 1]] && [unit_body $unit] eq [unit_body $previous]} {
+                # a shared ring side only where the ring contacts line up
+                if {[lindex $unit 2] == [lindex $previous 2]} {
+                    set x [expr {$x + $last + $half - 0.17}]
+                } else {
+                    set x [expr {$x + $last + $half + 0.4}]
+                }
+            } else {
+                set x [expr {$x + $last + $welgap + $half}]
+            }
+        }
+        lappend centres $x
+        set previous $unit
+    }
+    return $centres
+}
+
+# n-wells of one body that do not share a ring side are joined
+proc merge_wells {units centres base} {
+    foreach left [lrange $units 0 end-1] right [lrange $units 1 end] \
+            xl [lrange $centres 0 end-1] xr [lrange $centres 1 end] {
+        if {[unit_family [lindex $left 1]] ne "p" || [unit_family [lindex $right 1]] ne "p"} { continue }
+        if {[unit_body $left] ne [unit_body $right]} { continue }
+        set x1 [expr {$xl + [lindex $left 3] / 2.0 + 0.9}]
+        set x2 [expr {$xr - [lindex $right 3] / 2.0 - 0.9}]
+        set high [expr {min([unit_height $left], [unit_height $right])}]
+        paint_box nwell $x1 $base $x2 [expr {$base + $high}]
+    }
+}
+
+proc row_height {units} {
+    set high 0
+    foreach unit $units { set high [expr {max($high, [unit_height $unit])}] }
+    return $high
+}
+
+# nets of a channel in order of first use
+proc channel_nets {units side orient} {
+    set result {}
+    foreach unit $units {
+        lassign $unit name type
+        if {[unit_family $type] eq "c"} {
+            set used [expr {$side eq "lo" ? [lrange $unit 4 5] : {}}]
+        } else {
+            lassign [lrange $unit 4 7] d g s b
+            set sdside [expr {$orient eq "up" ? "lo" : "hi"}]
+            if {$side eq $sdside} {
+                set used [list $s $d $b]
+            } elseif {[string match dummy* $name]} {
+                set used {}
+            } else {
+                set used [list $g]
+            }
+        }
+        foreach net $used {
+            if {[lsearch -exact $result $net] < 0} { lappend result $net }
+        }
+    }
+    return $result
+}
+
+# tracks: array of net -> list of {y xmin xmax}
+proc draw_channel {netlist ybase drops side} {
+    global pitch wdrop tracks
+    set index 0
+    foreach net $netlist {
+        set y [expr {$ybase + 0.6 + $index * $pitch}]
+        set xs {}
+        foreach drop $drops {
+            lassign $drop dnet x y0 dside
+            if {$dnet ne $net || $dside ne $side} { continue }
+            paint_box metal2 [expr {$x - $wdrop / 2}] $y0 [expr {$x + $wdrop / 2}] $y
+            via2 $x $y
+            lappend xs $x
+        }
+        set xs [lsort -real $xs]
+
+        # close pads of one net are bridged, or they would break the spacing
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {$right - $left < 0.6} {
+                paint_box metal2 $left [expr {$y - 0.185}] $right [expr {$y + 0.185}]
+            }
+        }
+        set xmin [lindex $xs 0]
+        set xmax [lindex $xs end]
+        lappend tracks($net) [list $y $xmin $xmax]
+        incr index
+    }
+    return [expr {$ybase + 0.6 + $index * $pitch + 0.4}]
+}
+
+proc draw_row {units x0 y0 {orient up}} {
+    set lo [channel_nets $units lo $orient]
+    set hi [channel_nets $units hi $orient]
+    set base [expr {$y0 + 0.6 + [llength $lo] * 0.7 + 0.6}]
+    set drops {}
+    set centres [row_centres $units $x0]
+    foreach unit $units centre $centres {
+        lappend drops {*}[place_unit $unit $centre $base $orient]
+    }
+    merge_wells $units $centres $base
+    draw_channel $lo $y0 $drops lo
+    set top [expr {$base + [row_height $units] + 0.6}]
+    return [draw_channel $hi $top $drops hi]
+}
+
+# -----------------------------------------------------------------------------
+# Unit lists
+# -----------------------------------------------------------------------------
+
+# units of a stage-1 device in order, named NAME_i
+proc units_of {device} {
+    global size nets
+    lassign $size($device) type w l count
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [list ${device}_$i $type [expr {double($w) / $count}] $l {*}$nets($device)]
+    }
+    return $result
+}
+
+# a row from a pattern of device names, each taking its next unit
+proc pattern_units {names} {
+    global taken
+    set result {}
+    foreach device $names {
+        if {![info exists taken($device)]} { set taken($device) 0 }
+        set units [units_of $device]
+        set index $taken($device)
+        if {$index >= [llength $units]} {
+            error "pattern uses more units of $device than it has"
+        }
+        lappend result [lindex $units $index]
+        incr taken($device)
+    }
+    return $result
+}
+
+proc pair_dummy {name} {
+    global size
+    lassign $size(M1P) type w l count
+    return [list $name $type [expr {double($w) / $count}] $l tail tail tail tail]
+}
+
+# one switch of a chopper, mirrored by reversing the list
+proc switch_units {prefix k in out p pb devices} {
+    global size template
+    set result {}
+    foreach device $devices {
+        lassign $size($device) type w l
+        set terminal {}
+        foreach net $template($device) {
+            set net [string map [list gateK ${prefix}gate$k topK ${prefix}top$k \
+                bottomK ${prefix}bottom$k pgateK ${prefix}pgate$k stackK ${prefix}stack$k] $net]
+            set net [string map [list IN $in OUT $out PB $pb] $net]
+            if {$net eq "P"} { set net $p }
+            lappend terminal $net
+        }
+        lappend result [list ${prefix}_${device}$k $type $w $l {*}$terminal]
+    }
+    return $result
+}
+
+# switches 3, 1 | 2, 4 so that each pair sits mirrored about the centre
+proc chopper_row {prefix pins devices} {
+    lassign $pins a b ya yb p1 p1b p2 p2b
+    set one   [switch_units $prefix 1 $a $ya $p1 $p1b $devices]
+    set two   [switch_units $prefix 2 $b $yb $p1 $p1b $devices]
+    set three [switch_units $prefix 3 $a $yb $p2 $p2b $devices]
+    set four  [switch_units $prefix 4 $b $ya $p2 $p2b $devices]
+    return [concat $three $one [lreverse $two] [lreverse $four]]
+}
+
+# -----------------------------------------------------------------------------
+# Input pair
+# -----------------------------------------------------------------------------
+# ABBA in two rows with a dummy at each end, all in one n-well on tail. The
+# gates of both rows drop into one channel between them: the lower row uses
+# the lower vgp and vgn tracks, the upper row the upper ones, and VSS tracks
+# sit at both edges and between the two sets. The vgp tracks are joined on
+# the left and the vgn tracks on the right, so the two nets mirror each other.
+
+proc input_pair {x0 y0} {
+    global tracks pitch wdrop wtrunk
+    set lower [concat [list [pair_dummy dummy_0]] \
+        [pattern_units {M1N M1P M1P M1N M1N M1P M1P M1N}] [list [pair_dummy dummy_1]]]
+    set upper [concat [list [pair_dummy dummy_2]] \
+        [pattern_units {M1P M1N M1N M1P M1P M1N M1N M1P}] [list [pair_dummy dummy_3]]]
+
+    # lower row, gates up
+    set lo [channel_nets $lower lo up]
+    set base [expr {$y0 + 0.6 + [llength $lo] * $pitch + 0.6}]
+    set drops {}
+    set centres [row_centres $lower $x0]
+    foreach unit $lower centre $centres {
+        lappend drops {*}[place_unit $unit $centre $base up]
+    }
+    draw_channel $lo $y0 $drops lo
+
+    # gate channel
+    set gates {VSS vgp vgn VSS vgp vgn VSS}
+    set ybase [expr {$base + [row_height $lower] + 0.6}]
+    set ygate {}
+    foreach net $gates {
+        lappend ygate [expr {$ybase + 0.6 + [llength $ygate] * $pitch}]
+    }
+    set ubase [expr {[lindex $ygate end] + 0.4 + 0.6}]
+    foreach unit $upper centre $centres {
+        lappend drops {*}[place_unit $unit $centre $ubase down]
+    }
+    set xleft  [expr {$x0 - 0.8}]
+    set xright [expr {[lindex $centres end] + [unit_halfwidth [lindex $upper end]] + 0.8}]
+    foreach drop $drops {
+        lassign $drop net x y side
+        if {$net ne "vgp" && $net ne "vgn"} { continue }
+        set lowerrow [expr {$y < [lindex $ygate 0]}]
+        set slot [expr {($net eq "vgp" ? 1 : 2) + ($lowerrow ? 0 : 3)}]
+        set y1 [lindex $ygate $slot]
+        paint_box metal2 [expr {$x - $wdrop / 2}] $y [expr {$x + $wdrop / 2}] $y1
+        via2 $x $y1
+    }
+    foreach slot {1 4} {
+        set y [lindex $ygate $slot]
+        paint_box metal3 [expr {$xleft - 0.2}] [expr {$y - 0.2}] [expr {$xright - 1.0}] [expr {$y + 0.2}]
+        via2 $xleft $y
+    }
+    foreach slot {2 5} {
+        set y [lindex $ygate $slot]
+        paint_box metal3 [expr {$x0 + 1.0}] [expr {$y - 0.2}] [expr {$xright + 0.2}] [expr {$y + 0.2}]
+        via2 $xright $y
+    }
+    paint_box metal2 [expr {$xleft - $wtrunk / 2}] [lindex $ygate 1] [expr {$xleft + $wtrunk / 2}] [lindex $ygate 4]
+    paint_box metal2 [expr {$xright - $wtrunk / 2}] [lindex $ygate 2] [expr {$xright + $wtrunk / 2}] [lindex $ygate 5]
+    port_label vgp metal2 $xleft [expr {([lindex $ygate 1] + [lindex $ygate 4]) / 2}]
+    port_label vgn metal2 $xright [expr {([lindex $ygate 2] + [lindex $ygate 5]) / 2}]
+    foreach slot {0 3 6} {
+        lappend tracks(VSS) [list [lindex $ygate $slot] [expr {$x0 + 1.0}] [expr {$xright - 1.0}]]
+    }
+
+    # upper row, S/D above
+    set hi [channel_nets $upper hi down]
+    set top [expr {$ubase + [row_height $upper] + 0.6}]
+    return [draw_channel $hi $top $drops hi]
+}
+
+# -----------------------------------------------------------------------------
+# Trunks and ports
+# -----------------------------------------------------------------------------
+# Every net on more than one track gets a metal2 trunk left of the rows, and
+# its tracks run out to it. A port is labelled on its trunk, or on its one
+# track.
+
+proc port_label {net layer x y} {
+    box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
+        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $net c $layer
+    port make
+}
+
+proc draw_trunks {xstart} {
+    global tracks ports pitch wtrack wtrunk
+    set column 0
+    foreach net [lsort [array names tracks]] {
+        set list $tracks($net)
+        if {[llength $list] > 1} {
+            set x [expr {$xstart - $column * $pitch}]
+            incr column
+            set ylow 1e9
+            set yhigh -1e9
+            foreach track $list {
+                lassign $track y xmin xmax
+                paint_box metal3 [expr {$x - 0.2}] [expr {$y - $wtrack / 2}] [expr {$xmax + 0.2}] [expr {$y + $wtrack / 2}]
+                via2 $x $y
+                set ylow [expr {min($ylow, $y)}]
+                set yhigh [expr {max($yhigh, $y)}]
+            }
+            paint_box metal2 [expr {$x - $wtrunk / 2}] $ylow [expr {$x + $wtrunk / 2}] $yhigh
+            if {[lsearch -exact $ports $net] >= 0} {
+                port_label $net metal2 $x [expr {($ylow + $yhigh) / 2}]
+            }
+        } else {
+            lassign [lindex $list 0] y xmin xmax
+            set xmax [expr {max($xmax, $xmin + 0.6)}]
+            paint_box metal3 [expr {$xmin - 0.2}] [expr {$y - $wtrack / 2}] [expr {$xmax + 0.2}] [expr {$y + $wtrack / 2}]
+            if {[lsearch -exact $ports $net] >= 0} {
+                port_label $net metal3 $xmin $y
+            }
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Floor plan
+# -----------------------------------------------------------------------------
+# From the bottom: the input pair, the PMOS cascodes, the tail, the PMOS
+# sources and switches, the NMOS cascodes and switches, the sinks, then the
+# input chopper and the feedback chopper. The virtual grounds stay inside the
+# pair, below every clocked row.
+
+drc off
+snap internal
+units microns
+load core
+
+set x0 0.0
+set y  0.0
+set y [input_pair $x0 $y]
+set y [draw_row [pattern_units {MPCP MPCN MPCP MPCN MPCN MPCP MPCN MPCP}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MT MT MT MT MT MT MT MT}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MSRP MSRN MSRN MSRP MCPP MCPN MCPN MCPP SPP1 SPN1 SPN2 SPP2}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MCNP MCNN MCNN MCNP SNP1 SNN1 SNN2 SNP2 MPKP MRS MPKN}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MSKP MSKN MSKN MSKP MSKP MSKN MSCP MSCN}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MSKN MSKP MSKP MSKN MSKN MSKP MSCN MSCP}] $x0 [expr {$y + $rowgap}]]
+
+foreach {prefix pins} $choppers {
+    set y [draw_row [chopper_row $prefix $pins {MN MBI MPG MPE MBD MGC MGD}] $x0 [expr {$y + $rowgap}]]
+    set y [draw_row [chopper_row $prefix $pins {MP MPU MCH MTR}] $x0 [expr {$y + $rowgap}]]
+    set y [draw_row [chopper_row $prefix $pins {CB}] $x0 [expr {$y + $rowgap}]]
+}
+
+draw_trunks [expr {$x0 - 2.0}]
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+select top cell
+puts "core: [box values] um"
+gds write core
+quit -noprompt
