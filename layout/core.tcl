@@ -487,7 +487,8 @@ proc input_pair {x0 y0} {
         [pattern_units {M1P M1N M1N M1P M1P M1N M1N M1P}] [list [pair_dummy dummy_3]]]
 
     # lower row, gates up
-    set lo [channel_nets $lower lo up]
+    # S/D tracks mirror those of the upper row, with dp and dn exchanged
+    set lo {dp dn tail}
     set base [expr {$y0 + 0.6 + [llength $lo] * $pitch + 0.6}]
     set drops {}
     set centres [row_centres $lower $x0]
@@ -525,7 +526,7 @@ proc input_pair {x0 y0} {
     }
     foreach slot {2 5} {
         set y [lindex $ygate $slot]
-        paint_box metal3 [expr {$x0 + 1.0}] [expr {$y - 0.2}] [expr {$xright + 0.2}] [expr {$y + 0.2}]
+        paint_box metal3 [expr {$xleft + 1.0}] [expr {$y - 0.2}] [expr {$xright + 0.2}] [expr {$y + 0.2}]
         via2 $xright $y
     }
     paint_box metal2 [expr {$xleft - $wtrunk / 2}] [lindex $ygate 1] [expr {$xleft + $wtrunk / 2}] [lindex $ygate 4]
@@ -533,11 +534,11 @@ proc input_pair {x0 y0} {
     port_label vgp metal2 $xleft [expr {([lindex $ygate 1] + [lindex $ygate 4]) / 2}]
     port_label vgn metal2 $xright [expr {([lindex $ygate 2] + [lindex $ygate 5]) / 2}]
     foreach slot {0 3 6} {
-        lappend tracks(VSS) [list [lindex $ygate $slot] [expr {$x0 + 1.0}] [expr {$xright - 1.0}]]
+        lappend tracks(VSS) [list [lindex $ygate $slot] [expr {$xleft + 1.0}] [expr {$xright - 1.0}]]
     }
 
     # upper row, S/D above
-    set hi [channel_nets $upper hi down]
+    set hi {tail dp dn}
     set top [expr {$ubase + [row_height $upper] + 0.6}]
     return [draw_channel $hi $top $drops hi]
 }

@@ -5,7 +5,7 @@
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 
-.PHONY: layout
+.PHONY: layout coupling
 
 all: layout
 
@@ -25,3 +25,12 @@ $(LAYOUT_DIR)/core.gds: layout/core.tcl
 	  { cat magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(LAYOUT_DIR)/magic.log; echo "magic wrote no GDS"; exit 1; }
 	@grep '^core:' $(LAYOUT_DIR)/magic.log
+
+# -----------------------------------------------------------------------------
+# Clock and output coupling to the virtual grounds
+# -----------------------------------------------------------------------------
+# signoff writes the flat extracted netlist that its own checks simulate.
+
+coupling: $(LAYOUT_DIR)/core.gds build/xschem/core.spice venv
+	signoff extract signoff/core.toml core
+	python3 tools/coupling.py build/extracted/core.spice

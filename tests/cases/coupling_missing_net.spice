@@ -1,0 +1,20 @@
+* core coupling case, capacitors of known value
+.subckt core AVDD VSS vgp vgn ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b FBP FBN
+X0 ip1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 ip1b VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 ip2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X3 ip2b VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X4 fp1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X5 fp1b VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X6 fp2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X7 fp2b VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X8 c1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X9 c1b VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X10 c2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X11 c2b VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X13 FBP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X14 FBN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X90 vgp VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X91 vgn VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw0 ip1 vgp 0.5f
+.ends core
