@@ -166,8 +166,9 @@ proc via3 {x y} {
 # -----------------------------------------------------------------------------
 # Device units
 # -----------------------------------------------------------------------------
-# A unit is {instance type w l d g s b}, or {instance cap_mim_m3_1 w l top
-# bottom} for a capacitor. The offsets below are those of the kit's
+# A unit is {instance type w l d g s b ?orientation?}, or {instance
+# cap_mim_m3_1 w l top bottom} for a capacitor. An orientation of its own
+# (up: gate above, down: gate below) overrides that of the row. The offsets below are those of the kit's
 # single-finger generator: S/D stripes at L/2 + 0.145 from the centre, gate
 # pads and guard-ring sides at W/2 plus a margin that differs for NMOS and
 # PMOS.
@@ -201,6 +202,7 @@ proc unit_body {unit} {
 # drops: list of {net x y side}, side lo or hi
 proc place_unit {unit cx base orient} {
     lassign $unit name type w l
+    if {[llength $unit] > 8} { set orient [lindex $unit 8] }
     set fam [unit_family $type]
     set drops {}
 
@@ -314,14 +316,21 @@ proc row_centres {units x0} {
     return $centres
 }
 
+proc row_width {units} {
+    set centres [row_centres $units 0.0]
+    return [expr {[lindex $centres end] + [unit_halfwidth [lindex $units end]]}]
+}
+
 # n-wells of one body that do not share a ring side are joined
 proc merge_wells {units centres base} {
+    global welgap
     foreach left [lrange $units 0 end-1] right [lrange $units 1 end] \
             xl [lrange $centres 0 end-1] xr [lrange $centres 1 end] {
         if {[unit_family [lindex $left 1]] ne "p" || [unit_family [lindex $right 1]] ne "p"} { continue }
         if {[unit_body $left] ne [unit_body $right]} { continue }
         set x1 [expr {$xl + [lindex $left 3] / 2.0 + 0.9}]
         set x2 [expr {$xr - [lindex $right 3] / 2.0 - 0.9}]
+        if {$x2 - $x1 > $welgap} { continue }
         set high [expr {min([unit_height $left], [unit_height $right])}]
         paint_box nwell $x1 $base $x2 [expr {$base + $high}]
     }
@@ -333,37 +342,79 @@ proc row_height {units} {
     return $high
 }
 
-# nets of a channel in order of first use
-proc channel_nets {units side orient} {
-    set result {}
-    foreach unit $units {
-        lassign $unit name type
-        if {[unit_family $type] eq "c"} {
-            set used [expr {$side eq "lo" ? [lrange $unit 4 5] : {}}]
-        } else {
-            lassign [lrange $unit 4 7] d g s b
-            set sdside [expr {$orient eq "up" ? "lo" : "hi"}]
-            if {$side eq $sdside} {
-                set used [list $s $d $b]
-            } elseif {[string match dummy* $name]} {
-                set used {}
-            } else {
-                set used [list $g]
-            }
-        }
-        foreach net $used {
-            if {[lsearch -exact $result $net] < 0} { lappend result $net }
-        }
+# drops of a unit before it is placed, {net x side}, in the order of
+# place_unit
+proc unit_terminals {unit cx orient} {
+    lassign $unit name type w l
+    if {[llength $unit] > 8} { set orient [lindex $unit 8] }
+    if {[unit_family $type] eq "c"} {
+        lassign [lrange $unit 4 5] top bottom
+        return [list [list $top $cx lo] [list $bottom [expr {$cx + 3.35}] lo]]
     }
+    lassign [lrange $unit 4 7] d g s b
+    set dx [expr {$l / 2.0 + 0.145}]
+    set sdside [expr {$orient eq "up" ? "lo" : "hi"}]
+    set gside  [expr {$orient eq "up" ? "hi" : "lo"}]
+    set result [list [list $s [expr {$cx - $dx}] $sdside] [list $d [expr {$cx + $dx}] $sdside] \
+                     [list $b [expr {$cx - $l / 2.0 - 0.6}] $sdside]]
+    if {![string match dummy* $name]} { lappend result [list $g $cx $gside] }
     return $result
 }
 
+# Track of every net in a channel. A net runs from its drops to its trunk,
+# and to the far left where the trunk is not local yet, so nets whose spans
+# stay 1 um apart share a track. A given order puts each net on its own track.
+proc pack_channel {terminals side {order {}}} {
+    global localtrunk
+    set nets {}
+    foreach terminal $terminals {
+        lassign $terminal net x tside
+        if {$tside ne $side} { continue }
+        if {![info exists low($net)]} {
+            lappend nets $net
+            set low($net) $x
+            set high($net) $x
+        }
+        set low($net) [expr {min($low($net), $x)}]
+        set high($net) [expr {max($high($net), $x)}]
+    }
+    set assignment {}
+    if {[llength $order] > 0} {
+        foreach net $nets {
+            if {[lsearch -exact $order $net] < 0} { error "net $net has no track in $order" }
+        }
+        set index 0
+        foreach net $order { dict set assignment $net $index; incr index }
+        return [list $assignment $index]
+    }
+    set spans {}
+    foreach net $nets {
+        if {[info exists localtrunk($net)]} {
+            set left  [expr {min($low($net), $localtrunk($net))}]
+            set right [expr {max($high($net), $localtrunk($net))}]
+        } else {
+            set left  -1e9
+            set right $high($net)
+        }
+        lappend spans [list $net $left $right]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] + 1.0 > $left} { incr index }
+        if {$index == [llength $ends]} { lappend ends $right } else { lset ends $index $right }
+        dict set assignment $net $index
+    }
+    return [list $assignment [llength $ends]]
+}
+
 # tracks: array of net -> list of {y xmin xmax}
-proc draw_channel {netlist ybase drops side} {
+proc draw_channel {packing ybase drops side} {
     global pitch wdrop tracks
-    set index 0
-    foreach net $netlist {
-        set y [expr {$ybase + 0.6 + $index * $pitch}]
+    lassign $packing assignment count
+    foreach net [dict keys $assignment] {
+        set y [expr {$ybase + 0.6 + [dict get $assignment $net] * $pitch}]
         set xs {}
         foreach drop $drops {
             lassign $drop dnet x y0 dside
@@ -372,6 +423,7 @@ proc draw_channel {netlist ybase drops side} {
             via2 $x $y
             lappend xs $x
         }
+        if {[llength $xs] == 0} { continue }
         set xs [lsort -real $xs]
 
         # close pads of one net are bridged, or they would break the spacing
@@ -380,27 +432,52 @@ proc draw_channel {netlist ybase drops side} {
                 paint_box metal2 $left [expr {$y - 0.185}] $right [expr {$y + 0.185}]
             }
         }
-        set xmin [lindex $xs 0]
-        set xmax [lindex $xs end]
-        lappend tracks($net) [list $y $xmin $xmax]
-        incr index
+        lappend tracks($net) [list $y [lindex $xs 0] [lindex $xs end]]
     }
-    return [expr {$ybase + 0.6 + $index * $pitch + 0.4}]
+    return [expr {$ybase + 0.6 + $count * $pitch + 0.4}]
 }
 
-proc draw_row {units x0 y0 {orient up}} {
-    set lo [channel_nets $units lo $orient]
-    set hi [channel_nets $units hi $orient]
-    set base [expr {$y0 + 0.6 + [llength $lo] * 0.7 + 0.6}]
+# places {unit centre} pairs on one well edge above their S/D channel
+proc place_row {placed base orient} {
     set drops {}
-    set centres [row_centres $units $x0]
-    foreach unit $units centre $centres {
-        lappend drops {*}[place_unit $unit $centre $base $orient]
+    foreach item $placed {
+        lassign $item unit centre
+        set dropped [place_unit $unit $centre $base $orient]
+        foreach drop $dropped terminal [unit_terminals $unit $centre $orient] {
+            if {[lindex $drop 1] != [lindex $terminal 1]} { error "drop offsets of [lindex $unit 0] disagree" }
+        }
+        lappend drops {*}$dropped
     }
+    return $drops
+}
+
+proc draw_placed_row {placed y0 orient {orders {}}} {
+    global pitch
+    set terminals {}
+    set units {}
+    set centres {}
+    foreach item $placed {
+        lassign $item unit centre
+        lappend terminals {*}[unit_terminals $unit $centre $orient]
+        lappend units $unit
+        lappend centres $centre
+    }
+    set order_lo [expr {[dict exists $orders lo] ? [dict get $orders lo] : {}}]
+    set order_hi [expr {[dict exists $orders hi] ? [dict get $orders hi] : {}}]
+    set lo [pack_channel $terminals lo $order_lo]
+    set hi [pack_channel $terminals hi $order_hi]
+    set base [expr {$y0 + 0.6 + [lindex $lo 1] * $pitch + 0.6}]
+    set drops [place_row $placed $base $orient]
     merge_wells $units $centres $base
     draw_channel $lo $y0 $drops lo
     set top [expr {$base + [row_height $units] + 0.6}]
     return [draw_channel $hi $top $drops hi]
+}
+
+proc draw_row {units x0 y0 {orient up}} {
+    set placed {}
+    foreach unit $units centre [row_centres $units $x0] { lappend placed [list $unit $centre] }
+    return [draw_placed_row $placed $y0 $orient]
 }
 
 # -----------------------------------------------------------------------------
@@ -445,7 +522,8 @@ proc pair_dummy {name} {
 proc switch_units {prefix k in out p pb devices} {
     global size template
     set result {}
-    foreach device $devices {
+    foreach entry $devices {
+        lassign [split $entry /] device orientation
         lassign $size($device) type w l
         set terminal {}
         foreach net $template($device) {
@@ -455,19 +533,79 @@ proc switch_units {prefix k in out p pb devices} {
             if {$net eq "P"} { set net $p }
             lappend terminal $net
         }
-        lappend result [list ${prefix}_${device}$k $type $w $l {*}$terminal]
+        set unit [list ${prefix}_${device}$k $type $w $l {*}$terminal]
+        if {$orientation ne ""} { lappend unit $orientation }
+        lappend result $unit
     }
     return $result
 }
 
-# switches 3, 1 | 2, 4 so that each pair sits mirrored about the centre
-proc chopper_row {prefix pins devices} {
+# -----------------------------------------------------------------------------
+# Chopper
+# -----------------------------------------------------------------------------
+# Each switch is a tile of its NMOS, its PMOS and its boost capacitor, with
+# the metal2 trunks of its own nodes in the tile margin, so that the boosted
+# gate stays short. Tiles run 3, 1 | 2, 4, and 2 and 4 are mirror images of
+# 1 and 3 about the centre.
+
+# MGC and MCH face the other way, so that the boosted gate meets only the
+# two channels between the NMOS and the PMOS rows.
+set chopper_rows {
+    {MGC/down MN MBI MPG MPE MBD MGD/down}
+    {MCH/down MTR MPU MP}
+    {CB}
+}
+set margin 3.8
+
+proc chopper_block {prefix pins x0 y0} {
+    global chopper_rows margin localtrunk rowgap
     lassign $pins a b ya yb p1 p1b p2 p2b
-    set one   [switch_units $prefix 1 $a $ya $p1 $p1b $devices]
-    set two   [switch_units $prefix 2 $b $yb $p1 $p1b $devices]
-    set three [switch_units $prefix 3 $a $yb $p2 $p2b $devices]
-    set four  [switch_units $prefix 4 $b $ya $p2 $p2b $devices]
-    return [concat $three $one [lreverse $two] [lreverse $four]]
+    set tiles [list \
+        [list 3 $a $yb $p2 $p2b 0] [list 1 $a $ya $p1 $p1b 0] \
+        [list 2 $b $yb $p1 $p1b 1] [list 4 $b $ya $p2 $p2b 1]]
+
+    # tile width from its widest row
+    set widest 0
+    foreach devices $chopper_rows {
+        set widest [expr {max($widest, [row_width [switch_units $prefix 1 a y p pb $devices]])}]
+    }
+    set tile [expr {$widest + $margin + 1.0}]
+
+    set placed {}
+    foreach devices $chopper_rows { lappend placed {} }
+    set left $x0
+    foreach item $tiles {
+        lassign $item k in out p pb mirrored
+        # the gate trunk lies outermost, beside the top plate, the one
+        # neighbour whose swing helps the boost instead of loading it
+        set roles {gate top pgate bottom}
+        foreach role $roles index {0 1 2 3} {
+            set offset [expr {0.5 + $index * 0.7}]
+            set localtrunk(${prefix}$role$k) [expr {$mirrored ? $left + $tile - $offset : $left + $offset}]
+        }
+        set row 0
+        foreach devices $chopper_rows {
+            set units [switch_units $prefix $k $in $out $p $pb $devices]
+            if {$mirrored} {
+                set units [lreverse $units]
+                set start [expr {$left + $tile - $margin - [row_width $units]}]
+            } else {
+                set start [expr {$left + $margin}]
+            }
+            set list [lindex $placed $row]
+            foreach unit $units centre [row_centres $units $start] { lappend list [list $unit $centre] }
+            lset placed $row $list
+            incr row
+        }
+        set left [expr {$left + $tile}]
+    }
+
+    set y $y0
+    foreach row $placed {
+        set y [draw_placed_row $row $y up]
+        set y [expr {$y + $rowgap}]
+    }
+    return [expr {$y - $rowgap}]
 }
 
 # -----------------------------------------------------------------------------
@@ -486,15 +624,18 @@ proc input_pair {x0 y0} {
     set upper [concat [list [pair_dummy dummy_2]] \
         [pattern_units {M1P M1N M1N M1P M1P M1N M1N M1P}] [list [pair_dummy dummy_3]]]
 
-    # lower row, gates up
-    # S/D tracks mirror those of the upper row, with dp and dn exchanged
-    set lo {dp dn tail}
-    set base [expr {$y0 + 0.6 + [llength $lo] * $pitch + 0.6}]
-    set drops {}
+    # lower row, gates up, its S/D tracks mirroring those of the upper row
+    # with dp and dn exchanged
     set centres [row_centres $lower $x0]
-    foreach unit $lower centre $centres {
-        lappend drops {*}[place_unit $unit $centre $base up]
+    set placed_lower {}
+    set placed_upper {}
+    foreach unit $lower other $upper centre $centres {
+        lappend placed_lower [list $unit $centre]
+        lappend placed_upper [list $other $centre]
     }
+    set lo [pack_channel {} lo {dp dn tail}]
+    set base [expr {$y0 + 0.6 + [lindex $lo 1] * $pitch + 0.6}]
+    set drops [place_row $placed_lower $base up]
     draw_channel $lo $y0 $drops lo
 
     # gate channel
@@ -505,9 +646,7 @@ proc input_pair {x0 y0} {
         lappend ygate [expr {$ybase + 0.6 + [llength $ygate] * $pitch}]
     }
     set ubase [expr {[lindex $ygate end] + 0.4 + 0.6}]
-    foreach unit $upper centre $centres {
-        lappend drops {*}[place_unit $unit $centre $ubase down]
-    }
+    lappend drops {*}[place_row $placed_upper $ubase down]
     set xleft  [expr {$x0 - 0.8}]
     set xright [expr {[lindex $centres end] + [unit_halfwidth [lindex $upper end]] + 0.8}]
     foreach drop $drops {
@@ -538,7 +677,7 @@ proc input_pair {x0 y0} {
     }
 
     # upper row, S/D above
-    set hi {tail dp dn}
+    set hi [pack_channel {} hi {tail dp dn}]
     set top [expr {$ubase + [row_height $upper] + 0.6}]
     return [draw_channel $hi $top $drops hi]
 }
@@ -558,18 +697,23 @@ proc port_label {net layer x y} {
 }
 
 proc draw_trunks {xstart} {
-    global tracks ports pitch wtrack wtrunk
+    global tracks ports pitch wtrack wtrunk localtrunk
     set column 0
     foreach net [lsort [array names tracks]] {
         set list $tracks($net)
         if {[llength $list] > 1} {
-            set x [expr {$xstart - $column * $pitch}]
-            incr column
+            if {[info exists localtrunk($net)]} {
+                set x $localtrunk($net)
+            } else {
+                set x [expr {$xstart - $column * $pitch}]
+                incr column
+            }
             set ylow 1e9
             set yhigh -1e9
             foreach track $list {
                 lassign $track y xmin xmax
-                paint_box metal3 [expr {$x - 0.2}] [expr {$y - $wtrack / 2}] [expr {$xmax + 0.2}] [expr {$y + $wtrack / 2}]
+                paint_box metal3 [expr {min($x, $xmin) - 0.2}] [expr {$y - $wtrack / 2}] \
+                    [expr {max($x, $xmax) + 0.2}] [expr {$y + $wtrack / 2}]
                 via2 $x $y
                 set ylow [expr {min($ylow, $y)}]
                 set yhigh [expr {max($yhigh, $y)}]
@@ -609,13 +753,13 @@ set y [draw_row [pattern_units {MPCP MPCN MPCP MPCN MPCN MPCP MPCN MPCP}] $x0 [e
 set y [draw_row [pattern_units {MT MT MT MT MT MT MT MT}] $x0 [expr {$y + $rowgap}]]
 set y [draw_row [pattern_units {MSRP MSRN MSRN MSRP MCPP MCPN MCPN MCPP SPP1 SPN1 SPN2 SPP2}] $x0 [expr {$y + $rowgap}]]
 set y [draw_row [pattern_units {MCNP MCNN MCNN MCNP SNP1 SNN1 SNN2 SNP2 MPKP MRS MPKN}] $x0 [expr {$y + $rowgap}]]
-set y [draw_row [pattern_units {MSKP MSKN MSKN MSKP MSKP MSKN MSCP MSCN}] $x0 [expr {$y + $rowgap}]]
-set y [draw_row [pattern_units {MSKN MSKP MSKP MSKN MSKN MSKP MSCN MSCP}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MSKP MSKN MSKN MSKP}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MSKN MSKP MSKP MSKN}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MSKP MSKN MSKN MSKP}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MSCN MSCP MSCP MSCN}] $x0 [expr {$y + $rowgap}]]
 
 foreach {prefix pins} $choppers {
-    set y [draw_row [chopper_row $prefix $pins {MN MBI MPG MPE MBD MGC MGD}] $x0 [expr {$y + $rowgap}]]
-    set y [draw_row [chopper_row $prefix $pins {MP MPU MCH MTR}] $x0 [expr {$y + $rowgap}]]
-    set y [draw_row [chopper_row $prefix $pins {CB}] $x0 [expr {$y + $rowgap}]]
+    set y [chopper_block $prefix $pins $x0 [expr {$y + $rowgap}]]
 }
 
 draw_trunks [expr {$x0 - 2.0}]
