@@ -1,0 +1,174 @@
+# core
+
+## 1. Design
+
+The core is the drawn cell of mirrorchop. It contains the input chopper
+(xchopin), the feedback chopper (xchopfb) and stage 1 (xstage1), connected as
+in xschem/core.sch, which is also the LVS reference. The cell is drawn in Magic by layout/core.tcl, which places every
+device through the kit's Magic generators and paints the wires. `make layout`
+runs it and writes build/layout/core.gds.
+
+Every device is drawn as single-finger units of the schematic's W/nf, which
+the extraction merges back in parallel. The units sit in rows on a common
+well edge. Neighbours with the same body and the same width share a guard
+ring side, and other neighbours keep their own rings. Source, drain and body
+drop on metal2 into a channel below the row and the gate drops into a channel
+above it (a unit turned over does the reverse). Each channel holds metal3
+tracks, and nets whose spans do not overlap share a track. A net on more than
+one track gets a metal2 trunk. The trunks of stage 1 and of the global
+chopper nets are placed left of the rows, and the internal nodes of each
+chopper switch have their own trunks in the margin of that switch.
+
+The floor plan is given in the following table, from the bottom of the cell.
+
+| Rows           | Devices                                   | Arrangement                                   |
+|----------------|-------------------------------------------|-----------------------------------------------|
+| input pair     | M1P, M1N (8 units each), 4 dummies        | ABBA in two rows, one dummy at each row end, one n-well on tail |
+| PMOS cascodes  | MPCP, MPCN (4 units each)                 | P N P N N P N P, one n-well per unit (body dp or dn) |
+| tail           | MT (8 units)                              | one row                                       |
+| PMOS sources   | MSRP, MSRN, MCPP, MCPN, SPP1 to SPN2      | P N N P for each pair, then the four switches |
+| NMOS cascodes  | MCNP, MCNN, SNP1 to SNN2, MPKP, MRS, MPKN | P N N P, then the four switches               |
+| sinks          | MSKP, MSKN (6 units each), MSCP, MSCN (2 each) | P N N P, N P P N, P N N P, then the split sinks N P P N |
+| input chopper  | 4 switches of chopper_tg                  | tiles 3, 1, 2, 4, with 2 and 4 mirrored      |
+| feedback chopper | 4 switches of chopper_tg                | as the input chopper                          |
+
+The pair is common-centroid in both directions. Row 1 reads A B B A A B B A
+and row 2 its complement. The dummies tie gate, source and drain to tail, so
+that the extraction drops them. The gates of both rows drop into one channel
+between the rows, which holds, from the bottom, VSS, vgp, vgn, VSS, vgp, vgn
+and VSS. The lower row uses the lower vgp and vgn tracks and the upper row
+the upper ones. The two vgp tracks are joined by a metal2 strap on the left
+of the pair and the two vgn tracks by a strap on the right, so that the two
+virtual grounds are mirror images and each is about 33 um long. The source
+and drain tracks of the two rows are mirrored too, with dp and dn exchanged.
+No clocked net and neither FBP nor FBN comes within 30 um of vgp or vgn.
+
+Each chopper switch is one tile, which holds its seven NMOS, its four PMOS
+and its boost capacitor in three rows, with the trunks of its gate, top,
+pgate and bottom nodes in the tile margin. MGC and MCH are turned over, so
+that the boosted gate meets only the two channels between the NMOS and PMOS
+rows, and its trunk lies beside the top plate trunk, whose swing in the
+switching edge helps the boost.
+
+![Core layout](img/core_layout.png)
+
+The image was made with
+
+    make layout
+    $PYTHON_EXE tools/render_layout.py build/layout/core.gds doc/img/core_layout.png --width 500
+
+The device sizes of the script are kept in one table at its head, and the
+row patterns name the units in order. A change of a stage-1 size is made in
+that table and in the patterns, where the number of units changes.
+
+## 2. Ports
+
+The ports are listed in netlist order in the following table. Every port is
+labelled on metal in the top cell.
+
+| Port                  | Direction | Description                                      |
+|-----------------------|-----------|--------------------------------------------------|
+| AVDD, VSS             | supply    | analog supply and ground                         |
+| INP, INN              | input     | bridge side of the input chopper                 |
+| cip, cin              | output    | input chopper to the Cin bottom plates           |
+| FBP, FBN              | input     | outputs, to the feedback chopper (a on FBN, b on FBP) |
+| cfp, cfn              | output    | feedback chopper to the Cf bottom plates         |
+| vgp, vgn              | input     | virtual grounds, gates of the input pair         |
+| o1p, o1n              | output    | stage-1 outputs                                  |
+| vbp, vbpc, vbn, vbnc  | input     | bias lines of stage 1                            |
+| vcmfb                 | input     | common-mode control of the split sinks           |
+| ip1, ip1b, ip2, ip2b  | input     | phases of the input chopper                      |
+| fp1, fp1b, fp2, fp2b  | input     | phases of the feedback chopper                   |
+| c1, c1b, c2, c2b      | input     | phases of the stage-1 choppers                   |
+| rstf                  | input     | reset of the stage-1 outputs                     |
+| pda                   | input     | power-down park of the stage-1 outputs           |
+
+## 3. Sign-off
+
+The results of `signoff run signoff/core.toml --only drc,lvs,pex` are given
+in the following table.
+
+| Check | Result                                                                 |
+|-------|------------------------------------------------------------------------|
+| drc   | no violation in the kit's KLayout deck or in Magic's full rules        |
+| lvs   | 122 schematic devices and 33 ports match, in the port order of the configuration |
+| pex   | 1753 fF of wiring capacitance, no resistors                            |
+| area  | 26979 um2 (106.5 um x 253.5 um)                                        |
+
+The extracted netlist holds 163 transistors (83 nfet_01v8, 56 pfet_01v8, 24
+pfet_01v8_hvt) and 8 cap_mim_m3_1, which netgen merges to 155 devices. The
+core_gain row, the extracted core in its signal path, runs on the loop bench,
+which is not written yet, so the row is open.
+
+## 4. Clock coupling to the virtual grounds
+
+A phase that couples 0.4 fF more to vgp than to vgn gives about 56 uV of
+offset, so the difference must stay within 0.05 fF for every phase and for
+both outputs. tools/coupling.py reads the extracted netlist and sums the
+capacitors between each of these nets and vgp and vgn. It fails where a
+difference exceeds 0.05 fF, where a net is missing or where the netlist cannot
+be read. `make coupling` extracts the core with `signoff extract
+signoff/core.toml core` and runs it on build/extracted/core.spice. The
+result is given in the following table.
+
+| Net                                 | To vgp (fF) | To vgn (fF) | Difference (fF) |
+|-------------------------------------|-------------|-------------|-----------------|
+| ip1, ip1b, ip2, ip2b                | 0           | 0           | 0               |
+| fp1, fp1b, fp2, fp2b                | 0           | 0           | 0               |
+| c1, c1b, c2, c2b, rstf              | 0           | 0           | 0               |
+| FBP, FBN                            | 0           | 0           | 0               |
+
+Magic writes no coupling capacitor between any of these nets and the virtual
+grounds, because no shape of theirs lies within its coupling distance. The
+largest capacitances of vgp and vgn are to tail (12.50 fF and 12.51 fF), to
+VSS (10.34 fF and 10.05 fF), to each other (7.42 fF) and to their own drains
+(4.86 fF each). The cross terms to the other drain are 0.01 fF each. The VSS
+terms differ by 0.29 fF because the VSS shield tracks cross the vgp strap on
+their way to the VSS trunk, which adds to the capacitance to ground only.
+
+## 5. Chopper on-resistance, extracted
+
+The boost of chopper_tg shares its charge with every capacitance of the
+boosted gate, so the wiring of the drawn switch lowers Vgs. With the switch
+tiles the boosted gate carries 9.8 fF to 11.2 fF of wiring, and the top
+plate 17.4 fF to 18.5 fF, of which 6.3 fF is to the bottom plate and helps.
+Ron of switches 1 and 4 of the drawn input chopper was measured in a clocked
+copy of the Ron deck that is not kept, with the extracted core, 1 mV across
+the switch and both inputs at a fixed level, in the third period. The levels
+were 0, 0.25, 0.44, 0.5, 0.56, 0.64, 0.86 and 1.0 of AVDD. The largest values
+are given in the following table (kOhm), beside the schematic's over the
+input range from section 4 of the chopper document.
+
+| Corner        | Input range, drawn | Input range, schematic | 0.44 to 0.86 AVDD, drawn | 0 V to AVDD, drawn |
+|---------------|--------------------|------------------------|--------------------------|--------------------|
+| tt            | 0.62               | 0.54                   | 0.62                     | 0.62               |
+| ss_cold       | 0.74               | 0.57                   | 0.78                     | 0.78               |
+| ff_hot        | 0.53               | 0.51                   | 0.53                     | 0.53               |
+| ss_hot        | 0.97               | 0.79                   | 0.97                     | 0.97               |
+| ff_cold       | 0.39               | 0.38                   | 0.39                     | 0.39               |
+| ff_low        | 0.77               | 0.64                   | 0.77                     | 0.77               |
+| ss_cold_rclow | 0.93               | 0.60                   | 1.03                     | 1.05               |
+| ff_hot_rchigh | 0.49               | 0.50                   | 0.49                     | 0.49               |
+| ff_cold_low   | 0.61               | 0.46                   | 0.63                     | 0.63               |
+
+The input chopper stays below 1 kOhm over its range at every corner and
+crossing. The feedback chopper was not measured on its own. It is the same
+drawing, so at ss_cold_rclow it can be expected near 1.03 kOhm in the
+feedback range, where its error term 4 fch Ron Cf is below 0.01% of gain.
+Switches 1 and 4 agree within 6%.
+
+## 6. Planted fault
+
+tests/faults/core_crossed_switch_wired_straight.patch wires SNP2, the crossed
+folding-node switch of phase 2, from fp to sp like SNP1 in the connection
+table of the layout script. The fault entry of signoff/core.toml remakes the
+layout with `make layout`, and lvs reports unmatched sp and sn nets.
+`signoff run signoff/core.toml --only faults` passed with it caught.
+
+## 7. Open items
+
+The loop bench of the core_gain row is not written, so the core has not been
+simulated extracted in its signal path. The stage-1 sizes are those of the
+first cut. The margins of the drawn chopper are smaller than on the
+schematic, and a larger boost capacitor would restore them. Charge injection
+of the drawn switches has not been simulated.
