@@ -474,10 +474,10 @@ proc draw_placed_row {placed y0 orient {orders {}}} {
     return [draw_channel $hi $top $drops hi]
 }
 
-proc draw_row {units x0 y0 {orient up}} {
+proc draw_row {units x0 y0 {orders {}}} {
     set placed {}
     foreach unit $units centre [row_centres $units $x0] { lappend placed [list $unit $centre] }
-    return [draw_placed_row $placed $y0 $orient]
+    return [draw_placed_row $placed $y0 up $orders]
 }
 
 # -----------------------------------------------------------------------------
@@ -749,14 +749,19 @@ load core
 set x0 0.0
 set y  0.0
 set y [input_pair $x0 $y]
-set y [draw_row [pattern_units {MPCP MPCN MPCP MPCN MPCN MPCP MPCN MPCP}] $x0 [expr {$y + $rowgap}]]
+# Track orders of the stage-1 channels keep each P net and its N twin at equal
+# distance from a rail or a gap, so that the pairs see the same wiring.
+set y [draw_row [pattern_units {MPCP MPCN MPCP MPCN MPCN MPCP MPCN MPCP}] $x0 [expr {$y + $rowgap}] \
+    {lo {dp fp gap fn dn}}]
 set y [draw_row [pattern_units {MT MT MT MT MT MT MT MT}] $x0 [expr {$y + $rowgap}]]
-set y [draw_row [pattern_units {MSRP MSRN MSRN MSRP MCPP MCPN MCPN MCPP SPP1 SPN1 SPN2 SPP2}] $x0 [expr {$y + $rowgap}]]
-set y [draw_row [pattern_units {MCNP MCNN MCNN MCNP SNP1 SNN1 SNN2 SNP2 MPKP MRS MPKN}] $x0 [expr {$y + $rowgap}]]
-set y [draw_row [pattern_units {MSKP MSKN MSKN MSKP}] $x0 [expr {$y + $rowgap}]]
-set y [draw_row [pattern_units {MSKN MSKP MSKP MSKN}] $x0 [expr {$y + $rowgap}]]
-set y [draw_row [pattern_units {MSKP MSKN MSKN MSKP}] $x0 [expr {$y + $rowgap}]]
-set y [draw_row [pattern_units {MSCN MSCP MSCP MSCN}] $x0 [expr {$y + $rowgap}]]
+set y [draw_row [pattern_units {MSRP MSRN MSRN MSRP MCPP MCPN MCPN MCPP SPP1 SPN1 SPN2 SPP2}] \
+    $x0 [expr {$y + $rowgap}] {lo {o1p qp up AVDD un qn o1n}}]
+set y [draw_row [pattern_units {MCNP MCNN MCNN MCNP SNP1 SNN1 SNN2 SNP2 MPKP MRS MPKN}] \
+    $x0 [expr {$y + $rowgap}] {lo {o1p sp fp VSS fn sn o1n}}]
+foreach pattern {{MSKP MSKN MSKN MSKP} {MSKN MSKP MSKP MSKN} {MSKP MSKN MSKN MSKP}
+                 {MSCN MSCP MSCP MSCN}} {
+    set y [draw_row [pattern_units $pattern] $x0 [expr {$y + $rowgap}] {lo {fp VSS fn}}]
+}
 
 foreach {prefix pins} $choppers {
     set y [chopper_block $prefix $pins $x0 [expr {$y + $rowgap}]]
