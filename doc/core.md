@@ -96,9 +96,19 @@ in the following table.
 | area  | 26979 um2 (106.5 um x 253.5 um)                                        |
 
 The extracted netlist holds 163 transistors (83 nfet_01v8, 56 pfet_01v8, 24
-pfet_01v8_hvt) and 8 cap_mim_m3_1, which netgen merges to 155 devices. The
-core_gain row, the extracted core in its signal path, runs on the loop bench,
-which is not written yet, so the row is open.
+pfet_01v8_hvt) and 8 cap_mim_m3_1, which netgen merges to 155 devices.
+
+The core_gain row runs the extracted core in its signal path on the loop
+bench, with the other blocks as schematics. The averaged gain from `signoff
+sim signoff/core.toml loop --corner CORNER` is given in the following table
+(limit 31.68 V/V to 32.32 V/V). The schematic figure comes from the same
+command with --schematic.
+
+| Corner  | Extracted (V/V) | Schematic (V/V) |
+|---------|-----------------|-----------------|
+| tt      | 31.865          |                 |
+| ss_cold | 31.777          | 31.804          |
+| ff_hot  | 31.884          |                 |
 
 ## 4. Clock coupling to the virtual grounds
 
@@ -167,8 +177,7 @@ layout with `make layout`, and lvs reports unmatched sp and sn nets.
 
 ## 7. Open items
 
-The loop bench of the core_gain row is not written, so the core has not been
-simulated extracted in its signal path. The stage-1 sizes are those of the
-first cut. The margins of the drawn chopper are smaller than on the
+The stage-1 sizes are those of the first cut. The offset and the phase
+margins have not been run on the extracted core. The margins of the drawn chopper are smaller than on the
 schematic, and a larger boost capacitor would restore them. Charge injection
 of the drawn switches has not been simulated.
