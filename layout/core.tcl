@@ -365,7 +365,7 @@ proc unit_terminals {unit cx orient} {
 # and to the far left where the trunk is not local yet, so nets whose spans
 # stay 1 um apart share a track. A given order puts each net on its own track.
 proc pack_channel {terminals side {order {}}} {
-    global localtrunk
+    global localtrunk mirror_of
     set nets {}
     foreach terminal $terminals {
         lassign $terminal net x tside
@@ -388,7 +388,12 @@ proc pack_channel {terminals side {order {}}} {
         return [list $assignment $index]
     }
     set spans {}
+    set mirrored {}
     foreach net $nets {
+        if {[info exists mirror_of($net)] && [lsearch -exact $nets $mirror_of($net)] >= 0} {
+            lappend mirrored $net
+            continue
+        }
         if {[info exists localtrunk($net)]} {
             set left  [expr {min($low($net), $localtrunk($net))}]
             set right [expr {max($high($net), $localtrunk($net))}]
@@ -405,6 +410,11 @@ proc pack_channel {terminals side {order {}}} {
         while {$index < [llength $ends] && [lindex $ends $index] + 1.0 > $left} { incr index }
         if {$index == [llength $ends]} { lappend ends $right } else { lset ends $index $right }
         dict set assignment $net $index
+    }
+
+    # the right half of a mirrored block takes the tracks of its partners
+    foreach net $mirrored {
+        dict set assignment $net [dict get $assignment $mirror_of($net)]
     }
     return [list $assignment [llength $ends]]
 }
@@ -546,7 +556,9 @@ proc switch_units {prefix k in out p pb devices} {
 # Each switch is a tile of its NMOS, its PMOS and its boost capacitor, with
 # the metal2 trunks of its own nodes in the tile margin, so that the boosted
 # gate stays short. Tiles run 3, 1 | 2, 4, and 2 and 4 are mirror images of
-# 1 and 3 about the centre.
+# 1 and 3 about the centre. The trunks of the chopper's ports stand on that
+# axis, a and ya mirroring b and yb, so that both sides of the chopper carry
+# the same wiring.
 
 # MGC and MCH face the other way, so that the boosted gate meets only the
 # two channels between the NMOS and the PMOS rows.
@@ -558,8 +570,9 @@ set chopper_rows {
 set margin 3.8
 
 proc chopper_block {prefix pins x0 y0} {
-    global chopper_rows margin localtrunk rowgap
+    global chopper_rows margin localtrunk mirror_of rowgap pitch tracks
     lassign $pins a b ya yb p1 p1b p2 p2b
+    set split [list $p1 $p1b $p2 $p2b $ya $yb]
     set tiles [list \
         [list 3 $a $yb $p2 $p2b 0] [list 1 $a $ya $p1 $p1b 0] \
         [list 2 $b $yb $p1 $p1b 1] [list 4 $b $ya $p2 $p2b 1]]
@@ -571,21 +584,44 @@ proc chopper_block {prefix pins x0 y0} {
     }
     set tile [expr {$widest + $margin + 1.0}]
 
+    # mirror partners of the right half
+    foreach role {gate top pgate bottom stack} {
+        set mirror_of(${prefix}${role}2) ${prefix}${role}1
+        set mirror_of(${prefix}${role}4) ${prefix}${role}3
+    }
+    foreach net [list $p1 $p1b $p2 $p2b] { set mirror_of($net@R) $net@L }
+    set mirror_of($yb@R) $ya@L
+    set mirror_of($ya@R) $yb@L
+    set mirror_of($b) $a
+
+    # bridge tracks below the rows
+    set ybridge {}
+    foreach net $split { lappend ybridge [expr {$y0 + 0.6 + [llength $ybridge] * $pitch}] }
+    set y [expr {[lindex $ybridge end] + 0.4 + $rowgap}]
+
     set placed {}
     foreach devices $chopper_rows { lappend placed {} }
     set left $x0
     foreach item $tiles {
         lassign $item k in out p pb mirrored
+        set side [expr {$mirrored ? "R" : "L"}]
         # the gate trunk lies outermost, beside the top plate, the one
         # neighbour whose swing helps the boost instead of loading it
-        set roles {gate top pgate bottom}
-        foreach role $roles index {0 1 2 3} {
+        foreach role {gate top pgate bottom} index {0 1 2 3} {
             set offset [expr {0.5 + $index * 0.7}]
             set localtrunk(${prefix}$role$k) [expr {$mirrored ? $left + $tile - $offset : $left + $offset}]
         }
         set row 0
         foreach devices $chopper_rows {
-            set units [switch_units $prefix $k $in $out $p $pb $devices]
+            set units {}
+            foreach unit [switch_units $prefix $k $in $out $p $pb $devices] {
+                foreach index {4 5 6 7} {
+                    if {[lsearch -exact $split [lindex $unit $index]] >= 0} {
+                        lset unit $index [lindex $unit $index]@$side
+                    }
+                }
+                lappend units $unit
+            }
             if {$mirrored} {
                 set units [lreverse $units]
                 set start [expr {$left + $tile - $margin - [row_width $units]}]
@@ -598,12 +634,33 @@ proc chopper_block {prefix pins x0 y0} {
             incr row
         }
         set left [expr {$left + $tile}]
+
+        # port trunks on the axis, each half a mirror of the other
+        if {$k == 1} {
+            set halves [llength $split]
+            set axis [expr {$left + 0.5 + $halves * 0.7}]
+            foreach net [list $p1@L $p1b@L $p2@L $p2b@L $ya@L $yb@L $a] index {0 1 2 3 4 5 6} {
+                set localtrunk($net) [expr {$axis - 0.5 - $index * 0.7}]
+            }
+            foreach net [list $p1@R $p1b@R $p2@R $p2b@R $yb@R $ya@R $b] index {0 1 2 3 4 5 6} {
+                set localtrunk($net) [expr {$axis + 0.5 + $index * 0.7}]
+            }
+            set left [expr {$axis + 0.5 + 7 * 0.7}]
+        }
     }
 
-    set y $y0
     foreach row $placed {
         set y [draw_placed_row $row $y up]
         set y [expr {$y + $rowgap}]
+    }
+
+    # each split net joins its halves on a bridge track
+    foreach net $split ybase $ybridge {
+        set xl $localtrunk($net@L)
+        set xr $localtrunk($net@R)
+        lappend tracks($net@L) [list $ybase $xl $xl]
+        lappend tracks($net@R) [list $ybase $xr $xr]
+        paint_box metal3 $xl [expr {$ybase - 0.2}] $xr [expr {$ybase + 0.2}]
     }
     return [expr {$y - $rowgap}]
 }
@@ -719,8 +776,9 @@ proc draw_trunks {xstart} {
                 set yhigh [expr {max($yhigh, $y)}]
             }
             paint_box metal2 [expr {$x - $wtrunk / 2}] $ylow [expr {$x + $wtrunk / 2}] $yhigh
-            if {[lsearch -exact $ports $net] >= 0} {
-                port_label $net metal2 $x [expr {($ylow + $yhigh) / 2}]
+            set name [lindex [split $net @] 0]
+            if {[lsearch -exact $ports $name] >= 0} {
+                port_label $name metal2 $x [expr {($ylow + $yhigh) / 2}]
             }
         } else {
             lassign [lindex $list 0] y xmin xmax
