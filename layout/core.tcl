@@ -594,9 +594,11 @@ proc chopper_block {prefix pins x0 y0} {
     set mirror_of($ya@R) $yb@L
     set mirror_of($b) $a
 
-    # bridge tracks below the rows
+    # bridge tracks below the rows, ya and yb both beside p2b and apart
+    # from the other phases
+    set bridges [list $ya $p2b $yb "" $p1 $p1b $p2]
     set ybridge {}
-    foreach net $split { lappend ybridge [expr {$y0 + 0.6 + [llength $ybridge] * $pitch}] }
+    foreach net $bridges { lappend ybridge [expr {$y0 + 0.6 + [llength $ybridge] * $pitch}] }
     set y [expr {[lindex $ybridge end] + 0.4 + $rowgap}]
 
     set placed {}
@@ -655,7 +657,8 @@ proc chopper_block {prefix pins x0 y0} {
     }
 
     # each split net joins its halves on a bridge track
-    foreach net $split ybase $ybridge {
+    foreach net $bridges ybase $ybridge {
+        if {$net eq ""} { continue }
         set xl $localtrunk($net@L)
         set xr $localtrunk($net@R)
         lappend tracks($net@L) [list $ybase $xl $xl]
