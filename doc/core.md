@@ -48,7 +48,13 @@ and its boost capacitor in three rows, with the trunks of its gate, top,
 pgate and bottom nodes in the tile margin. MGC and MCH are turned over, so
 that the boosted gate meets only the two channels between the NMOS and PMOS
 rows, and its trunk lies beside the top plate trunk, whose swing in the
-switching edge helps the boost.
+switching edge helps the boost. The tiles run 3, 1, 2, 4 from the left, and
+tiles 2 and 4 are mirror images of 1 and 3. The trunks of the chopper's ports
+stand on the mirror axis between tiles 1 and 2. A net used on both sides (the
+four phases, ya and yb) is drawn as two halves, one trunk on each side of
+the axis, joined on a bridge track below the rows. Every track of the right
+half is the mirror of one on the left, so both plates of Cin (or Cf) and both
+inputs see the same wiring.
 
 ![Core layout](img/core_layout.png)
 
@@ -92,8 +98,8 @@ in the following table.
 |-------|------------------------------------------------------------------------|
 | drc   | no violation in the kit's KLayout deck or in Magic's full rules        |
 | lvs   | 122 schematic devices and 33 ports match, in the port order of the configuration |
-| pex   | 1753 fF of wiring capacitance, no resistors                            |
-| area  | 26979 um2 (106.5 um x 253.5 um)                                        |
+| pex   | 1648 fF of wiring capacitance, no resistors                            |
+| area  | 23959 um2 (95.3 um x 251.6 um)                                         |
 
 The extracted netlist holds 163 transistors (83 nfet_01v8, 56 pfet_01v8, 24
 pfet_01v8_hvt) and 8 cap_mim_m3_1, which netgen merges to 155 devices.
@@ -131,17 +137,19 @@ result is given in the following table.
 Magic writes no coupling capacitor between any of these nets and the virtual
 grounds, because no shape of theirs lies within its coupling distance. The
 largest capacitances of vgp and vgn are to tail (12.50 fF and 12.51 fF), to
-VSS (10.34 fF and 10.05 fF), to each other (7.42 fF) and to their own drains
-(4.86 fF each). The cross terms to the other drain are 0.01 fF each. The VSS
-terms differ by 0.29 fF because the VSS shield tracks cross the vgp strap on
-their way to the VSS trunk, which adds to the capacitance to ground only.
+VSS (10.34 fF and 10.03 fF), to each other (7.42 fF) and to their own drains
+(4.86 fF and 4.88 fF). The cross terms to the other drain are 0.01 fF each.
+The VSS terms differ by 0.31 fF because the VSS shield tracks cross the vgp
+strap on their way to the VSS trunk, which adds to the capacitance to ground
+only.
 
 ## 5. Chopper on-resistance, extracted
 
 The boost of chopper_tg shares its charge with every capacitance of the
 boosted gate, so the wiring of the drawn switch lowers Vgs. With the switch
-tiles the boosted gate carries 9.8 fF to 11.2 fF of wiring, and the top
-plate 17.4 fF to 18.5 fF, of which 6.3 fF is to the bottom plate and helps.
+tiles the boosted gate carries 9.2 fF to 10.2 fF of wiring, and the top
+plate 17.3 fF to 17.6 fF, of which about 6 fF is to the bottom plate and
+helps.
 Ron of switches 1 and 4 of the drawn input chopper was measured in a clocked
 copy of the Ron deck that is not kept, with the extracted core, 1 mV across
 the switch and both inputs at a fixed level, in the third period. The levels
@@ -151,23 +159,52 @@ input range from section 4 of the chopper document.
 
 | Corner        | Input range, drawn | Input range, schematic | 0.44 to 0.86 AVDD, drawn | 0 V to AVDD, drawn |
 |---------------|--------------------|------------------------|--------------------------|--------------------|
-| tt            | 0.62               | 0.54                   | 0.62                     | 0.62               |
-| ss_cold       | 0.74               | 0.57                   | 0.78                     | 0.78               |
+| tt            | 0.61               | 0.54                   | 0.61                     | 0.61               |
+| ss_cold       | 0.75               | 0.57                   | 0.79                     | 0.79               |
 | ff_hot        | 0.53               | 0.51                   | 0.53                     | 0.53               |
 | ss_hot        | 0.97               | 0.79                   | 0.97                     | 0.97               |
 | ff_cold       | 0.39               | 0.38                   | 0.39                     | 0.39               |
-| ff_low        | 0.77               | 0.64                   | 0.77                     | 0.77               |
-| ss_cold_rclow | 0.93               | 0.60                   | 1.03                     | 1.05               |
+| ff_low        | 0.76               | 0.64                   | 0.76                     | 0.76               |
+| ss_cold_rclow | 0.95               | 0.60                   | 1.05                     | 1.06               |
 | ff_hot_rchigh | 0.49               | 0.50                   | 0.49                     | 0.49               |
-| ff_cold_low   | 0.61               | 0.46                   | 0.63                     | 0.63               |
+| ff_cold_low   | 0.61               | 0.46                   | 0.62                     | 0.62               |
 
 The input chopper stays below 1 kOhm over its range at every corner and
 crossing. The feedback chopper was not measured on its own. It is the same
-drawing, so at ss_cold_rclow it can be expected near 1.03 kOhm in the
+drawing, so at ss_cold_rclow it can be expected near 1.05 kOhm in the
 feedback range, where its error term 4 fch Ron Cf is below 0.01% of gain.
-Switches 1 and 4 agree within 6%.
+Switch 1, the inner tile beside the port trunks, reads up to 8% more than
+switch 4 at the three corners and up to 24% more at ss_cold_rclow. Both feed
+the same plate, in opposite phases, and settle it to within far less than
+the error budget in every half period.
 
-## 6. Planted fault
+## 6. Offset and loop margins, extracted
+
+The offset and stability benches of the amplifier were run once on the
+extracted core, outside CI, in a copy of the core configuration that adds
+them and is not kept (`signoff sim CONFIG offset --corner tt` and `signoff
+sim CONFIG stability --corner CORNER`). Without mismatch the averaged input
+offset is -0.87 uV at tt, against 0.000005 uV with the core as a schematic,
+so the drawn core adds about 1 uV to the schematic's |mean| + 3 sigma of
+23.9 uV.
+
+The stability bench holds the conducting chopper gates through the
+hierarchical names of the schematic (xdut.xcore.xchopin.gate1 and so on).
+In the flat extracted core these nodes are named xchopin_gate1, so the held
+sources meet no device and the gates rest at a plain drive. With a copy of
+the held-gate library that uses the extracted names, the margins are given in
+the following table.
+
+| Corner  | DM unity gain | DM margin | CM unity gain | CM margin |
+|---------|---------------|-----------|---------------|-----------|
+| tt      | 76 kHz        | 89.7 deg  | 199 kHz       | 77.4 deg  |
+| ss_cold | 57 kHz        | 89.6 deg  | 148 kHz       | 78.8 deg  |
+| ff_hot  | 109 kHz       | 89.8 deg  | 265 kHz       | 75.3 deg  |
+
+With the schematic names the ss_cold run reads a DM unity gain of 596 kHz,
+because its choppers then sit in their dead band.
+
+## 7. Planted fault
 
 tests/faults/core_crossed_switch_wired_straight.patch wires SNP2, the crossed
 folding-node switch of phase 2, from fp to sp like SNP1 in the connection
@@ -175,9 +212,9 @@ table of the layout script. The fault entry of signoff/core.toml remakes the
 layout with `make layout`, and lvs reports unmatched sp and sn nets.
 `signoff run signoff/core.toml --only faults` passed with it caught.
 
-## 7. Open items
+## 8. Open items
 
-The stage-1 sizes are those of the first cut. The offset and the phase
-margins have not been run on the extracted core. The margins of the drawn chopper are smaller than on the
+The stage-1 sizes are those of the first cut. The noise bench, which holds
+the gates through the same library, has not been run on the extracted core. The margins of the drawn chopper are smaller than on the
 schematic, and a larger boost capacitor would restore them. Charge injection
 of the drawn switches has not been simulated.

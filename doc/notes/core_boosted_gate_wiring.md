@@ -21,6 +21,7 @@ level.
 
 MGC and MCH are now turned over, so that the gate meets only the two channels
 between the NMOS and PMOS rows, and its trunk is short. The gate wiring fell
-to 9.8 fF to 11.2 fF. Ron of the drawn input chopper over its input range is
-at most 0.74 kOhm at ss_cold and 0.97 kOhm at ss_hot, and switches 1 and 4
-agree within 6%. The remaining margin is smaller than on the schematic.
+to 9.2 fF to 10.2 fF. Ron of the drawn input chopper over its input range is
+at most 0.75 kOhm at ss_cold and 0.97 kOhm at ss_hot. The remaining margin is
+smaller than on the schematic, and at ss_cold_rclow the switch reaches
+1.05 kOhm in the feedback range.
