@@ -130,7 +130,9 @@ for the NMOS even with its body at VSS. With every body at a rail Ron stays
 at or below 0.79 kOhm over the whole range at every corner and crossing
 (ss_hot worst), against 0.49 kOhm with the bodies tied to the driven side,
 and the eight isolated p-wells of each chopper are saved. The cost through
-the bridge sampling term is about 0.1% of gain at ss_hot.
+the bridge sampling term is about 0.1% of gain at ss_hot. The drawn switch
+adds wiring to the boosted gate, which raises Ron further. Its extracted
+figures are given in the core document, section 5.
 
 ## 6. Hold and power-down
 

@@ -112,9 +112,9 @@ command with --schematic.
 
 | Corner  | Extracted (V/V) | Schematic (V/V) |
 |---------|-----------------|-----------------|
-| tt      | 31.865          |                 |
-| ss_cold | 31.777          | 31.804          |
-| ff_hot  | 31.884          |                 |
+| tt      | 31.892          | 31.894          |
+| ss_cold | 31.842          | 31.804          |
+| ff_hot  | 31.908          | 31.908          |
 
 ## 4. Clock coupling to the virtual grounds
 
