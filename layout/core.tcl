@@ -1,11 +1,7 @@
 # =============================================================================
 # core.tcl  Magic layout of the choppers and stage 1
 # =============================================================================
-# Run from build/layout by the Makefile. Every device is placed through the
-# kit's Magic generators as single-finger units, and the wires are painted
-# from the track plan below: S/D and body drops on metal2 into the channel
-# under each row, gate drops into the channel above it, metal3 tracks along
-# the channels and metal2 trunks on the left edge.
+# Run from build/layout by the Makefile, which gives Magic its own HOME.
 
 # -----------------------------------------------------------------------------
 # Device sizes
@@ -829,6 +825,16 @@ foreach {prefix pins} $choppers {
 }
 
 draw_trunks [expr {$x0 - 2.0}]
+
+# every unit of stage 1 placed once, or LVS would find a device short
+foreach device [array names taken] {
+    if {$taken($device) != [lindex $size($device) 3]} {
+        error "$device has [lindex $size($device) 3] units but the patterns place $taken($device)"
+    }
+}
+foreach device {MT M1P M1N MPCP MPCN MSKP MSKN MSCP MSCN MCNP MCNN MCPP MCPN MSRP MSRN} {
+    if {![info exists taken($device)]} { error "no pattern places $device" }
+}
 
 # -----------------------------------------------------------------------------
 # Output
