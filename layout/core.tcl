@@ -827,13 +827,11 @@ foreach {prefix pins} $choppers {
 draw_trunks [expr {$x0 - 2.0}]
 
 # every unit of stage 1 placed once, or LVS would find a device short
-foreach device [array names taken] {
-    if {$taken($device) != [lindex $size($device) 3]} {
-        error "$device has [lindex $size($device) 3] units but the patterns place $taken($device)"
+foreach device [array names nets] {
+    set placed [expr {[info exists taken($device)] ? $taken($device) : 0}]
+    if {$placed != [lindex $size($device) 3]} {
+        error "$device has [lindex $size($device) 3] units but the patterns place $placed"
     }
-}
-foreach device {MT M1P M1N MPCP MPCN MSKP MSKN MSCP MSCN MCNP MCNN MCPP MCPN MSRP MSRN} {
-    if {![info exists taken($device)]} { error "no pattern places $device" }
 }
 
 # -----------------------------------------------------------------------------
