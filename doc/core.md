@@ -192,14 +192,16 @@ The stability bench holds the conducting chopper gates through the
 hierarchical names of the schematic (xdut.xcore.xchopin.gate1 and so on).
 In the flat extracted core these nodes are named xchopin_gate1, so the held
 sources meet no device and the gates rest at a plain drive. With a copy of
-the held-gate library that uses the extracted names, the margins are given in
-the following table.
+the held-gate library that uses the extracted names, the margins and the
+input noise at 50 kHz (an estimate from .noise with the choppers held) are
+given in the following table. The noise bench holds the gates through the
+same library and was run the same way.
 
-| Corner  | DM unity gain | DM margin | CM unity gain | CM margin |
-|---------|---------------|-----------|---------------|-----------|
-| tt      | 76 kHz        | 89.7 deg  | 199 kHz       | 77.4 deg  |
-| ss_cold | 57 kHz        | 89.6 deg  | 148 kHz       | 78.8 deg  |
-| ff_hot  | 109 kHz       | 89.8 deg  | 265 kHz       | 75.3 deg  |
+| Corner  | DM unity gain | DM margin | CM unity gain | CM margin | Input noise   |
+|---------|---------------|-----------|---------------|-----------|---------------|
+| tt      | 76 kHz        | 89.7 deg  | 199 kHz       | 77.4 deg  | 41.4 nV/rtHz  |
+| ss_cold | 57 kHz        | 89.6 deg  | 148 kHz       | 78.8 deg  | 39.6 nV/rtHz  |
+| ff_hot  | 109 kHz       | 89.8 deg  | 265 kHz       | 75.3 deg  | 39.9 nV/rtHz  |
 
 With the schematic names the ss_cold run reads a DM unity gain of 596 kHz,
 because its choppers then sit in their dead band.
@@ -214,7 +216,6 @@ layout with `make layout`, and lvs reports unmatched sp and sn nets.
 
 ## 8. Open items
 
-The stage-1 sizes are those of the first cut. The noise bench, which holds
-the gates through the same library, has not been run on the extracted core. The margins of the drawn chopper are smaller than on the
+The stage-1 sizes are those of the first cut. The margins of the drawn chopper are smaller than on the
 schematic, and a larger boost capacitor would restore them. Charge injection
 of the drawn switches has not been simulated.
