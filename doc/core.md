@@ -4,9 +4,10 @@
 
 The core is the drawn cell of mirrorchop. It contains the input chopper
 (xchopin), the feedback chopper (xchopfb) and stage 1 (xstage1), connected as
-in xschem/core.sch, which is also the LVS reference. The cell is drawn in Magic by layout/core.tcl, which places every
-device through the kit's Magic generators and paints the wires. `make layout`
-runs it and writes build/layout/core.gds.
+in xschem/core.sch, which is also the LVS reference. The cell is drawn in
+Magic by layout/core.tcl, which places every device through the kit's Magic
+generators and paints the wires. `make layout` runs it and writes
+build/layout/core.gds.
 
 Every device is drawn as single-finger units of the schematic's W/nf, which
 the extraction merges back in parallel. The units sit in rows on a common
@@ -39,7 +40,7 @@ between the rows, which holds, from the bottom, VSS, vgp, vgn, VSS, vgp, vgn
 and VSS. The lower row uses the lower vgp and vgn tracks and the upper row
 the upper ones. The two vgp tracks are joined by a metal2 strap on the left
 of the pair and the two vgn tracks by a strap on the right, so that the two
-virtual grounds are mirror images and each is about 33 um long. The source
+virtual grounds are mirror images and each is about 31 um long. The source
 and drain tracks of the two rows are mirrored too, with dp and dn exchanged.
 No clocked net and neither FBP nor FBN comes within 30 um of vgp or vgn.
 
@@ -178,7 +179,7 @@ switch 4 at the three corners and up to 24% more at ss_cold_rclow. Both feed
 the same plate, in opposite phases, and settle it to within far less than
 the error budget in every half period.
 
-## 6. Offset and loop margins, extracted
+## 6. Offset, loop margins and noise, extracted
 
 The offset and stability benches of the amplifier were run once on the
 extracted core, outside CI, in a copy of the core configuration that adds
@@ -216,6 +217,6 @@ layout with `make layout`, and lvs reports unmatched sp and sn nets.
 
 ## 8. Open items
 
-The stage-1 sizes are those of the first cut. The margins of the drawn chopper are smaller than on the
-schematic, and a larger boost capacitor would restore them. Charge injection
-of the drawn switches has not been simulated.
+The stage-1 sizes are those of the first cut. The margins of the drawn chopper
+are smaller than on the schematic, and a larger boost capacitor would restore
+them. Charge injection of the drawn switches has not been simulated.
