@@ -164,10 +164,11 @@ proc via3 {x y} {
 # -----------------------------------------------------------------------------
 # A unit is {instance type w l d g s b ?orientation?}, or {instance
 # cap_mim_m3_1 w l top bottom} for a capacitor. An orientation of its own
-# (up: gate above, down: gate below) overrides that of the row. The offsets below are those of the kit's
-# single-finger generator: S/D stripes at L/2 + 0.145 from the centre, gate
-# pads and guard-ring sides at W/2 plus a margin that differs for NMOS and
-# PMOS.
+# (up: gate above, down: gate below) overrides that of the row. The offsets
+# below are those of the kit's single-finger generator: S/D stripes at
+# L/2 + 0.145 from the centre, gate pads and guard-ring sides at W/2 plus a
+# margin that differs for NMOS and PMOS. Every W/nf must lie on the 5 nm
+# grid, or the generator moves the stripes off these offsets.
 
 proc unit_family {type} {
     if {[string match nfet* $type]} { return n }
