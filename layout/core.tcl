@@ -167,8 +167,8 @@ proc via3 {x y} {
 # (up: gate above, down: gate below) overrides that of the row. The offsets
 # below are those of the kit's single-finger generator: S/D stripes at
 # L/2 + 0.145 from the centre, gate pads and guard-ring sides at W/2 plus a
-# margin that differs for NMOS and PMOS. Every W/nf must lie on the 5 nm
-# grid, or the generator moves the stripes off these offsets.
+# margin that differs for NMOS and PMOS. Every W/nf must lie on a 10 nm
+# grid, so that the centre of each unit stays on the 5 nm grid.
 
 proc unit_family {type} {
     if {[string match nfet* $type]} { return n }
@@ -495,6 +495,10 @@ proc draw_row {units x0 y0 {orders {}}} {
 proc units_of {device} {
     global size nets
     lassign $size($device) type w l count
+    set unit [expr {double($w) / $count}]
+    if {abs($unit * 100 - round($unit * 100)) > 1e-6} {
+        error "$device: a unit of W=$unit um is off the 10 nm grid of the rows"
+    }
     set result {}
     for {set i 0} {$i < $count} {incr i} {
         lappend result [list ${device}_$i $type [expr {double($w) / $count}] $l {*}$nets($device)]
