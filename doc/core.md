@@ -171,9 +171,10 @@ input range from section 4 of the chopper document.
 | ff_cold_low   | 0.61               | 0.46                   | 0.62                     | 0.62               |
 
 The input chopper stays below 1 kOhm over its range at every corner and
-crossing. The feedback chopper was not measured on its own. It is the same
-drawing, so at ss_cold_rclow it can be expected near 1.05 kOhm in the
-feedback range, where its error term 4 fch Ron Cf is below 0.01% of gain.
+crossing. The feedback chopper, measured the same way from FBN and FBP to cfp
+and cfn, reads the same within 0.01 kOhm. At ss_cold_rclow it reaches
+1.05 kOhm in the feedback range, where its error term 4 fch Ron Cf is below
+0.01% of gain.
 Switch 1, the inner tile beside the port trunks, reads up to 8% more than
 switch 4 at the three corners and up to 24% more at ss_cold_rclow. Both feed
 the same plate, in opposite phases, and settle it to within far less than
