@@ -220,9 +220,9 @@ layout with `make layout`, and lvs reports unmatched sp and sn nets.
 
 The stage-1 sizes are those of the first cut. The margins of the drawn chopper
 are smaller than on the schematic. A copy of chopper_tg with 10 fF from each
-gate and 5 fF from each top plate to VSS, which is not kept, reproduces the
-drawn Ron at ss_cold_rclow within 3% (0.88, 1.06 and 1.12 kOhm at 0.5, 0.86
-and 1.0 AVDD). With a boost capacitor of 8 um x 8 um in place of 7 um x 7 um
+gate and 5 fF from each top plate to VSS, which is not kept, reproduces Ron
+of drawn switch 1 at ss_cold_rclow within 6% (0.88, 1.06 and 1.12 kOhm at
+0.5, 0.86 and 1.0 AVDD). With a boost capacitor of 8 um x 8 um in place of 7 um x 7 um
 the same copy reads 0.75, 0.81 and 0.81 kOhm, so a larger boost capacitor
 would restore the margin. Charge injection of the drawn switches has not been
 simulated.
