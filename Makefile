@@ -49,8 +49,9 @@ $(VENV)/.installed: requirements.txt
 # -----------------------------------------------------------------------------
 # Typical gain, tests and sign-off
 # -----------------------------------------------------------------------------
-# The project's own tests first, then signoff on every configuration. A
-# limits file is included by a configuration and is not run on its own.
+# The project's own tests and the coupling of the drawn core first, then
+# signoff on every configuration. A limits file is included by a
+# configuration and is not run on its own.
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -59,6 +60,7 @@ gain: all venv
 
 check: all venv
 	python3 -m pytest -q tests
+	$(MAKE) coupling
 	@echo "Open rows and parts (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
