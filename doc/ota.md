@@ -12,7 +12,7 @@ folding nodes fp and fn. There the pair currents and the 1 uA cascode branch
 meet the NMOS sinks, 5 units on vbn and 2 split units on vcmfb per side
 (L=20).
 
-Every NMOS unit (W=2.5 L=20) on vbn carries exactly one PMOS unit current,
+Every NMOS unit (W=2.5 L=20) on vbn carries one PMOS unit current within 2%,
 because the bias cell makes vbn from a PMOS unit into a cascoded copy of the
 unit (bias document, section 1). The fold of 7 units a side is therefore met
 by 5 fixed units and by the 2 units that a balanced CMFB amplifier puts into
@@ -153,7 +153,8 @@ At ff_cold the stability deck, which leaves the virtual grounds to gmin,
 finds an operating point with OUTP at 1.61 V and OUTN at 0.84 V, so its
 margins (110.9 and 86.9 deg, CM unity gain 40 kHz) describe a railed output.
 A scratch copy of that run with the 1e12 H hold of the operating-point bench
-added gave 85.8 deg (DM, 151 kHz) and 66.9 deg (CM, 279 kHz). The largest
+added gave 85.8 deg (DM, 151 kHz) and 66.9 deg (CM, 279 kHz). The supply current of the macro is 42.6 uA at tt
+(`signoff sim signoff/mirrorchop.toml current --corner tt`). The largest
 noise contributors at ss_hot, referred to the input, are the input pair
 (15.8 nV/rtHz each), the fixed sinks (15.2 each) and the split sinks
 (10.0 each).
@@ -197,7 +198,26 @@ tt,ss_cold,ff_hot --at imbalance=0.015`), and prints the averaged output
 common mode of both windows against 7/11 of AVDD. The results at the ends of
 the range and beyond are given in the following table.
 
-GAIN_TABLE
+| Bridge step | Corner  | Gain (V/V) | Common mode, + window | Common mode, - window |
+|-------------|---------|------------|-----------------------|-----------------------|
+| +-5 mV      | tt      | 31.871     | -4.5 mV               | -4.5 mV               |
+| +-5 mV      | ss_cold | 31.854     | -2.4 mV               | -2.4 mV               |
+| +-5 mV      | ff_hot  | 31.886     | -5.0 mV               | -5.0 mV               |
+| +-15 mV     | tt      | 31.872     | -5.9 mV               | -5.9 mV               |
+| +-15 mV     | ss_cold | 31.853     | 0.1 mV                | 0.1 mV                |
+| +-15 mV     | ff_hot  | 31.865     | -6.3 mV               | -6.3 mV               |
+| +-20 mV     | tt      | 31.835     | -7.7 mV               | -7.7 mV               |
+| +-20 mV     | ss_cold | 31.854     | 35.3 mV               | 35.1 mV               |
+| +-20 mV     | ff_hot  | 31.922     | -7.7 mV               | -7.9 mV               |
+
+At +-15 mV the gain stays within 0.1% of its +-5 mV value and the common
+mode within 7 mV of 7/11 of AVDD at every corner, against the 1% and 25 mV
+that the range is held to. About 4 mV of the common-mode figure is the vcmo
+divider itself, which sits that far below 7/11 of AVDD. At +-20 mV the common
+mode at ss_cold moves 35 mV, so +-15 mV is given as the range. The CMFB
+amplifier alone stays within 6 mV up to +-0.3 V a side at ss_cold (section
+above), so the cause at +-20 mV lies elsewhere in the output stage and has
+not been traced.
 
 ## 7. Power-down
 
@@ -219,4 +239,36 @@ ff_hot,tt`).
 
 ## 8. Offset
 
-OFFSET_TEXT
+The offset bench (30 samples at tt, 50.07% clock duty, bench-driven reset
+release) gave a mean of -0.9 uV and a sigma of 9.2 uV, so |mean| + 3 sigma
+is 28.5 uV (`signoff sim signoff/mirrorchop.toml offset --corner tt
+--samples 30`), against 23.9 uV with the first stage 1. The design note on
+offset from cascode mismatch through the overlapping internal chopper
+describes how the first stage 1 reached 60 uV and what changed.
+
+## 9. Rows over the bias spread
+
+The unit current of the bias moves from -34% to +51% around tt and was not
+narrowed. Instead, the rows that the OTA sets are shown at both extremes and
+at the crossings in the following table, against the specification's limits
+and the design targets (noise 40 nV/rtHz, margins 60 deg). The gain is the
++-5 mV run of the gain deck (`signoff sim signoff/mirrorchop.toml gain
+--corner tt,ss_cold,ff_hot` and `signoff sim benches/curves/loop.toml gain
+--corner CROSSING`), and the other columns come from the runs of section 5.
+
+| Corner        | Gain (V/V) | Noise (nV/rtHz) | DM margin | CM margin | Output common mode against 7/11 AVDD |
+|---------------|------------|-----------------|-----------|-----------|--------------------------------------|
+| tt            | 31.871     | 31.2            | 87.8 deg  | 71.6 deg  | -4.5 mV                              |
+| ss_cold       | 31.854     | 30.6            | 87.0 deg  | 71.2 deg  | -2.4 mV                              |
+| ff_hot        | 31.886     | 30.3            | 85.2 deg  | 66.1 deg  | -5.0 mV                              |
+| ss_hot        | 31.837     | 36.4            | 86.7 deg  | 70.3 deg  | -2.1 mV                              |
+| ff_cold       | 31.896     | 25.6            | 85.8 deg (held) | 66.9 deg (held) | -6.3 mV                  |
+| ff_low        | 31.881     | 31.3            | 85.4 deg  | 65.2 deg  | 2.5 mV                               |
+| ss_cold_rclow | 31.887     | 25.7            | 85.7 deg  | 66.9 deg  | 5.5 mV                               |
+| ff_hot_rchigh | 31.852     | 37.6            | 87.0 deg  | 72.1 deg  | -3.8 mV                              |
+
+The ff_cold margins are those of the scratch run with the virtual grounds
+held (section 5). The wake bench was run at the three corners only (142.8,
+150.6 and 141.4 us at tt, ss_cold and ff_hot, `signoff sim
+signoff/mirrorchop.toml wake --corner tt,ss_cold,ff_hot`), and not at the
+crossings.
