@@ -62,6 +62,8 @@ let level = v(xdut.xota.xstage1.fp)
 set fp_loop = $&level
 let level = v(xdut.xota.vcmfb)
 set vcmfb_loop = $&level
+let level = v(vcmo)
+set vcmo_op = $&level
 alter vcm dc = $cm_loop
 alter vfp dc = $fp_loop
 alter vfn dc = $fp_loop
@@ -83,8 +85,7 @@ meas dc cm_error_at_0p4_mv find error_mv at=0.4
 meas dc cm_error_at_m0p4_mv find error_mv at=-0.4
 meas dc cm_error_at_0p6_mv find error_mv at=0.6
 meas dc cm_error_at_m0p6_mv find error_mv at=-0.6
-let level = v(vcmo)
-echo "vcmo_v = $&level"
+echo "vcmo_v = $vcmo_op"
 echo "cm_loop_v = $cm_loop"
 echo "vcmfb_loop_v = $vcmfb_loop"
 echo "vcmfb_copy_v = $vcmfb_zero"
