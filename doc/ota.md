@@ -83,6 +83,12 @@ separate instances, one per side.
 | MPKP, MPKN             | nfet_01v8 | 0.42   | 0.15   | 1  | park of o1p and o1n               |
 | MPKFP, MPKFN           | nfet_01v8 | 0.42   | 0.15   | 1  | park of fp and fn                 |
 
+The pair is 144 um2 per side, above the 60 to 110 um2 of the plan's sizing
+rule, and the sinks are 350 um2 per side (250 fixed, 100 split), below its
+400 um2. Both follow from the 12-unit tail at the current density of the
+vcmi replica. The noise bench, which counts the flicker of every device at
+50 kHz, meets the 40 nV/rtHz target at every corner and crossing run.
+
 ## 4. Operating point
 
 The operating-point bench holds each virtual ground at vcmi for DC through a
