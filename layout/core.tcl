@@ -24,13 +24,13 @@ array set size {
     MGC   {nfet_01v8      0.42  0.15  1}
     MGD   {nfet_01v8      0.42  0.5   1}
 
-    MT    {pfet_01v8      16    8     8}
-    M1P   {pfet_01v8      64    1.5   8}
-    M1N   {pfet_01v8      64    1.5   8}
+    MT    {pfet_01v8      24    8     12}
+    M1P   {pfet_01v8      96    1.5   12}
+    M1N   {pfet_01v8      96    1.5   12}
     MPCP  {pfet_01v8      32    0.5   4}
     MPCN  {pfet_01v8      32    0.5   4}
-    MSKP  {nfet_01v8      15    20    6}
-    MSKN  {nfet_01v8      15    20    6}
+    MSKP  {nfet_01v8      12.5  20    5}
+    MSKN  {nfet_01v8      12.5  20    5}
     MSCP  {nfet_01v8      5     20    2}
     MSCN  {nfet_01v8      5     20    2}
     SNP1  {nfet_01v8      2     0.15  1}
@@ -39,17 +39,19 @@ array set size {
     SNN2  {nfet_01v8      2     0.15  1}
     MCNP  {nfet_01v8      8     2     2}
     MCNN  {nfet_01v8      8     2     2}
-    MCPP  {pfet_01v8      8     2     2}
-    MCPN  {pfet_01v8      8     2     2}
+    MCPP  {pfet_01v8      16    1     2}
+    MCPN  {pfet_01v8      16    1     2}
     SPP1  {pfet_01v8      4     0.15  1}
     SPN1  {pfet_01v8      4     0.15  1}
     SPP2  {pfet_01v8      4     0.15  1}
     SPN2  {pfet_01v8      4     0.15  1}
-    MSRP  {pfet_01v8      4     8     2}
-    MSRN  {pfet_01v8      4     8     2}
+    MSRP  {pfet_01v8      2     8     1}
+    MSRN  {pfet_01v8      2     8     1}
     MPKP  {nfet_01v8      0.42  0.15  1}
     MPKN  {nfet_01v8      0.42  0.15  1}
     MRS   {nfet_01v8      1     0.15  1}
+    MPKFP {nfet_01v8      0.42  0.15  1}
+    MPKFN {nfet_01v8      0.42  0.15  1}
 }
 
 # -----------------------------------------------------------------------------
@@ -85,6 +87,8 @@ array set nets {
     MPKP  {o1p pda VSS VSS}
     MPKN  {o1n pda VSS VSS}
     MRS   {o1p rstf o1n VSS}
+    MPKFP {fp pda VSS VSS}
+    MPKFN {fn pda VSS VSS}
 }
 
 array set template {
@@ -681,9 +685,9 @@ proc chopper_block {prefix pins x0 y0} {
 proc input_pair {x0 y0} {
     global tracks pitch wdrop wtrunk
     set lower [concat [list [pair_dummy dummy_0]] \
-        [pattern_units {M1N M1P M1P M1N M1N M1P M1P M1N}] [list [pair_dummy dummy_1]]]
+        [pattern_units {M1N M1P M1P M1N M1N M1P M1P M1N M1N M1P M1P M1N}] [list [pair_dummy dummy_1]]]
     set upper [concat [list [pair_dummy dummy_2]] \
-        [pattern_units {M1P M1N M1N M1P M1P M1N M1N M1P}] [list [pair_dummy dummy_3]]]
+        [pattern_units {M1P M1N M1N M1P M1P M1N M1N M1P M1P M1N M1N M1P}] [list [pair_dummy dummy_3]]]
 
     # lower row, gates up, its S/D tracks mirroring those of the upper row
     # with dp and dn exchanged
@@ -815,13 +819,17 @@ set y [input_pair $x0 $y]
 # distance from a rail or a gap, so that the pairs see the same wiring.
 set y [draw_row [pattern_units {MPCP MPCN MPCP MPCN MPCN MPCP MPCN MPCP}] $x0 [expr {$y + $rowgap}] \
     {lo {dp fp gap fn dn}}]
-set y [draw_row [pattern_units {MT MT MT MT MT MT MT MT}] $x0 [expr {$y + $rowgap}]]
-set y [draw_row [pattern_units {MSRP MSRN MSRN MSRP MCPP MCPN MCPN MCPP SPP1 SPN1 SPN2 SPP2}] \
+foreach pattern {{MT MT MT MT MT MT} {MT MT MT MT MT MT}} {
+    set y [draw_row [pattern_units $pattern] $x0 [expr {$y + $rowgap}]]
+}
+set y [draw_row [pattern_units {MSRP MSRN MCPP MCPN MCPN MCPP SPP1 SPN1 SPN2 SPP2}] \
     $x0 [expr {$y + $rowgap}] {lo {o1p qp up AVDD un qn o1n}}]
-set y [draw_row [pattern_units {MCNP MCNN MCNN MCNP SNP1 SNN1 SNN2 SNP2 MPKP MRS MPKN}] \
+set y [draw_row [pattern_units {MCNP MCNN MCNN MCNP SNP1 SNN1 SNN2 SNP2 MPKFP MPKFN MPKP MRS MPKN}] \
     $x0 [expr {$y + $rowgap}] {lo {o1p sp fp VSS fn sn o1n}}]
-foreach pattern {{MSKP MSKN MSKN MSKP} {MSKN MSKP MSKP MSKN} {MSKP MSKN MSKN MSKP}
-                 {MSCN MSCP MSCP MSCN}} {
+
+# five sink units a side: the two rows are complements, so both sides
+# centre on the same column
+foreach pattern {{MSKP MSKN MSKP MSKN MSKP} {MSKN MSKP MSKN MSKP MSKN} {MSCN MSCP MSCP MSCN}} {
     set y [draw_row [pattern_units $pattern] $x0 [expr {$y + $rowgap}] {lo {fp VSS fn}}]
 }
 
