@@ -16,31 +16,32 @@ ring side, and other neighbours keep their own rings. Source, drain and body
 drop on metal2 into a channel below the row and the gate drops into a channel
 above it (a unit turned over does the reverse). Each channel holds metal3
 tracks, and nets whose spans do not overlap share a track. A net on more than
-one track gets a metal2 trunk. The trunks of stage 1 and of the global
-chopper nets are placed left of the rows, and the internal nodes of each
-chopper switch have their own trunks in the margin of that switch.
+one track gets a metal2 trunk. The trunks of stage 1 and of the supplies are
+placed left of the rows. Each chopper has the trunks of its ports on its
+mirror axis, and each chopper switch has the trunks of its internal nodes in
+its own margin.
 
 The floor plan is given in the following table, from the bottom of the cell.
 
 | Rows           | Devices                                   | Arrangement                                   |
 |----------------|-------------------------------------------|-----------------------------------------------|
-| input pair     | M1P, M1N (8 units each), 4 dummies        | ABBA in two rows, one dummy at each row end, one n-well on tail |
+| input pair     | M1P, M1N (12 units each), 4 dummies       | ABBA in two rows, one dummy at each row end, one n-well on tail |
 | PMOS cascodes  | MPCP, MPCN (4 units each)                 | P N P N N P N P, one n-well per unit (body dp or dn) |
-| tail           | MT (8 units)                              | one row                                       |
-| PMOS sources   | MSRP, MSRN, MCPP, MCPN, SPP1 to SPN2      | P N N P for each pair, then the four switches |
-| NMOS cascodes  | MCNP, MCNN, SNP1 to SNN2, MPKP, MRS, MPKN | P N N P, then the four switches               |
-| sinks          | MSKP, MSKN (6 units each), MSCP, MSCN (2 each) | P N N P, N P P N, P N N P, then the split sinks N P P N |
+| tail           | MT (12 units)                             | two rows of 6                                 |
+| PMOS sources   | MSRP, MSRN, MCPP, MCPN, SPP1 to SPN2      | P N, then P N N P, then the four switches     |
+| NMOS cascodes  | MCNP, MCNN, SNP1 to SNN2, MPKFP, MPKFN, MPKP, MRS, MPKN | P N N P, then the four switches and the park devices |
+| sinks          | MSKP, MSKN (5 units each), MSCP, MSCN (2 each) | P N P N P over N P N P N, then the split sinks N P P N |
 | input chopper  | 4 switches of chopper_tg                  | tiles 3, 1, 2, 4, with 2 and 4 mirrored      |
 | feedback chopper | 4 switches of chopper_tg                | as the input chopper                          |
 
 The pair is common-centroid in both directions. Row 1 reads A B B A A B B A
-and row 2 its complement. The dummies tie gate, source and drain to tail, so
+A B B A and row 2 its complement. The dummies tie gate, source and drain to tail, so
 that the extraction drops them. The gates of both rows drop into one channel
 between the rows, which holds, from the bottom, VSS, vgp, vgn, VSS, vgp, vgn
 and VSS. The lower row uses the lower vgp and vgn tracks and the upper row
 the upper ones. The two vgp tracks are joined by a metal2 strap on the left
 of the pair and the two vgn tracks by a strap on the right, so that the two
-virtual grounds are mirror images and each is about 31 um long. The source
+virtual grounds are mirror images and each is about 43 um long. The source
 and drain tracks of the two rows are mirrored too, with dp and dn exchanged.
 No clocked net and neither FBP nor FBN comes within 30 um of vgp or vgn.
 
@@ -98,12 +99,12 @@ in the following table.
 | Check | Result                                                                 |
 |-------|------------------------------------------------------------------------|
 | drc   | no violation in the kit's KLayout deck or in Magic's full rules        |
-| lvs   | 122 schematic devices and 33 ports match, in the port order of the configuration |
-| pex   | 1648 fF of wiring capacitance, no resistors                            |
-| area  | 23959 um2 (95.3 um x 251.6 um)                                         |
+| lvs   | 124 schematic devices and 33 ports match, in the port order of the configuration |
+| pex   | 1726 fF of wiring capacitance, no resistors                            |
+| area  | 29852 um2 (116.7 um x 255.9 um)                                        |
 
-The extracted netlist holds 163 transistors (83 nfet_01v8, 56 pfet_01v8, 24
-pfet_01v8_hvt) and 8 cap_mim_m3_1, which netgen merges to 155 devices.
+The extracted netlist holds 173 transistors (83 nfet_01v8, 66 pfet_01v8, 24
+pfet_01v8_hvt) and 8 cap_mim_m3_1, which netgen merges to 157 devices.
 
 The core_gain row runs the extracted core in its signal path on the loop
 bench, with the other blocks as schematics. The averaged gain from `signoff
@@ -113,9 +114,9 @@ command with --schematic.
 
 | Corner  | Extracted (V/V) | Schematic (V/V) |
 |---------|-----------------|-----------------|
-| tt      | 31.892          | 31.894          |
-| ss_cold | 31.842          | 31.804          |
-| ff_hot  | 31.908          | 31.908          |
+| tt      | 31.888          | 31.889          |
+| ss_cold | 31.845          | 31.838          |
+| ff_hot  | 31.905          | 31.904          |
 
 ## 4. Clock coupling to the virtual grounds
 
@@ -137,12 +138,12 @@ result is given in the following table.
 
 Magic writes no coupling capacitor between any of these nets and the virtual
 grounds, because no shape of theirs lies within its coupling distance. The
-largest capacitances of vgp and vgn are to tail (12.50 fF and 12.51 fF), to
-VSS (10.34 fF and 10.03 fF), to each other (7.42 fF) and to their own drains
-(4.86 fF and 4.88 fF). The cross terms to the other drain are 0.01 fF each.
-The VSS terms differ by 0.31 fF because the VSS shield tracks cross the vgp
-strap on their way to the VSS trunk, which adds to the capacitance to ground
-only.
+largest capacitances of vgp and vgn are to tail (18.71 fF and 18.72 fF), to
+VSS (14.44 fF and 14.13 fF), to each other (10.51 fF) and to their own drains
+(7.29 fF and 7.31 fF). The cross terms to the other drain are 0.015 fF and
+0.016 fF. The VSS terms differ by 0.31 fF because the VSS shield tracks
+cross the vgp strap on their way to the VSS trunk, which adds to the
+capacitance to ground only.
 
 ## 5. Chopper on-resistance, extracted
 
@@ -170,8 +171,9 @@ input range from section 4 of the chopper document.
 | ff_hot_rchigh | 0.49               | 0.50                   | 0.49                     | 0.49               |
 | ff_cold_low   | 0.61               | 0.46                   | 0.62                     | 0.62               |
 
-The input chopper stays below 1 kOhm over its range at every corner and
-crossing. The feedback chopper, measured the same way from FBN and FBP to cfp
+The sweep was made before stage 1 was resized, and ss_hot and ss_cold_rclow
+were run again on the final cell with the same figures. The input chopper
+stays below 1 kOhm over its range at every corner and crossing. The feedback chopper, measured the same way from FBN and FBP to cfp
 and cfn, reads the same within 0.01 kOhm. At ss_cold_rclow it reaches
 1.05 kOhm in the feedback range, where its error term 4 fch Ron Cf is below
 0.01% of gain.
@@ -186,9 +188,8 @@ The offset and stability benches of the amplifier were run once on the
 extracted core, outside CI, in a copy of the core configuration that adds
 them and is not kept (`signoff sim CONFIG offset --corner tt` and `signoff
 sim CONFIG stability --corner CORNER`). Without mismatch the averaged input
-offset is -0.87 uV at tt, against 0.000005 uV with the core as a schematic,
-so the drawn core adds about 1 uV to the schematic's |mean| + 3 sigma of
-23.9 uV.
+offset is -0.63 uV at tt, against 0.000003 uV with the core as a schematic,
+so the drawn core adds less than 1 uV to the offset of the mismatch run.
 
 The stability bench holds the conducting chopper gates through the
 hierarchical names of the schematic (xdut.xcore.xchopin.gate1 and so on).
@@ -201,12 +202,12 @@ same library and was run the same way.
 
 | Corner  | DM unity gain | DM margin | CM unity gain | CM margin | Input noise   |
 |---------|---------------|-----------|---------------|-----------|---------------|
-| tt      | 76 kHz        | 89.7 deg  | 199 kHz       | 77.4 deg  | 41.4 nV/rtHz  |
-| ss_cold | 57 kHz        | 89.6 deg  | 148 kHz       | 78.8 deg  | 39.6 nV/rtHz  |
-| ff_hot  | 109 kHz       | 89.8 deg  | 265 kHz       | 75.3 deg  | 39.9 nV/rtHz  |
+| tt      | 108 kHz       | 86.1 deg  | 211 kHz       | 68.3 deg  | 31.0 nV/rtHz  |
+| ss_cold | 81 kHz        | 86.7 deg  | 161 kHz       | 69.7 deg  | 29.6 nV/rtHz  |
+| ff_hot  | 154 kHz       | 85.0 deg  | 277 kHz       | 65.6 deg  | 30.3 nV/rtHz  |
 
-With the schematic names the ss_cold run reads a DM unity gain of 596 kHz,
-because its choppers then sit in their dead band.
+With the schematic names the ss_cold run reads a DM unity gain of 630 kHz and
+a DM margin of 59.5 deg, because its choppers then sit in their dead band.
 
 ## 7. Planted fault
 
@@ -218,11 +219,10 @@ layout with `make layout`, and lvs reports unmatched sp and sn nets.
 
 ## 8. Open items
 
-The stage-1 sizes are those of the first cut. The margins of the drawn chopper
-are smaller than on the schematic. A copy of chopper_tg with 10 fF from each
-gate and 5 fF from each top plate to VSS, which is not kept, reproduces Ron
-of drawn switch 1 at ss_cold_rclow within 6% (0.88, 1.06 and 1.12 kOhm at
-0.5, 0.86 and 1.0 AVDD). With a boost capacitor of 8 um x 8 um in place of 7 um x 7 um
-the same copy reads 0.75, 0.81 and 0.81 kOhm, so a larger boost capacitor
-would restore the margin. Charge injection of the drawn switches has not been
-simulated.
+The margins of the drawn chopper are smaller than on the schematic. A copy of
+chopper_tg with 10 fF from each gate and 5 fF from each top plate to VSS,
+which is not kept, reproduces Ron of drawn switch 1 at ss_cold_rclow within 6%
+(0.88, 1.06 and 1.12 kOhm at 0.5, 0.86 and 1.0 AVDD). With a boost capacitor
+of 8 um x 8 um in place of 7 um x 7 um the same copy reads 0.75, 0.81 and 0.81
+kOhm, so a larger boost capacitor would restore the margin. Charge injection
+of the drawn switches has not been simulated.
