@@ -185,10 +185,10 @@ the error budget in every half period.
 ## 6. Offset, loop margins and noise, extracted
 
 The offset and stability benches of the amplifier were run once on the
-extracted core, outside CI, in a copy of the core configuration that adds
-them and is not kept (`signoff sim CONFIG offset --corner tt` and `signoff
-sim CONFIG stability --corner CORNER`). Without mismatch the averaged input
-offset is -0.63 uV at tt, against less than 0.00001 uV with the core as a schematic,
+extracted core, outside CI, in a copy of the core configuration that adds them
+and is not kept (`signoff sim CONFIG offset --corner tt` and `signoff sim
+CONFIG stability --corner CORNER`). Without mismatch the averaged input offset
+is -0.63 uV at tt, against less than 0.00001 uV with the core as a schematic,
 so the drawn core adds less than 1 uV to the offset of the mismatch run.
 
 The stability bench holds the conducting chopper gates through the
