@@ -34,16 +34,17 @@ The floor plan is given in the following table, from the bottom of the cell.
 | input chopper  | 4 switches of chopper_tg                  | tiles 3, 1, 2, 4, with 2 and 4 mirrored      |
 | feedback chopper | 4 switches of chopper_tg                | as the input chopper                          |
 
-The pair is common-centroid in both directions. Row 1 reads A B B A A B B A
-A B B A and row 2 its complement. The dummies tie gate, source and drain to tail, so
-that the extraction drops them. The gates of both rows drop into one channel
-between the rows, which holds, from the bottom, VSS, vgp, vgn, VSS, vgp, vgn
-and VSS. The lower row uses the lower vgp and vgn tracks and the upper row
-the upper ones. The two vgp tracks are joined by a metal2 strap on the left
-of the pair and the two vgn tracks by a strap on the right, so that the two
-virtual grounds are mirror images and each is about 43 um long. The source
-and drain tracks of the two rows are mirrored too, with dp and dn exchanged.
-No clocked net and neither FBP nor FBN comes within 30 um of vgp or vgn.
+The pair is common-centroid in both directions. Row 1 reads A B B A A B B A A
+B B A and row 2 its complement. The dummies tie gate, source and drain to
+tail, so that the extraction drops them. The gates of both rows drop into one
+channel between the rows, which holds, from the bottom, VSS, vgp, vgn, VSS,
+vgp, vgn and VSS. The lower row uses the lower vgp and vgn tracks and the
+upper row the upper ones. The two vgp tracks are joined by a metal2 strap on
+the left of the pair and the two vgn tracks by a strap on the right, so that
+the two virtual grounds are mirror images and each is about 43 um long. The
+source and drain tracks of the two rows are mirrored too, with dp and dn
+exchanged. No clocked net and neither FBP nor FBN comes within 30 um of vgp or
+vgn.
 
 Each chopper switch is one tile, which holds its seven NMOS, its four PMOS
 and its boost capacitor in three rows, with the trunks of its gate, top,
@@ -173,14 +174,14 @@ input range from section 4 of the chopper document.
 
 The sweep was made before stage 1 was resized, and ss_hot and ss_cold_rclow
 were run again on the final cell with the same figures. The input chopper
-stays below 1 kOhm over its range at every corner and crossing. The feedback chopper, measured the same way from FBN and FBP to cfp
-and cfn, reads the same within 0.01 kOhm. At ss_cold_rclow it reaches
-1.05 kOhm in the feedback range, where its error term 4 fch Ron Cf is below
-0.01% of gain.
-Switch 1, the inner tile beside the port trunks, reads up to 8% more than
-switch 4 at the three corners and up to 24% more at ss_cold_rclow. Both feed
-the same plate, in opposite phases, and settle it to within far less than
-the error budget in every half period.
+stays below 1 kOhm over its range at every corner and crossing. The feedback
+chopper, measured the same way from FBN and FBP to cfp and cfn, reads the same
+within 0.01 kOhm. At ss_cold_rclow it reaches 1.05 kOhm in the feedback range,
+where its error term 4 fch Ron Cf is below 0.01% of gain. Switch 1, the inner
+tile beside the port trunks, reads up to 8% more than switch 4 at the three
+corners and up to 24% more at ss_cold_rclow. Both feed the same plate, in
+opposite phases, and settle it to within far less than the error budget in
+every half period.
 
 ## 6. Offset, loop margins and noise, extracted
 
