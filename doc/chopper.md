@@ -103,9 +103,10 @@ The figures and the curves were made from the project root with
 
     signoff sim benches/curves/chopper.toml chopper_ron --corner CORNER
 
-for CORNER in tt, ss_cold, ff_hot and ff_cold_low, and for the crossings in a
-copy of that configuration that includes the corners of the block curves and
-is not kept. The ranges were read from the curve, which each run writes to
+for CORNER in tt, ss_cold, ff_hot, ss_hot, ff_cold, ff_low, ss_cold_rclow,
+ff_hot_rchigh and ff_cold_low (first run from a copy of that configuration
+with the same corners, before it took the shared corner list). The ranges
+were read from the curve, which each run writes to
 build/signoff/chopper.sim.chopper_ron/spec/chopper_ron/CORNER/chopper_ron.csv
 (columns time, v(a), ron_boot, ron_rails, ron_tied), not kept in the
 repository. The plot was made from the tt, ss_cold and ff_hot files by
