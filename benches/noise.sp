@@ -23,8 +23,9 @@ xheld AVDD 0 ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf r
 + held
 
 * core and its loads
-xdut AVDD 0 INP INN OUTP OUTN FBP FBN vbp vbn vbpc vbnc vcmo pda pdab
-+ ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb mloop
+xcore AVDD 0 INP INN cip cin FBP FBN cfp cfn vgp vgn o1p o1n vbp vbpc vbn vbnc vcmfb ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstf pda core
+xdut AVDD 0 OUTP OUTN FBP FBN cip cin cfp cfn vgp vgn o1p o1n vcmfb vcmi vbp vbn
++ vcmo pda pdab rstv rstvb rstf rstfb mloop
 vfbp FBP OUTP 0
 vfbn FBN OUTN 0
 cloadp OUTP 0 5p

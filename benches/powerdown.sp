@@ -27,16 +27,19 @@ cready READY 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vavdd) v(AVDD) v(xdut.xanalog.xloop.xcore.xstage1.fp) v(xdut.xanalog.xloop.xcore.xstage1.fn)
+save i(vavdd) v(AVDD) v(xdut.xanalog.xcore.xstage1_fp) v(xdut.xanalog.xcore.xstage1_fn)
 + v(xdut.xanalog.xloop.xcmfb.x) v(xdut.xanalog.xloop.xcmfb.y)
 tran 20n 100u
 wrdata powerdown.txt i(vavdd)
 
-* parked nodes at the end of the record, in mV from their rail
+* Parked nodes at the end of the record, in mV from their rail. signoff
+* renames the inner nets of a drawn cell only where the deck places it at its
+* top level, so the folding nodes of the core inside the macro carry the
+* names of its extracted netlist here, and a --schematic run cannot find them.
 let last = length(time) - 1
-let level = 1000 * v(xdut.xanalog.xloop.xcore.xstage1.fp)[last]
+let level = 1000 * v(xdut.xanalog.xcore.xstage1_fp)[last]
 echo "fp_mv = $&level"
-let level = 1000 * v(xdut.xanalog.xloop.xcore.xstage1.fn)[last]
+let level = 1000 * v(xdut.xanalog.xcore.xstage1_fn)[last]
 echo "fn_mv = $&level"
 let level = 1000 * (v(AVDD)[last] - v(xdut.xanalog.xloop.xcmfb.x)[last])
 echo "x_mv = $&level"

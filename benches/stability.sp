@@ -23,8 +23,9 @@ xheld AVDD 0 ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf r
 * The loop is broken between the outputs, which carry the 5 pF loads, and the
 * feedback chopper with the common-mode sense inputs. The feedback side is a
 * capacitive high impedance, so a series voltage source measures the loop.
-xdut AVDD 0 INP INN OUTP OUTN FBP FBN vbp vbn vbpc vbnc vcmo pda pdab
-+ ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb mloop
+xcore AVDD 0 INP INN cip cin FBP FBN cfp cfn vgp vgn o1p o1n vbp vbpc vbn vbnc vcmfb ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstf pda core
+xdut AVDD 0 OUTP OUTN FBP FBN cip cin cfp cfn vgp vgn o1p o1n vcmfb vcmi vbp vbn
++ vcmo pda pdab rstv rstvb rstf rstfb mloop
 cloadp OUTP 0 5p
 cloadn OUTN 0 5p
 vinjp FBP OUTP dc 0 ac 0.5

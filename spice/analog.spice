@@ -13,9 +13,11 @@ xbias  AVDD VSS bias_en vbp vbn vbpc vbnc vcmo pda pdab bias
 xclock AVDD VSS CHOP_CLK chop_en rst ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b
 + c1 c1b c2 c2b rstv rstvb rstf rstfb clkgen
 
-* signal path
-xloop AVDD VSS INP INN OUTP OUTN FBP FBN vbp vbn vbpc vbnc vcmo pda pdab
-+ ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb mloop
+* Core and the signal path around it. signoff finds a drawn cell's instance
+* by a line that ends in the cell's name, so the core's stays on one line.
+xcore AVDD VSS INP INN cip cin FBP FBN cfp cfn vgp vgn o1p o1n vbp vbpc vbn vbnc vcmfb ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstf pda core
+xloop AVDD VSS OUTP OUTN FBP FBN cip cin cfp cfn vgp vgn o1p o1n vcmfb vcmi vbp
++ vbn vcmo pda pdab rstv rstvb rstf rstfb mloop
 
 * wire loads, estimated
 cw_vbp   vbp   VSS 80f

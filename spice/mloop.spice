@@ -1,18 +1,15 @@
 * =============================================================================
-* mloop.spice  signal path of mirrorchop, from bridge to outputs
+* mloop.spice  signal path of mirrorchop around the drawn core
 * =============================================================================
-* The drawn core holds both choppers and stage 1. FBP and FBN are the feedback
-* and common-mode sense inputs, tied to the outputs above; the small-signal
-* decks break the loop there and hold the phases.
+* Capacitors, virtual-ground bias, stage 2 and the common-mode loop. The core
+* (both choppers and stage 1) is placed beside this subcircuit, at the same
+* level, so that a deck can hold nets inside the core by their schematic
+* names. FBP and FBN are the feedback and common-mode sense inputs, tied to
+* the outputs above; the small-signal decks break the loop there.
 
-.subckt mloop AVDD VSS INP INN OUTP OUTN FBP FBN vbp vbn vbpc vbnc vcmo pda pdab
-+ ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb
+.subckt mloop AVDD VSS OUTP OUTN FBP FBN cip cin cfp cfn vgp vgn o1p o1n vcmfb
++ vcmi vbp vbn vcmo pda pdab rstv rstvb rstf rstfb
 
-* core: input chopper, feedback chopper, stage 1
-xcore    AVDD VSS INP INN cip cin FBP FBN cfp cfn vgp vgn o1p o1n vbp vbpc vbn
-+ vbnc vcmfb ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstf pda core
-
-* capacitors, virtual-ground bias, stage 2 and common-mode loop
 xcaps    cip cin cfp cfn vgp vgn capbank
 xvgbias  AVDD VSS vgp vgn cfp cfn vcmi vcmo vbp rstv rstvb rstf rstfb pda pdab
 + vgbias

@@ -16,7 +16,7 @@ VALUES = os.path.join(CASES, "results_values.csv")
 
 
 def rows_by_name():
-    runs = [("mirrorchop", results_table.read_rows(LIMITS), results_table.read_values(VALUES))]
+    runs = [("mirrorchop", results_table.read_rows(LIMITS), results_table.read_values(VALUES), [])]
     lines = results_table.table(runs, {"mirrorchop:spec:gain"})
     return {line.split("|")[1].strip(): [part.strip() for part in line.split("|")[1:-1]]
             for line in lines[2:]}
@@ -89,3 +89,9 @@ def test_readme_table_is_replaced():
     new = results_table.replace(text, ["| new |"], "the run")
     assert "old" not in new and "| new |" in new and new.endswith("tail\n")
     assert "Generated from the values of the run." in new
+
+
+def test_drawn_cells_are_named_beside_the_label():
+    assert results_table.netlist_text({"schematic"}, ["core"]) == "core extracted, other blocks schematic"
+    assert results_table.netlist_text({"schematic"}, []) == "schematic"
+    assert results_table.netlist_text(set(), ["core"]) == "none"

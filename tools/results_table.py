@@ -40,6 +40,23 @@ def read_rows(config):
     return rows
 
 
+def read_drawn(config):
+    """Cells of a configuration that are simulated from their layout."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    return sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
+
+
+def netlist_text(labels, drawn):
+    """signoff labels a value 'schematic' while any block of its bench has no
+    layout, so the drawn cells are named beside it."""
+    if not labels:
+        return "none"
+    if drawn and labels <= {"schematic", "layout", "configured"}:
+        return f"{', '.join(drawn)} extracted, other blocks schematic"
+    return ", ".join(sorted(labels))
+
+
 def read_values(path):
     """Values of signoff's values.csv, by row name."""
     if not os.path.isfile(path):
@@ -135,10 +152,11 @@ def status(name, row, entries, pending):
 
 
 def table(runs, pending):
-    """Markdown rows for (configuration name, spec rows, values) runs."""
+    """Markdown rows for (configuration name, spec rows, values, drawn cells)
+    runs."""
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
-    for name, rows, values in runs:
+    for name, rows, values, drawn in runs:
         for row in rows:
             entries = values.get(row["name"], [])
             cells = []
@@ -146,7 +164,7 @@ def table(runs, pending):
                 here = [(split_where(where)[1], value) for where, value, _ in entries
                         if split_where(where)[0] == corner]
                 cells.append(cell(row, here))
-            netlists = ", ".join(sorted({netlist for _, _, netlist in entries})) or "none"
+            netlists = netlist_text({netlist for _, _, netlist in entries}, drawn)
             title = row["name"] if name == "mirrorchop" else f"{name}: {row['name']}"
             lines.append(f"| {title} | {limit(row)} | " + " | ".join(cells)
                          + f" | {netlists} | {status(name, row, entries, pending)} |")
@@ -181,7 +199,7 @@ def main(argv=None):
             if not separator:
                 raise TableError(f"{pair} is not CONFIG=VALUES")
             name = os.path.splitext(os.path.basename(config))[0]
-            runs.append((name, read_rows(config), read_values(values)))
+            runs.append((name, read_rows(config), read_values(values), read_drawn(config)))
         lines = table(runs, read_pending(args.pending))
         if args.readme:
             with open(args.readme) as handle:

@@ -26,8 +26,9 @@ xbridge AVDD 0 INP INN vd bridge
 * held loop that sets the operating point
 xheld AVDD 0 ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb
 + held
-xdut AVDD 0 INP INN OUTP OUTN FBP FBN vbp vbn vbpc vbnc vcmo pda pdab
-+ ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstv rstvb rstf rstfb mloop
+xcore AVDD 0 INP INN cip cin FBP FBN cfp cfn vgp vgn o1p o1n vbp vbpc vbn vbnc vcmfb ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b rstf pda core
+xdut AVDD 0 OUTP OUTN FBP FBN cip cin cfp cfn vgp vgn o1p o1n vcmfb vcmi vbp vbn
++ vcmo pda pdab rstv rstvb rstf rstfb mloop
 vfbp FBP OUTP 0
 vfbn FBN OUTN 0
 cloadp OUTP 0 5p
@@ -57,9 +58,9 @@ set wr_vecnames
 op
 let level = (v(OUTP) + v(OUTN)) / 2
 set cm_loop = $&level
-let level = v(xdut.xcore.xstage1.fp)
+let level = v(xcore.xstage1.fp)
 set fp_loop = $&level
-let level = v(xdut.vcmfb)
+let level = v(vcmfb)
 set vcmfb_loop = $&level
 let level = v(vcmo)
 set vcmo_op = $&level
