@@ -164,12 +164,31 @@ out.append(nand2(34, 6 * P, y, "rst_hold_b", "run2_b", "ip2_int", "minimum, seri
 out.append(nor2(35, 8 * P, y, "rstf_dly", "run1_b", "fp1_int", "series PMOS 2x"))
 out.append(nor2(36, 10 * P, y, "rstf_dly", "run2_b", "fp2_int", "series PMOS 2x"))
 
-# row 5: output drivers
-y = 3500
-out.append(row_title(y, "Output drivers"))
-pairs = [("ip1_int", "ip1b", "ip1"), ("ip2_int", "ip2b", "ip2"), ("fp1_int", "fp1b", "fp1"),
-         ("fp2_int", "fp2b", "fp2"), ("c1b_int", "c1", "c1b"), ("c2b_int", "c2", "c2b")]
-g = 37
+# rows 5 to 8: ordered drivers of the bootstrapped choppers
+# The complement px_b must fall before px rises and rise only after px has
+# fallen. Otherwise the bottom-plate discharge device of chopper_tg is still
+# on as the boost starts, and its threshold mismatch sets the charge that each
+# edge leaves on the Cin plates.
+g = 51
+for row, phase in enumerate(("ip1", "ip2", "fp1", "fp2")):
+    y = 3500 + 700 * row
+    out.append(row_title(y, f"Ordered drivers of {phase} and {phase}b"))
+    source = f"{phase}_int"
+    x = 0
+    out.append(inv(g, x, y, source, f"{phase}_off", "minimum")); x += P
+    out.append(nor2(g + 1, x, y, source, phase, f"{phase}b_pre", "complement waits for the phase to fall")); x += 2 * P
+    out.append(inv(g + 2, x, y, f"{phase}b_pre", f"{phase}b_x", "minimum")); x += P
+    out.append(inv(g + 3, x, y, f"{phase}b_x", f"{phase}b", "driver", **DRIVE)); x += P
+    out.append(nor2(g + 4, x, y, f"{phase}_off", f"{phase}b", f"{phase}_pre", "phase waits for the complement to fall")); x += 2 * P
+    out.append(inv(g + 5, x, y, f"{phase}_pre", f"{phase}_x", "minimum")); x += P
+    out.append(inv(g + 6, x, y, f"{phase}_x", phase, "driver", **DRIVE)); x += P
+    g += 7
+
+# row 9: drivers of the stage 1 choppers
+y = 6300
+out.append(row_title(y, "Output drivers of stage 1"))
+pairs = [("c1b_int", "c1", "c1b"), ("c2b_int", "c2", "c2b")]
+g = 45
 x = 0
 for source, first, second in pairs:
     out.append(inv(g, x, y, source, first, "driver", **DRIVE)); x += P
