@@ -167,13 +167,14 @@ meas tran nonoverlap_fp_21 trig v(fp2) val=$half_level fall=1 from=20.9u targ v(
 meas tran overlap_c_21 trig v(c2) val=$half_level rise=1 from=10.9u targ v(c1) val=$half_level fall=1 from=10.9u
 meas tran overlap_c_12 trig v(c1) val=$half_level rise=1 from=20.9u targ v(c2) val=$half_level fall=1 from=20.9u
 
-* complement skew at the phase-1 edge
+* complement lead at the phase-1 edge and gap after it
 meas tran skew_ip1 trig v(ip1b) val=$half_level fall=1 from=20.9u targ v(ip1) val=$half_level rise=1 from=20.9u
 meas tran skew_c1  trig v(c1b)  val=$half_level fall=1 from=20.9u targ v(c1)  val=$half_level rise=1 from=20.9u
+meas tran gap_ip1_off trig v(ip1) val=$half_level fall=1 from=10.9u targ v(ip1b) val=$half_level rise=1 from=10.9u
 
 print delay_rstv delay_rstf rstv_to_rstf rstf_to_fp1 delay_ip2_off
 print nonoverlap_ip_12 nonoverlap_ip_21 nonoverlap_fp_12 nonoverlap_fp_21
-print overlap_c_21 overlap_c_12 skew_ip1 skew_c1
+print overlap_c_21 overlap_c_12 skew_ip1 skew_c1 gap_ip1_off
 
 * -----------------------------------------------------------------------------
 * Run 3: power-down with DVDD 0.1 V below AVDD
