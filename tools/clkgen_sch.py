@@ -133,8 +133,8 @@ out.append(nor2(16, 0, y, "clk_g", "c2b_dly", "c1b_int", "series PMOS 2x"))
 out.append(nor2(17, 2 * P, y, "clk_gb", "c1b_dly", "c2b_int", "series PMOS 2x"))
 x = 4 * P
 for phase, g0 in ((1, 18), (2, 20)):
-    out.append(inv(g0, x, y, f"c{phase}b_int", f"c{phase}b_x", "minimum, sets the overlap")); x += P
-    out.append(inv(g0 + 1, x, y, f"c{phase}b_x", f"c{phase}b_dly", "minimum, sets the overlap")); x += P
+    out.append(inv(g0, x, y, f"c{phase}b_int", f"c{phase}b_x", "L=0.5 sets the overlap", ln=0.5, lp=0.5)); x += P
+    out.append(inv(g0 + 1, x, y, f"c{phase}b_x", f"c{phase}b_dly", "L=0.5 sets the overlap", ln=0.5, lp=0.5)); x += P
 
 # row 3: reset release
 y = 2100
