@@ -12,8 +12,20 @@ chop_en is low and no node behind it toggles. clk high is phase 1. Two
 cross-coupled NOR pairs split clk_g into phases. The pair for the input and
 feedback choppers (ph1, ph2) breaks before it makes, with a delay stage of an
 L=10 NMOS discharging 102 fF in each feedback path. The pair for the internal
-choppers of stage 1 (c1, c2) makes before it breaks, with two L=2 inverters in
-each feedback path, because those switches carry bias currents.
+choppers of stage 1 (c1, c2) makes before it breaks, with two L=0.5
+inverters in each feedback path, because those switches carry bias currents.
+The overlap is kept short, because during it the four folding-node switches
+short the two NMOS cascode sources. Minimum inverters were too short: one
+mismatch sample at tt then no longer settled after the reset release.
+
+Each phase of the input and feedback choppers and its complement leave
+through their own cross-coupled NOR pair, so that the complement (ip1b) falls
+before the phase (ip1) rises and rises only after the phase has fallen. In
+chopper_tg the complement drives the bottom-plate discharge device and the
+gate discharge, and the phase starts the boost. With the two in this order
+the boost never starts against a conducting discharge device, whose
+threshold mismatch would otherwise set the charge that every edge leaves on
+the Cin plates.
 
 A set-dominant latch (rst_hold) holds the reset state. rst sets it at once,
 and it clears only when ph1 is high and the release has passed its own delay
@@ -65,9 +77,9 @@ The outputs in each mode are given in the following table.
 
 The non-overlap is set near 30 ns at tt. It must exceed the skew between the
 drivers and the turn-off of the bootstrapped gates, and it should stay short
-because both plates of Cin float for that time. The
-overlap of c1 and c2 is a few ns, enough to cover the driver skew without
-shorting the folding nodes for long.
+because both plates of Cin float for that time. The overlap of c1 and c2
+must stay positive at every corner to cover the driver skew, and short,
+because it shorts the folding nodes.
 
 ## 4. Results
 
@@ -83,20 +95,21 @@ the following table.
 
 | Figure                                              | tt     | ss_cold | ff_hot |
 |-----------------------------------------------------|--------|---------|--------|
-| non-overlap ip2 to ip1 (ns)                         | 29.0   | 42.4    | 22.9   |
-| non-overlap ip1 to ip2 (ns)                         | 29.0   | 42.4    | 22.9   |
-| non-overlap fp2 to fp1 (ns)                         | 29.0   | 42.4    | 22.9   |
-| non-overlap fp1 to fp2 (ns)                         | 29.0   | 42.3    | 22.9   |
-| overlap of c1 and c2, clk rising (ns)               | 3.74   | 6.16    | 2.79   |
-| overlap of c1 and c2, clk falling (ns)              | 3.71   | 6.10    | 2.77   |
+| non-overlap ip2 to ip1 (ns)                         | 29.3   | 42.8    | 23.1   |
+| non-overlap ip1 to ip2 (ns)                         | 29.3   | 42.7    | 23.1   |
+| non-overlap fp2 to fp1 (ns)                         | 29.2   | 42.7    | 23.1   |
+| non-overlap fp1 to fp2 (ns)                         | 29.2   | 42.7    | 23.0   |
+| overlap of c1 and c2, clk rising (ns)               | 0.18   | 0.27    | 0.09   |
+| overlap of c1 and c2, clk falling (ns)              | 0.12   | 0.25    | 0.07   |
 | rst to rstv (ns)                                    | 3.6    | 5.6     | 2.9    |
 | rstv to rstf (ns)                                   | 30.1   | 44.1    | 23.6   |
-| rstf to fp1 on (ns)                                 | 0.45   | 0.75    | 0.34   |
-| skew of ip1b to ip1 (ns)                            | 0.09   | 0.13    | 0.07   |
-| AVDD current while chopping (uA)                    | 0.064  | 0.057   | 0.077  |
-| AVDD current in power-down, DVDD = AVDD (nA)        | 0.13   | 0.09    | 1.35   |
-| AVDD current in power-down, DVDD = AVDD - 0.1 V (nA)| 0.13   | 0.09    | 1.35   |
-| both choppers, AVDD current while chopping (uA)     | 0.008  | 0.008   | 0.010  |
+| rstf to fp1 on (ns)                                 | 0.72   | 1.17    | 0.56   |
+| ip1b falling to ip1 rising (ns)                     | 0.24   | 0.37    | 0.18   |
+| ip1 falling to ip1b rising (ns)                     | 0.22   | 0.37    | 0.19   |
+| AVDD current while chopping (uA)                    | 0.068  | 0.059   | 0.083  |
+| AVDD current in power-down, DVDD = AVDD (nA)        | 0.19   | 0.13    | 2.20   |
+| AVDD current in power-down, DVDD = AVDD - 0.1 V (nA)| 0.19   | 0.13    | 2.20   |
+| both choppers, AVDD current while chopping (uA)     | 0.008  | 0.010   | 0.010  |
 | both choppers, AVDD current in power-down (nA)      | 0.04   | 0.03    | 0.48   |
 
 In both held states and in phase 1 of normal chopping every output was within
@@ -110,4 +123,7 @@ for CORNER in tt, ss_cold and ff_hot.
 ## 5. Open items
 
 The gate loads of stage 1 and vgbias are estimates until those cells are
-final. The crossing corners and mismatch were not run for clkgen.
+final. The crossing corners and mismatch were not run for clkgen. The
+overlap of c1 and c2 is timed at half of AVDD. At ff_hot it is 0.07 ns
+there, and the PMOS switches of stage 1 turn on below half of AVDD, so their
+own overlap is shorter and was not measured.
