@@ -32,11 +32,11 @@ vcfn  cfn vcmo 0
 * -----------------------------------------------------------------------------
 * Stage-1 tail and input pair at vcmi
 * -----------------------------------------------------------------------------
-* Eight-finger tail of unit width per finger, pair drains at the folding level.
+* Twelve-finger tail of unit width per finger, pair drains at the folding level.
 
-xtl  tl vbp avdd avdd sky130_fd_pr__pfet_01v8 W=16 L=8 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xip1 fold vcmi tl tl sky130_fd_pr__pfet_01v8 W=64 L=1.5 nf=8 ad=9.28 as=11.6 pd=82.32 ps=102.9
-xip2 fold vcmi tl tl sky130_fd_pr__pfet_01v8 W=64 L=1.5 nf=8 ad=9.28 as=11.6 pd=82.32 ps=102.9
+xtl  tl vbp avdd avdd sky130_fd_pr__pfet_01v8 W=24 L=8 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xip1 fold vcmi tl tl sky130_fd_pr__pfet_01v8 W=96 L=1.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+xip2 fold vcmi tl tl sky130_fd_pr__pfet_01v8 W=96 L=1.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 vfold fold 0 0.35
 
 .option gmin=1e-18 abstol=1e-18

@@ -11,7 +11,7 @@ the chopper side (cfp, cfn) to vcmo.
 
 vcmi comes from a replica of the stage-1 input. One unit tail PMOS (W=2 L=8
 on vbp, 1 uA) feeds a quarter-size input device (W=16 nf=2 L=1.5, body on its
-source, the same current density as the W=64 nf=8 pair at 4 uA) connected as
+source, the same current density as the W=96 nf=12 pair at 6 uA) connected as
 a diode into RV (about 66 kOhm). vcmi is kept low because at ss_cold the
 input device needs 1.12 V of Vsg and the tail must keep its saturation margin
 on 1.62 V.
@@ -38,7 +38,7 @@ The ports appear in the following order.
 ## 3. Results
 
 The figures below come from one bench with the bias cell and the stage-1 tail
-(W=16 nf=8 L=8) and pair (2 x W=64 nf=8 L=1.5, drains at 0.35 V) on vcmi.
+(W=24 nf=12 L=8) and pair (2 x W=96 nf=12 L=1.5, drains at 0.35 V) on vcmi.
 vgp floats with its reset switch open, so its distance below vcmi is the
 junction leakage times the pseudo-resistance. The resistance is read by a
 0.1 Hz AC signal on vgn held at vcmi, and the Cf-switch Ron at vcmo by an AC
