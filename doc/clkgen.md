@@ -95,20 +95,20 @@ the following table.
 
 | Figure                                              | tt     | ss_cold | ff_hot |
 |-----------------------------------------------------|--------|---------|--------|
-| non-overlap ip2 to ip1 (ns)                         | 29.3   | 42.8    | 23.1   |
+| non-overlap ip2 to ip1 (ns)                         | 29.2   | 42.8    | 23.1   |
 | non-overlap ip1 to ip2 (ns)                         | 29.3   | 42.7    | 23.1   |
-| non-overlap fp2 to fp1 (ns)                         | 29.2   | 42.7    | 23.1   |
-| non-overlap fp1 to fp2 (ns)                         | 29.2   | 42.7    | 23.0   |
-| overlap of c1 and c2, clk rising (ns)               | 0.18   | 0.27    | 0.09   |
-| overlap of c1 and c2, clk falling (ns)              | 0.12   | 0.25    | 0.07   |
+| non-overlap fp2 to fp1 (ns)                         | 29.2   | 42.8    | 23.1   |
+| non-overlap fp1 to fp2 (ns)                         | 29.2   | 42.6    | 23.0   |
+| overlap of c1 and c2, clk rising (ns)               | 0.43   | 0.71    | 0.33   |
+| overlap of c1 and c2, clk falling (ns)              | 0.44   | 0.71    | 0.35   |
 | rst to rstv (ns)                                    | 3.6    | 5.6     | 2.9    |
 | rstv to rstf (ns)                                   | 30.1   | 44.1    | 23.6   |
 | rstf to fp1 on (ns)                                 | 0.72   | 1.17    | 0.56   |
 | ip1b falling to ip1 rising (ns)                     | 0.24   | 0.37    | 0.18   |
-| ip1 falling to ip1b rising (ns)                     | 0.22   | 0.37    | 0.19   |
-| AVDD current while chopping (uA)                    | 0.068  | 0.059   | 0.083  |
-| AVDD current in power-down, DVDD = AVDD (nA)        | 0.19   | 0.13    | 2.20   |
-| AVDD current in power-down, DVDD = AVDD - 0.1 V (nA)| 0.19   | 0.13    | 2.20   |
+| ip1 falling to ip1b rising (ns)                     | 0.22   | 0.35    | 0.18   |
+| AVDD current while chopping (uA)                    | 0.069  | 0.060   | 0.084  |
+| AVDD current in power-down, DVDD = AVDD (nA)        | 0.18   | 0.13    | 2.04   |
+| AVDD current in power-down, DVDD = AVDD - 0.1 V (nA)| 0.03   | 0.13    | 2.04   |
 | both choppers, AVDD current while chopping (uA)     | 0.008  | 0.010   | 0.010  |
 | both choppers, AVDD current in power-down (nA)      | 0.04   | 0.03    | 0.48   |
 
@@ -124,6 +124,6 @@ for CORNER in tt, ss_cold and ff_hot.
 
 The gate loads of stage 1 and vgbias are estimates until those cells are
 final. The crossing corners and mismatch were not run for clkgen. The
-overlap of c1 and c2 is timed at half of AVDD. At ff_hot it is 0.07 ns
-there, and the PMOS switches of stage 1 turn on below half of AVDD, so their
-own overlap is shorter and was not measured.
+overlap of c1 and c2 is timed at half of AVDD. The PMOS switches of stage 1
+turn on below half of AVDD, so their own overlap is shorter than the table
+gives and was not measured.
