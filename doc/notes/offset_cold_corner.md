@@ -45,8 +45,8 @@ inverter, so the complement switched first at both edges. At turn-off it
 rose while the phase still held the boost capacitor on the switch gate, so
 MBD and the gate discharge started while the boosted gate and MBI were still
 on. The charge that each edge left on the Cin plates then depended on the
-threshold of MBD, with the same sign at every edge. In the waveform of the
-ss_cold run the boost capacitor lost 0.14 V at each turn-off and took about
+threshold of MBD, with the same sign at every edge. In the waveform of
+sample 2 at ss_cold the boost capacitor lost 0.14 V at each turn-off and took about
 40 ns to recharge.
 
 The cascode term is the conductance of the current sources at the chopped
@@ -66,7 +66,7 @@ clkgen now drives each phase of the input and feedback choppers and its
 complement through a cross-coupled NOR pair, so that the complement falls
 before the phase rises and rises only after the phase has fallen. The
 overlap of c1 and c2 comes from L=0.5 inverters in place of L=2, which
-shortens it to the values in the clock document. The device count of clkgen
+shortens it to the values in the clkgen document. The device count of clkgen
 changed with the first step, so each attempt draws a new set of 30 samples
 and only the statistics compare. The attempts at ss_cold are given in the
 following table.
@@ -117,8 +117,8 @@ The offset bench with the clock of attempt 3 gave the following figures
 | ss_cold | 2.2       | 18.8       | 58.7                     | 50                 |
 | ff_hot  | 0.8       | 5.0        | 15.8                     | 50                 |
 
-The ff_hot row was run with the clock of attempt 2, because the run with
-attempt 3 had not finished when this note was written.
+The ff_hot row comes from the clock of attempt 2. The ff_hot run with the
+clock of attempt 3 was not finished.
 
 With the same 30 draws at tt, the first circuit gave a mean of -0.1 uV, a
 sigma of 7.5 uV and 22.5 uV in a scratch run. The gain at ss_cold with the
