@@ -115,10 +115,7 @@ The offset bench with the clock of attempt 3 gave the following figures
 |---------|-----------|------------|--------------------------|--------------------|
 | tt      | 1.5       | 7.9        | 25.3                     | 35                 |
 | ss_cold | 2.2       | 18.8       | 58.7                     | 50                 |
-| ff_hot  | 0.8       | 5.0        | 15.8                     | 50                 |
-
-The ff_hot row comes from the clock of attempt 2. The ff_hot run with the
-clock of attempt 3 was not finished.
+| ff_hot  | 0.8       | 5.1        | 16.2                     | 50                 |
 
 With the same 30 draws at tt, the first circuit gave a mean of -0.1 uV, a
 sigma of 7.5 uV and 22.5 uV in a scratch run. The gain at ss_cold with the
