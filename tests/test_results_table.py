@@ -29,13 +29,14 @@ def rows_by_name():
 def test_corner_cells_and_status():
     gain = rows_by_name()["gain"]
     assert gain[2:5] == ["31.87", "31.7", "32.4"]
-    assert gain[6] == "missed, pending"
+    assert gain[5] == "gain"
+    assert gain[7] == "missed, pending"
 
 
 def test_three_sigma_takes_the_larger_magnitude():
     offset = rows_by_name()["offset"]
     assert offset[2] == "22.5 (30 samples)"
-    assert offset[6] == "met"
+    assert offset[7] == "met"
     assert offset[1] == "50 uV, abs(mean) + 3 sigma"
 
 

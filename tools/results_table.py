@@ -154,8 +154,8 @@ def status(name, row, entries, pending):
 def table(runs, pending):
     """Markdown rows for (configuration name, spec rows, values, drawn cells)
     runs."""
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Bench | Netlist | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for name, rows, values, drawn in runs:
         for row in rows:
             entries = values.get(row["name"], [])
@@ -166,8 +166,9 @@ def table(runs, pending):
                 cells.append(cell(row, here))
             netlists = netlist_text({netlist for _, _, netlist in entries}, drawn)
             title = row["name"] if name == "mirrorchop" else f"{name}: {row['name']}"
+            bench = row.get("figure", "").partition(".")[0]
             lines.append(f"| {title} | {limit(row)} | " + " | ".join(cells)
-                         + f" | {netlists} | {status(name, row, entries, pending)} |")
+                         + f" | {bench} | {netlists} | {status(name, row, entries, pending)} |")
     return lines
 
 

@@ -60,35 +60,25 @@ budget allows for it. The offset bench runs at 50.07% duty.
 
 ## 3. Results
 
-The figures below come from one run of `signoff run signoff/mirrorchop.toml`
-on the schematics, at the corners that each row names; no layout is drawn
-yet. Each row names the bench that made its figure.
+The results table is written by `tools/results_table.py` from the
+`spec/values.csv` files of one CI run, `signoff run signoff/mirrorchop.toml`
+and `signoff run signoff/core.toml` on a clean clone. Every row of both
+configurations simulates the drawn core extracted (capacitance only) and
+every other block as its schematic, with its estimated wire loads. signoff
+labels such a value "schematic" because some blocks of the bench have no
+layout, so the table names the drawn cell beside the label. Rows after
+`wake_ready_average` are the project's own, and the core rows come from the
+core's own configuration.
 
-| Row                  | Limit               | tt       | ss_cold  | ff_hot   | Bench     | Status |
-|----------------------|---------------------|----------|----------|----------|-----------|--------|
-| function_typical     | 30.4 to 33.6 V/V    | 31.87    |          |          | gain      | met    |
-| function             | 30.4 to 33.6 V/V    | 31.87    | 31.85    | 31.88    | gain      | met    |
-| closed_loop_gain     | 31.68 to 32.32 V/V  | 31.87    | 31.85    | 31.88    | gain      | met on the schematic; extracted core not drawn |
-| input_offset         | 50 uV, abs(mean) + 3 sigma | 23.9 (30 samples) |  |        | offset    | met    |
-| input_noise          | 45 nV/rtHz          | 41.5     | 40.1     | 39.9     | noise     | met (estimate) |
-| phase_margin_dm      | 55 deg              | 89.8     | 90.6     | 90.0     | stability | met on the schematic |
-| phase_margin_cm      | 55 deg              | 77.8     | 86.1     | 75.8     | stability | met on the schematic |
-| wake_up_time         | 250 us              | 147.8    | 152.6    | 145.1    | wake      | met    |
-| supply_current       | 60 uA               | 38.3     |          |          | current   | met    |
-| powerdown_current    | 200 nA              |          |          | 1.96     | powerdown | met    |
-| bias_startup         | 20 us               | 13.0     | 9.6      | 14.2     | startup   | met    |
-| model_gain_agreement | 0.3%                | not built |         |          | model     | pending |
-| cmrr_50hz (stretch)  | 100 dB              | not built |         |          | model     | pending |
-| sequencer_bench      | 0 failures          | not built |         |          | sequencer | pending |
-| sequencer_reset      | 0 unknown outputs   | not built |         |          | sequencer | pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | | | flow | pending |
-| wake_ready_average (own row) | 1%          | 0.003    | 0.073    | 0.002    | wake      | met    |
+<!-- results table: written by tools/results_table.py, do not edit -->
+<!-- end of results table -->
 
 The noise figure is an estimate from .noise with the choppers held, because
 ngspice has no periodic noise analysis. An operating point cannot charge the
 chopper's bootstrap capacitors, so the small-signal decks hold each
 conducting chopper gate at its charged level, the input plus 0.93 AVDD, as
-the chopper document gives it. Every unmet row and every part not built yet
+the chopper document gives it, and hold the virtual grounds at vcmi for DC
+only (benches/lib). Every unmet row and every part not built yet
 is listed with its reason in `signoff/pending`, which `make check` prints.
 
 Some runs outside CI bear on the review findings. With the bridge replaced by
