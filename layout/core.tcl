@@ -182,7 +182,7 @@ proc unit_family {type} {
 
 proc unit_halfwidth {unit} {
     lassign $unit name type w l
-    if {[unit_family $type] eq "c"} { return 4.43 }
+    if {[unit_family $type] eq "c"} { return [expr {$w / 2.0 + 0.93}] }
     return [expr {$l / 2.0 + 0.8}]
 }
 
@@ -191,7 +191,7 @@ proc unit_height {unit} {
     switch [unit_family $type] {
         n { return [expr {$w + 2.1}] }
         p { return [expr {$w + 2.19}] }
-        c { return 9.7 }
+        c { return [expr {$l + 2.7}] }
     }
 }
 
@@ -208,7 +208,7 @@ proc place_unit {unit cx base orient} {
     set drops {}
 
     if {$fam eq "c"} {
-        set cy [expr {$base + 6.0}]
+        set cy [expr {$base + 2.5 + $l / 2.0}]
         box 0um 0um 0um 0um
         magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l
         select cell $name
@@ -218,16 +218,17 @@ proc place_unit {unit cx base orient} {
         lassign [lrange $unit 4 5] top bottom
 
         # top plate down to metal2, its metal3 1.34 um clear of the plate
-        paint_box metal4 [expr {$cx - 0.6}] [expr {$cy - 3.2}] [expr {$cx + 0.6}] [expr {$cy - 5.4}]
-        via3 $cx [expr {$cy - 5.2}]
-        paint_box metal3 [expr {$cx - 0.2}] [expr {$cy - 5.0}] [expr {$cx + 0.2}] [expr {$cy - 5.9}]
-        via2 $cx [expr {$cy - 5.7}]
-        lappend drops [list $top $cx [expr {$cy - 5.7}] lo]
+        set edge [expr {$cy - $l / 2.0 - 0.2}]
+        paint_box metal4 [expr {$cx - 0.6}] [expr {$edge + 0.5}] [expr {$cx + 0.6}] [expr {$edge - 1.7}]
+        via3 $cx [expr {$edge - 1.5}]
+        paint_box metal3 [expr {$cx - 0.2}] [expr {$edge - 1.3}] [expr {$cx + 0.2}] [expr {$edge - 2.2}]
+        via2 $cx [expr {$edge - 2.0}]
+        lappend drops [list $top $cx [expr {$edge - 2.0}] lo]
 
         # bottom plate beside the top plate
-        set xb [expr {$cx + 3.35}]
-        via2 $xb [expr {$cy - 3.2}]
-        lappend drops [list $bottom $xb [expr {$cy - 3.2}] lo]
+        set xb [expr {$cx + [unit_halfwidth $unit] - 1.08}]
+        via2 $xb [expr {$edge + 0.5}]
+        lappend drops [list $bottom $xb [expr {$edge + 0.5}] lo]
         return $drops
     }
 
@@ -350,7 +351,7 @@ proc unit_terminals {unit cx orient} {
     if {[llength $unit] > 8} { set orient [lindex $unit 8] }
     if {[unit_family $type] eq "c"} {
         lassign [lrange $unit 4 5] top bottom
-        return [list [list $top $cx lo] [list $bottom [expr {$cx + 3.35}] lo]]
+        return [list [list $top $cx lo] [list $bottom [expr {$cx + [unit_halfwidth $unit] - 1.08}] lo]]
     }
     lassign [lrange $unit 4 7] d g s b
     set dx [expr {$l / 2.0 + 0.145}]
