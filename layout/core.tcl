@@ -13,7 +13,7 @@
 array set size {
     MN    {nfet_01v8      2     0.15  1}
     MP    {pfet_01v8      2     0.15  1}
-    CB    {cap_mim_m3_1   7     7     1}
+    CB    {cap_mim_m3_1   8     8     1}
     MCH   {pfet_01v8_hvt  0.42  1     1}
     MTR   {pfet_01v8_hvt  0.84  0.15  1}
     MBI   {nfet_01v8      0.84  0.15  1}

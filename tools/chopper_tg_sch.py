@@ -63,7 +63,7 @@ C {lab_pin.sym} XY 0 0 0 {name=lK06 lab=PB}
 C {lab_pin.sym} XD 30 0 1 {name=lK07 lab=OUT}
 C {lab_pin.sym} XD 0 0 1 {name=lK08 lab=AVDD}
 T {C_MP} XU 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} XE 0 0 0 {name=CBK model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} XE 0 0 0 {name=CBK model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} XE -30 0 1 {name=lK09 lab=topK}
 C {lab_pin.sym} XE 30 0 1 {name=lK10 lab=bottomK}
 T {C_CB} XV 50 0 0 0.2 0.2 {}
@@ -153,7 +153,7 @@ T {C_MGD} XS 850 0 0 0.2 0.2 {}
 COMMENTS = {
     "C_MN": "W=2: 0.79 kOhm worst (ss_hot),\nbody at VSS, Vgs held at 0.93 AVDD",
     "C_MP": "width of MN1 so that clock\nfeedthrough partly cancels",
-    "C_CB": "boost cap 7 x 7 um, 102 fF:\nVgs is 0.93 AVDD after sharing",
+    "C_CB": "8 x 8 um, 133 fF: the drawn gate\nwiring takes 10 fF of the boost",
     "C_MCH": "hvt, L=1: leaks little off the\ntop plate in a 100 us hold",
     "C_MTR": "hvt W=0.84: gate rises in ns,\nno leak from top plate when off",
     "C_MBI": "W=0.84: bottom plate follows\nthe input within the rise",

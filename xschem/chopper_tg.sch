@@ -45,11 +45,11 @@ C {lab_pin.sym} 420 30 0 1 {name=l107 lab=ya}
 C {lab_pin.sym} 420 0 0 1 {name=l108 lab=AVDD}
 T {width of MN1 so that clock
 feedthrough partly cancels} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CB1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CB1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l109 lab=top1}
 C {lab_pin.sym} 800 30 0 1 {name=l110 lab=bottom1}
-T {boost cap 7 x 7 um, 102 fF:
-Vgs is 0.93 AVDD after sharing} 740 50 0 0 0.2 0.2 {}
+T {8 x 8 um, 133 fF: the drawn gate
+wiring takes 10 fF of the boost} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MCH1 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -156,7 +156,7 @@ C {lab_pin.sym} 2180 0 0 0 {name=l206 lab=p1b}
 C {lab_pin.sym} 2220 30 0 1 {name=l207 lab=yb}
 C {lab_pin.sym} 2220 0 0 1 {name=l208 lab=AVDD}
 T {as MP1, matched} 2140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CB2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CB2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l209 lab=top2}
 C {lab_pin.sym} 2600 30 0 1 {name=l210 lab=bottom2}
 T {as CB1, matched} 2540 50 0 0 0.2 0.2 {}
@@ -260,7 +260,7 @@ C {lab_pin.sym} 3980 0 0 0 {name=l306 lab=p2b}
 C {lab_pin.sym} 4020 30 0 1 {name=l307 lab=yb}
 C {lab_pin.sym} 4020 0 0 1 {name=l308 lab=AVDD}
 T {as MP1, matched} 3940 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 0 0 0 {name=CB3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 0 0 0 {name=CB3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4400 -30 0 1 {name=l309 lab=top3}
 C {lab_pin.sym} 4400 30 0 1 {name=l310 lab=bottom3}
 T {as CB1, matched} 4340 50 0 0 0.2 0.2 {}
@@ -364,7 +364,7 @@ C {lab_pin.sym} 5780 0 0 0 {name=l406 lab=p2b}
 C {lab_pin.sym} 5820 30 0 1 {name=l407 lab=ya}
 C {lab_pin.sym} 5820 0 0 1 {name=l408 lab=AVDD}
 T {as MP1, matched} 5740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 0 0 0 {name=CB4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 0 0 0 {name=CB4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6200 -30 0 1 {name=l409 lab=top4}
 C {lab_pin.sym} 6200 30 0 1 {name=l410 lab=bottom4}
 T {as CB1, matched} 6140 50 0 0 0.2 0.2 {}
