@@ -151,7 +151,7 @@ T {C_MGD} XS 850 0 0 0.2 0.2 {}
 """
 
 COMMENTS = {
-    "C_MN": "W=2: 0.79 kOhm worst (ss_hot),\nbody at VSS, Vgs held at 0.93 AVDD",
+    "C_MN": "W=2: 0.77 kOhm worst (ss_hot),\nbody at VSS, Vgs held at 0.93 AVDD",
     "C_MP": "width of MN1 so that clock\nfeedthrough partly cancels",
     "C_CB": "8 x 8 um, 133 fF: the drawn gate\nwiring takes 10 fF of the boost",
     "C_MCH": "hvt, L=1: leaks little off the\ntop plate in a 100 us hold",

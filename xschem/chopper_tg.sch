@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l101 lab=ya}
 C {lab_pin.sym} -20 0 0 0 {name=l102 lab=gate1}
 C {lab_pin.sym} 20 30 0 1 {name=l103 lab=a}
 C {lab_pin.sym} 20 0 0 1 {name=l104 lab=VSS}
-T {W=2: 0.79 kOhm worst (ss_hot),
+T {W=2: 0.77 kOhm worst (ss_hot),
 body at VSS, Vgs held at 0.93 AVDD} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -10,11 +10,12 @@ and OUTP for the feedback chopper), and ya and yb drive the bottom plates of
 Cin or Cf.
 
 Each gate is an NMOS switch whose gate is bootstrapped to a constant Vgs, in
-parallel with a PMOS switch driven by the phase complement. A 102 fF boost
+parallel with a PMOS switch driven by the phase complement. A 133 fF boost
 capacitor is charged to AVDD in the off phase and is placed between the input
 and the NMOS gate in the on phase, so that the gate sits at the input plus
-about 0.93 AVDD over the whole range from 0 V to AVDD. Every NMOS body is at
-VSS and the body of MP is at AVDD, so the cell needs no isolated p-well. The
+about 0.93 AVDD (at tt) over the whole range from 0 V to AVDD. Every NMOS
+body is at VSS and the body of MP is at AVDD, so the cell needs no isolated
+p-well. The
 boost charge comes from AVDD, and the charge that follows the
 input is drawn equally from a and b because one switch on each side turns on
 in every phase.
@@ -23,12 +24,17 @@ The four switches are identical, so the sheet is typed out by
 tools/chopper_tg_sch.py from the first switch, which is written there as a
 template with the reasons for its sizes.
 
-No two terminals of any device differ by much more than AVDD, although the
-gate rises to the input plus AVDD. The cascode MGC, which sees the largest
-drain to source voltage, reaches 1.20 V over the feedback range and 1.64 V
-with the input at AVDD at ff_hot. The drain junction of MGC to the substrate
-sees the whole boosted gate, up to 3.8 V at ff_hot, which is well inside the
-junction breakdown. MCH and MTR sit in an n-well of their own on the top
+The gate rises to the input plus about AVDD, yet every device except the
+cascode MGC keeps its drain, gate and source within AVDD + 0.15 V of each
+other. MGC has AVDD on its gate and the boosted gate on its drain, and its
+source follows only to AVDD less a threshold, so its drain to source voltage
+exceeds AVDD when the input is high. On the ramp of section 4 it reaches
+1.49 V over the feedback range and 1.92 V with the input at AVDD at ff_hot.
+In the clocked copy of section 4 it settles at up to 2.15 V (ff_cold, input
+at AVDD) and peaks at 2.54 V for a few nanoseconds at the turn-on edge, while
+the source charges. The drain junction of MGC to the substrate sees the whole
+boosted gate, up to 3.8 V at ff_hot_rchigh, which is well inside the junction
+breakdown. MCH and MTR sit in an n-well of their own on the top
 plate, because the top plate rises to the input plus AVDD.
 
 ## 2. Ports
@@ -57,9 +63,9 @@ switches are identical copies.
 
 | Device | Type          | W x L (um)  | Reason                                                  |
 |--------|---------------|-------------|---------------------------------------------------------|
-| MN     | nfet_01v8     | 2 x 0.15    | 0.49 kOhm at ss_cold with the boosted gate              |
+| MN     | nfet_01v8     | 2 x 0.15    | 0.77 kOhm worst (ss_hot) with the boosted gate          |
 | MP     | pfet_01v8     | 2 x 0.15    | same width as MN, so that clock feedthrough partly cancels |
-| CB     | cap_mim_m3_1  | 7 x 7       | 102 fF keeps Vgs at 0.93 AVDD after charge sharing      |
+| CB     | cap_mim_m3_1  | 8 x 8       | 133 fF, so that the 10 fF of drawn gate wiring leaves Ron below 0.8 kOhm |
 | MCH    | pfet_01v8_hvt | 0.42 x 1    | recharges CB, leaks little from the top plate in a hold |
 | MTR    | pfet_01v8_hvt | 0.84 x 0.15 | moves the boost charge to the gate, hvt so that it does not leak AVDD to the gate path when off |
 | MBI    | nfet_01v8     | 0.84 x 0.15 | ties the bottom plate to the input                      |
@@ -81,15 +87,15 @@ the rails are given in the following table (kOhm).
 
 | Corner        | Mid-rail | Input range max | Feedback range max | 0 V to AVDD max |
 |---------------|----------|-----------------|--------------------|-----------------|
-| tt            | 0.540    | 0.541           | 0.541              | 0.541           |
-| ss_cold       | 0.567    | 0.574           | 0.579              | 0.579           |
-| ff_hot        | 0.500    | 0.513           | 0.517              | 0.529           |
-| ss_hot        | 0.784    | 0.785           | 0.785              | 0.785           |
-| ff_cold       | 0.377    | 0.379           | 0.379              | 0.379           |
-| ff_low        | 0.626    | 0.635           | 0.636              | 0.636           |
-| ss_cold_rclow | 0.588    | 0.596           | 0.602              | 0.602           |
-| ff_hot_rchigh | 0.486    | 0.499           | 0.502              | 0.514           |
-| ff_cold_low   | 0.458    | 0.460           | 0.460              | 0.460           |
+| tt            | 0.538    | 0.540           | 0.538              | 0.540           |
+| ss_cold       | 0.555    | 0.561           | 0.566              | 0.566           |
+| ff_hot        | 0.487    | 0.499           | 0.483              | 0.515           |
+| ss_hot        | 0.768    | 0.768           | 0.768              | 0.768           |
+| ff_cold       | 0.370    | 0.371           | 0.368              | 0.371           |
+| ff_low        | 0.605    | 0.613           | 0.607              | 0.615           |
+| ss_cold_rclow | 0.567    | 0.575           | 0.580              | 0.580           |
+| ff_hot_rchigh | 0.476    | 0.488           | 0.472              | 0.503           |
+| ff_cold_low   | 0.447    | 0.449           | 0.449              | 0.449           |
 
 The limit is 1 kOhm for both choppers at every corner. ff_cold_low is ff at
 -40 C and 1.62 V, and the other crossings are those of the block curves.
@@ -101,11 +107,9 @@ ss_cold, so only the bootstrap removes the dead band.
 
 The figures and the curves were made from the project root with
 
-    signoff sim benches/curves/chopper.toml chopper_ron --corner CORNER
+    signoff sim benches/curves/chopper.toml chopper_ron --corner tt,ss_cold,ff_hot,ss_hot,ff_cold,ff_low,ss_cold_rclow,ff_hot_rchigh,ff_cold_low
 
-for CORNER in tt, ss_cold, ff_hot, ss_hot, ff_cold, ff_low, ss_cold_rclow,
-ff_hot_rchigh and ff_cold_low (first run from a copy of that configuration
-with the same corners, before it took the shared corner list). The ranges
+and the ranges
 were read from the curve, which each run writes to
 build/signoff/chopper.sim.chopper_ron/spec/chopper_ron/CORNER/chopper_ron.csv
 (columns time, v(a), ron_boot, ron_rails, ron_tied), not kept in the
@@ -116,9 +120,9 @@ repository. The plot was made from the tt, ss_cold and ff_hot files by
 The ramp turns the switch on once, at 0 V. A clocked copy of the deck that is
 not kept (50 kHz phases, 100 ns non-overlap, both inputs at a fixed level)
 checked that the boost also builds up when a switch turns on at any level.
-At 0, 0.25, 0.5, 0.64, 0.86 and 1.0 of AVDD, in the third period, Vgs of the
-conducting switches was 1.44 V to 1.81 V at every corner and crossing above,
-and Ron agreed with the ramp within 3%.
+At 0, 0.5, 0.64, 0.86 and 1.0 of AVDD, at the end of phase 1 and phase 2 of
+the third period, Vgs of the conducting switches was 1.48 V to 1.84 V at
+every corner and crossing above, and Ron agreed with the ramp within 3%.
 
 ## 5. Choice of switch and bodies
 
@@ -128,21 +132,23 @@ mode and 36 kOhm in the feedback range, so it would need to be about 30 times
 wider to meet 1 kOhm, with the charge injection growing in proportion. The
 bootstrapped gate holds Vgs near 0.93 AVDD, which leaves enough overdrive
 for the NMOS even with its body at VSS. With every body at a rail Ron stays
-at or below 0.79 kOhm over the whole range at every corner and crossing
+at or below 0.77 kOhm over the whole range at every corner and crossing
 (ss_hot worst), against 0.49 kOhm with the bodies tied to the driven side,
 and the eight isolated p-wells of each chopper are saved. The cost through
 the bridge sampling term is about 0.1% of gain at ss_hot. The drawn switch
-adds wiring to the boosted gate, which raises Ron further. Its extracted
-figures are given in the core document, section 5.
+adds wiring to the boosted gate, which raises Ron further. The boost
+capacitor is sized for the drawn switch, and its extracted figures are given
+in the core document, section 5.
 
 ## 6. Hold and power-down
 
 In reset all four gates of the input chopper are held on, and the boosted gate
-then floats. It droops by 18 mV at ss_cold, 24 mV at tt and 30 mV at ff_hot
+then floats. It droops by 14 mV at ss_cold, 18 mV at tt and 27 mV at ff_hot
 over the 100 us ramp of the bench. Over a long power-down the droop ends near
 a plain gate drive, because MCH and MTR keep the gate close to AVDD. A 20 ms
-hold at AVDD/2 was run once in a copy of the Ron deck that is not kept, and
-the results are given in the following table.
+hold at AVDD/2 was run once in a copy of the Ron deck that is not kept, with
+the earlier 7 um x 7 um boost capacitor, and the results are given in the
+following table. It was not repeated with the present capacitor.
 
 | Corner  | Vgs at 100 us (V) | Vgs at 1 ms (V) | Vgs at 20 ms (V) | Ron at 20 ms (kOhm) |
 |---------|-------------------|-----------------|------------------|---------------------|
@@ -182,3 +188,7 @@ Cin/Cf is 32 at each of them because every capacitor is the same unit.
 The turn-on time of the bootstrap was not measured. Charge injection and
 clock feedthrough of the switch have not been simulated,
 and the PMOS width was not tuned for them. Mismatch was not run.
+
+The drain to source voltage of MGC exceeds AVDD by up to 0.6 V (section 1).
+The stress has not been judged against the kit's device limits, and a
+second cascode or a longer MGC has not been tried.

@@ -11,3 +11,6 @@ metal3 pad 0.45 um below the bottom plate.
 
 The metal4 strap of the top plate now runs 1.5 um below the plate before it
 drops to metal3, and the capacitor row leaves room for it above its channel.
+The strap, its pads and the bottom-plate drop are placed from the lower edge
+and the right edge of the capacitor, so that the clearances hold when the
+capacitor is resized.
