@@ -65,7 +65,7 @@ switches are identical copies.
 |--------|---------------|-------------|---------------------------------------------------------|
 | MN     | nfet_01v8     | 2 x 0.15    | 0.77 kOhm worst (ss_hot) with the boosted gate          |
 | MP     | pfet_01v8     | 2 x 0.15    | same width as MN, so that clock feedthrough partly cancels |
-| CB     | cap_mim_m3_1  | 8 x 8       | 133 fF, so that the 10 fF of drawn gate wiring leaves Ron below 0.8 kOhm |
+| CB     | cap_mim_m3_1  | 8 x 8       | 133 fF, so that the drawn switch, with 10 fF of gate wiring, stays at or below 0.87 kOhm |
 | MCH    | pfet_01v8_hvt | 0.42 x 1    | recharges CB, leaks little from the top plate in a hold |
 | MTR    | pfet_01v8_hvt | 0.84 x 0.15 | moves the boost charge to the gate, hvt so that it does not leak AVDD to the gate path when off |
 | MBI    | nfet_01v8     | 0.84 x 0.15 | ties the bottom plate to the input                      |

@@ -101,8 +101,8 @@ in the following table.
 |-------|------------------------------------------------------------------------|
 | drc   | no violation in the kit's KLayout deck or in Magic's full rules        |
 | lvs   | 124 schematic devices and 33 ports match, in the port order of the configuration |
-| pex   | 1726 fF of wiring capacitance, no resistors                            |
-| area  | 29852 um2 (116.7 um x 255.9 um)                                        |
+| pex   | 1741 fF of wiring capacitance, no resistors                            |
+| area  | 30085 um2 (116.6 um x 257.9 um)                                        |
 
 The extracted netlist holds 173 transistors (83 nfet_01v8, 66 pfet_01v8, 24
 pfet_01v8_hvt) and 8 cap_mim_m3_1, which netgen merges to 157 devices.
@@ -115,9 +115,9 @@ command with --schematic.
 
 | Corner  | Extracted (V/V) | Schematic (V/V) |
 |---------|-----------------|-----------------|
-| tt      | 31.888          | 31.889          |
-| ss_cold | 31.845          | 31.838          |
-| ff_hot  | 31.905          | 31.904          |
+| tt      | 31.890          | 31.890          |
+| ss_cold | 31.866          | 31.836          |
+| ff_hot  | 31.908          | 31.905          |
 
 ## 4. Clock coupling to the virtual grounds
 
@@ -149,39 +149,47 @@ capacitance to ground only.
 ## 5. Chopper on-resistance, extracted
 
 The boost of chopper_tg shares its charge with every capacitance of the
-boosted gate, so the wiring of the drawn switch lowers Vgs. With the switch
-tiles the boosted gate carries 9.2 fF to 10.2 fF of wiring, and the top
-plate 17.3 fF to 17.6 fF, of which about 6 fF is to the bottom plate and
-helps.
-Ron of switches 1 and 4 of the drawn input chopper was measured in a clocked
-copy of the Ron deck that is not kept, with the extracted core, 1 mV across
-the switch and both inputs at a fixed level, in the third period. The levels
-were 0, 0.25, 0.44, 0.5, 0.56, 0.64, 0.86 and 1.0 of AVDD. The largest values
-are given in the following table (kOhm), beside the schematic's over the
-input range from section 4 of the chopper document.
+boosted gate, so the wiring of the drawn switch lowers Vgs, and the boost
+capacitor of 8 um x 8 um is sized for it. With the switch tiles the boosted
+gate carries 9.2 fF to 10.2 fF of wiring, and the top plate 18.9 fF to
+19.2 fF, of which about 7 fF is to the bottom plate and helps. Ron of the
+four switches of both drawn choppers was measured in a clocked copy of the
+Ron deck that is not kept, with the extracted core, 50 kHz phases with 100 ns
+non-overlap, 1 mV across each switch and all inputs at one fixed level. The
+current was read at the end of phase 1 and of phase 2 of the third period.
+Stage 1 was parked (tail off, pda high). The copy was run from a
+configuration that includes signoff/core.toml and the corners of the block
+curves, by
+
+    signoff sim CONFIG ron_core --corner tt,ss_cold,ff_hot,ss_hot,ff_cold,ff_low,ss_cold_rclow,ff_hot_rchigh,ff_cold_low --at frac=0,0.25,0.44,0.5,0.56,0.64,0.86,1.0
+
+with frac the level as a fraction of AVDD. The largest value of the four
+switches of the input chopper is given in the following table (kOhm),
+beside the schematic's over the input range from section 4 of the chopper
+document.
 
 | Corner        | Input range, drawn | Input range, schematic | 0.44 to 0.86 AVDD, drawn | 0 V to AVDD, drawn |
 |---------------|--------------------|------------------------|--------------------------|--------------------|
-| tt            | 0.61               | 0.54                   | 0.61                     | 0.61               |
-| ss_cold       | 0.75               | 0.57                   | 0.79                     | 0.79               |
-| ff_hot        | 0.53               | 0.51                   | 0.53                     | 0.53               |
-| ss_hot        | 0.97               | 0.79                   | 0.97                     | 0.97               |
-| ff_cold       | 0.39               | 0.38                   | 0.39                     | 0.39               |
-| ff_low        | 0.76               | 0.64                   | 0.76                     | 0.76               |
-| ss_cold_rclow | 0.95               | 0.60                   | 1.05                     | 1.06               |
-| ff_hot_rchigh | 0.49               | 0.50                   | 0.49                     | 0.49               |
-| ff_cold_low   | 0.61               | 0.46                   | 0.62                     | 0.62               |
+| tt            | 0.56               | 0.54                   | 0.56                     | 0.56               |
+| ss_cold       | 0.66               | 0.56                   | 0.68                     | 0.68               |
+| ff_hot        | 0.49               | 0.50                   | 0.49                     | 0.49               |
+| ss_hot        | 0.87               | 0.77                   | 0.87                     | 0.87               |
+| ff_cold       | 0.35               | 0.37                   | 0.35                     | 0.35               |
+| ff_low        | 0.68               | 0.61                   | 0.68                     | 0.68               |
+| ss_cold_rclow | 0.74               | 0.57                   | 0.78                     | 0.78               |
+| ff_hot_rchigh | 0.46               | 0.49                   | 0.46                     | 0.46               |
+| ff_cold_low   | 0.51               | 0.45                   | 0.53                     | 0.53               |
 
-The sweep was made before stage 1 was resized, and ss_hot and ss_cold_rclow
-were run again on the final cell with the same figures. The input chopper
-stays below 1 kOhm over its range at every corner and crossing. The feedback
-chopper, measured the same way from FBN and FBP to cfp and cfn, reads the same
-within 0.01 kOhm. At ss_cold_rclow it reaches 1.05 kOhm in the feedback range,
-where its error term 4 fch Ron Cf is below 0.01% of gain. Switch 1, the inner
-tile beside the port trunks, reads up to 8% more than switch 4 at the three
-corners and up to 24% more at ss_cold_rclow. Both feed the same plate, in
-opposite phases, and settle it to within far less than the error budget in
-every half period.
+Both choppers stay below 1 kOhm over the whole range at every corner and
+crossing, with ss_hot the worst at 0.87 kOhm. The feedback chopper, from FBN
+and FBP to cfp and cfn, reads the same as the input chopper within 0.3 Ohm.
+The drawn figures at ff_hot, ff_cold and ff_hot_rchigh lie slightly below the
+schematic's because the clocked deck reads the switch at the end of each
+phase and the schematic figure comes from the ramp. Switch 2 is the worst at
+every level. The inner tiles (switches 1 and 2, beside the port trunks) read
+up to 8% more than the outer tiles at the three corners and up to 16% more
+at ss_cold_rclow. Switches of one plate conduct in opposite phases and each
+settles the plate to far within the error budget in every half period.
 
 ## 6. Offset, loop margins and noise, extracted
 
@@ -209,6 +217,8 @@ same library and was run the same way.
 
 With the schematic names the ss_cold run reads a DM unity gain of 630 kHz and
 a DM margin of 59.5 deg, because its choppers then sit in their dead band.
+The runs of this section were made with the earlier 7 um x 7 um boost
+capacitor and have not been repeated.
 
 ## 7. Planted fault
 
@@ -216,14 +226,11 @@ tests/faults/core_crossed_switch_wired_straight.patch wires SNP2, the crossed
 folding-node switch of phase 2, from fp to sp like SNP1 in the connection
 table of the layout script. The fault entry of signoff/core.toml remakes the
 layout with `make layout`, and lvs reports unmatched sp and sn nets.
-`signoff run signoff/core.toml --only faults` passed with it caught.
+`signoff run signoff/core.toml --only faults` passed with it caught on the
+layout with the 8 um x 8 um boost capacitor.
 
 ## 8. Open items
 
-The margins of the drawn chopper are smaller than on the schematic. A copy of
-chopper_tg with 10 fF from each gate and 5 fF from each top plate to VSS,
-which is not kept, reproduces Ron of drawn switch 1 at ss_cold_rclow within 6%
-(0.88, 1.06 and 1.12 kOhm at 0.5, 0.86 and 1.0 AVDD). With a boost capacitor
-of 8 um x 8 um in place of 7 um x 7 um the same copy reads 0.75, 0.81 and 0.81
-kOhm, so a larger boost capacitor would restore the margin. Charge injection
-of the drawn switches has not been simulated.
+Charge injection of the drawn switches has not been simulated. The drain to
+source voltage of the cascode MGC in each switch exceeds AVDD, as the chopper
+document gives in section 1.
