@@ -109,8 +109,7 @@ The figures and the curves were made from the project root with
 
     signoff sim benches/curves/chopper.toml chopper_ron --corner tt,ss_cold,ff_hot,ss_hot,ff_cold,ff_low,ss_cold_rclow,ff_hot_rchigh,ff_cold_low
 
-and the ranges
-were read from the curve, which each run writes to
+and the ranges were read from the curve, which each run writes to
 build/signoff/chopper.sim.chopper_ron/spec/chopper_ron/CORNER/chopper_ron.csv
 (columns time, v(a), ron_boot, ron_rails, ron_tied), not kept in the
 repository. The plot was made from the tt, ss_cold and ff_hot files by
