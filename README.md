@@ -48,11 +48,15 @@ The macro has the following ports.
 | AVDD       | supply | analog supply, 1.62 V to 1.98 V                                       |
 | DVDD       | supply | sequencer supply, the same rail as AVDD within 0.1 V                  |
 | VSS        | ground | common ground and substrate                                           |
-| INP, INN   | input  | bridge outputs, common mode AVDD/2 +- 0.1 V                           |
+| INP, INN   | input  | bridge outputs, common mode AVDD/2 +- 0.1 V, linear range +-15 mV     |
 | OUTP, OUTN | output | differential output, common mode 7/11 of AVDD, 5 pF each to VSS       |
 | CHOP_CLK   | input  | 50 kHz chopping clock at DVDD levels, duty 50% +- 0.07%               |
 | PD         | input  | power-down, high is off, asynchronous, high during supply ramps       |
 | READY      | output | high when the chop-period-averaged output is valid                    |
+
+Over the linear input range the gain stays within 0.1% of its value at
++-5 mV and the output common mode within 7 mV of 7/11 of AVDD at tt, ss_cold
+and ff_hot (OTA document, section 6), against 1% and 25 mV.
 
 The duty tolerance of CHOP_CLK is the one that keeps the residue of the
 modulated offset, 2 (D - 0.5) Vos x 1.12, within the 5 uV that the offset

@@ -193,32 +193,22 @@ settles the plate to far within the error budget in every half period.
 
 ## 6. Offset, loop margins and noise, extracted
 
-The offset and stability benches of the amplifier were run once on the
-extracted core, outside CI, in a copy of the core configuration that adds them
-and is not kept (`signoff sim CONFIG offset --corner tt` and `signoff sim
-CONFIG stability --corner CORNER`). Without mismatch the averaged input offset
-is -0.63 uV at tt, against less than 0.00001 uV with the core as a schematic,
-so the drawn core adds less than 1 uV to the offset of the mismatch run.
+Every row of the amplifier's configuration simulates the core extracted,
+the offset rows with 30 mismatch samples each, so the layout's coupling and
+the drawn chopper count in them. Their figures are in the results table of
+the README. Without mismatch, a copy of the offset bench on the extracted
+core with the 7 um x 7 um boost capacitor, outside CI in a configuration that
+is not kept, gave -0.63 uV at tt, against less than 0.00001 uV with the core
+as a schematic.
 
-The stability bench holds the conducting chopper gates through the
-hierarchical names of the schematic (xdut.xcore.xchopin.gate1 and so on).
-In the flat extracted core these nodes are named xchopin_gate1, so the held
-sources meet no device and the gates rest at a plain drive. With a copy of
-the held-gate library that uses the extracted names, the margins and the
-input noise at 50 kHz (an estimate from .noise with the choppers held) are
-given in the following table. The noise bench holds the gates through the
-same library and was run the same way.
-
-| Corner  | DM unity gain | DM margin | CM unity gain | CM margin | Input noise   |
-|---------|---------------|-----------|---------------|-----------|---------------|
-| tt      | 108 kHz       | 86.1 deg  | 211 kHz       | 68.3 deg  | 31.0 nV/rtHz  |
-| ss_cold | 81 kHz        | 86.7 deg  | 161 kHz       | 69.7 deg  | 29.6 nV/rtHz  |
-| ff_hot  | 154 kHz       | 85.0 deg  | 277 kHz       | 65.6 deg  | 30.3 nV/rtHz  |
-
-With the schematic names the ss_cold run reads a DM unity gain of 630 kHz and
-a DM margin of 59.5 deg, because its choppers then sit in their dead band.
-The runs of this section were made with the earlier 7 um x 7 um boost
-capacitor and have not been repeated.
+The small-signal decks hold the conducting chopper gates at their charged
+level. signoff renames a drawn cell's inner nets to those of its extracted
+netlist (xchopin.gate1 becomes xchopin_gate1) only where the deck places the
+cell at its top level, so the decks place the core beside the rest of the
+signal path and never reach it through another subcircuit. Before that, the
+held sources met no device in the extracted core, and the ss_cold run read a
+differential crossover of 630 kHz and 59.5 degrees, because the choppers
+then sat in their dead band. The own row loop_crossover_dm keeps that case.
 
 ## 7. Planted fault
 
@@ -231,6 +221,7 @@ layout with the 8 um x 8 um boost capacitor.
 
 ## 8. Open items
 
-Charge injection of the drawn switches has not been simulated. The drain to
-source voltage of the cascode MGC in each switch exceeds AVDD, as the chopper
-document gives in section 1.
+Charge injection of the drawn switches has not been simulated (pending
+chopper_injection). The drain to source voltage of the cascode MGC in each
+switch exceeds AVDD, as the chopper document gives in section 1 (pending
+chopper_mgc_stress).

@@ -150,16 +150,16 @@ given in the following table. Both phases gave the same figures.
 | ss_cold       | 76 kHz        | 87.0 deg  | 147 kHz       | 71.2 deg  | 30.6 nV/rtHz          |
 | ff_hot        | 155 kHz       | 85.2 deg  | 278 kHz       | 66.1 deg  | 30.3 nV/rtHz          |
 | ss_hot        | 81 kHz        | 86.7 deg  | 161 kHz       | 70.3 deg  | 36.4 nV/rtHz          |
-| ff_cold       | see below     |           |               |           | 25.6 nV/rtHz          |
+| ff_cold       | 151 kHz       | 85.8 deg  | 279 kHz       | 67.1 deg  | 25.0 nV/rtHz          |
 | ff_low        | 142 kHz       | 85.4 deg  | 261 kHz       | 65.2 deg  | 31.3 nV/rtHz          |
 | ss_cold_rclow | 139 kHz       | 85.7 deg  | 223 kHz       | 66.9 deg  | 25.7 nV/rtHz          |
 | ff_hot_rchigh | 78 kHz        | 87.0 deg  | 158 kHz       | 72.1 deg  | 37.6 nV/rtHz          |
 
-At ff_cold the stability deck, which leaves the virtual grounds to gmin,
-finds an operating point with OUTP at 1.61 V and OUTN at 0.84 V, so its
-margins (110.9 and 86.9 deg, CM unity gain 40 kHz) describe a railed output.
-A scratch copy of that run with the 1e12 H hold of the operating-point bench
-added gave 85.8 deg (DM, 151 kHz) and 66.9 deg (CM, 279 kHz). The supply current of the macro is 42.6 uA at tt
+The small-signal decks hold the virtual grounds at vcmi for DC
+(benches/lib). Without that hold, at ff_cold the stability deck found an
+operating point with OUTP at 1.61 V and OUTN at 0.84 V and margins of a
+railed output (110.9 and 86.9 deg). The ff_cold row above is from the deck
+with the hold (crossings document). The supply current of the macro is 42.6 uA at tt
 (`signoff sim signoff/mirrorchop.toml current --corner tt`). The largest
 noise contributors at ss_hot, referred to the input, are the input pair
 (15.8 nV/rtHz each), the fixed sinks (15.2 each) and the split sinks
@@ -245,12 +245,15 @@ ff_hot,tt`).
 
 ## 8. Offset
 
-The offset bench (30 samples at tt, 50.07% clock duty, bench-driven reset
+With this stage 1, the core as a schematic and the first clock generator,
+the offset bench (30 samples at tt, 50.07% clock duty, bench-driven reset
 release) gave a mean of -0.9 uV and a sigma of 9.2 uV, so |mean| + 3 sigma
-is 28.5 uV (`signoff sim signoff/mirrorchop.toml offset --corner tt
---samples 30`), against 23.9 uV with the first stage 1. The design note on
-offset from cascode mismatch through the overlapping internal chopper
-describes how the first stage 1 reached 60 uV and what changed.
+was 28.5 uV (`signoff sim signoff/mirrorchop.toml offset --corner tt
+--samples 30`), against 23.9 uV with the first stage 1. The offset rows of
+the sign-off, at tt, ss_cold and ff_hot with the core extracted and the
+present clock generator, are in the results table of the README. The design
+notes on offset from cascode mismatch through the overlapping internal
+chopper and on the cold-corner offset describe the mechanisms.
 
 ## 9. Rows over the bias spread
 
@@ -268,13 +271,12 @@ and the design targets (noise 40 nV/rtHz, margins 60 deg). The gain is the
 | ss_cold       | 31.854     | 30.6            | 87.0 deg  | 71.2 deg  | -2.4 mV                              |
 | ff_hot        | 31.886     | 30.3            | 85.2 deg  | 66.1 deg  | -5.0 mV                              |
 | ss_hot        | 31.837     | 36.4            | 86.7 deg  | 70.3 deg  | -2.1 mV                              |
-| ff_cold       | 31.896     | 25.6            | 85.8 deg (held) | 66.9 deg (held) | -6.3 mV                  |
+| ff_cold       | 31.896     | 25.6            | 85.8 deg  | 66.9 deg  | -6.3 mV                              |
 | ff_low        | 31.881     | 31.3            | 85.4 deg  | 65.2 deg  | 2.5 mV                               |
 | ss_cold_rclow | 31.887     | 25.7            | 85.7 deg  | 66.9 deg  | 5.5 mV                               |
 | ff_hot_rchigh | 31.852     | 37.6            | 87.0 deg  | 72.1 deg  | -3.8 mV                              |
 
-The ff_cold margins are those of the scratch run with the virtual grounds
-held (section 5). The wake bench was run at the three corners only (142.8,
+The wake bench was run at the three corners only (142.8,
 150.6 and 141.4 us at tt, ss_cold and ff_hot, `signoff sim
 signoff/mirrorchop.toml wake --corner tt,ss_cold,ff_hot`), and not at the
 crossings.
