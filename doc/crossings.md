@@ -39,7 +39,10 @@ chopper phases gave the same margins.
 | ff_hot_rchigh | 31.852     | -3.8 mV                              | 37.5            | 87.0 deg  | 78 kHz        | 72.2 deg  | 158 kHz       |
 | ss_cold_dvdd  | 31.851     | -2.4 mV                              | 29.3            | 86.9 deg  | 82 kHz        | 70.0 deg  | 162 kHz       |
 
-Every crossing meets the rows and the targets. Two crossings missed the noise
+The gain runs were made at ngspice's default reltol of 1e-3, before the
+configurations moved to 1e-4 (design note on the numerical spread of the
+chopped transients), which leaves about 0.1% of uncertainty in each gain
+figure. Every crossing meets the rows and the targets. Two crossings missed the noise
 row in the first circuit, 49.4 nV/rtHz at ss_hot and 51.4 nV/rtHz at
 ff_hot_rchigh, where the bias current is lowest for its process and the
 folding sinks dominated. The stage-1 fold that fixed them is described in the

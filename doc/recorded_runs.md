@@ -18,17 +18,18 @@ measures the time to an averaged output within 1% of final. It was run with
 The results are given in the following table, against the 250 us of
 wake_up_time.
 
-| Run                          | Settling, least | Settling, greatest | READY after PD | Average at READY against final |
-|------------------------------|-----------------|--------------------|----------------|--------------------------------|
-| reltol 1e-3 (ngspice default) | 145.4 us       | 250.5 us (sample 9) | 159.9 us      | 0.38% at most                  |
-| reltol 1e-4                  | WAKE_MIN        | WAKE_MAX           | 159.9 us       | WAKE_READY at most             |
+| Run                           | Settling, least | Settling, greatest  | READY after PD | Average at READY against final |
+|-------------------------------|-----------------|---------------------|----------------|--------------------------------|
+| reltol 1e-3 (ngspice default) | 145.4 us        | 250.5 us (sample 9) | 159.9 us       | 0.38% at most                  |
+| reltol 1e-4                   | 145.2 us        | 155.2 us            | 159.9 us       | 0.07% at most                  |
 
 The first run met the limit in 29 samples. In sample 9 the output reached
 its final level at about 150 us like the others, and the 250.5 us came from
 period averages that moved by 1% of the output through the simulator's
 tolerance (design note on the numerical spread of the chopped transients).
 The second run, at the reltol of the sign-off configurations, is the one
-that counts. Ten of its samples at ss_cold, sample 9 among them, are the own
+that counts. There sample 9 settles at 153.3 us, and every sample meets the
+design target of 200 us. Ten of its samples at ss_cold, sample 9 among them, are the own
 row wake_up_time_mismatch.
 
 ## 3. Reset release with mismatch
