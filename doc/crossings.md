@@ -41,7 +41,8 @@ chopper phases gave the same margins.
 
 The gain runs were made at ngspice's default reltol of 1e-3, before the
 configurations moved to 1e-4 (design note on the numerical spread of the
-chopped transients), which leaves about 0.1% of uncertainty in each gain
+chopped transients), which leaves a numerical error of a few tenths of a
+millivolt in each averaged level, below 0.2% of each gain
 figure. Every crossing meets the rows and the targets. Two crossings missed the noise
 row in the first circuit, 49.4 nV/rtHz at ss_hot and 51.4 nV/rtHz at
 ff_hot_rchigh, where the bias current is lowest for its process and the
