@@ -85,13 +85,16 @@ the chopper document gives it, and hold the virtual grounds at vcmi for DC
 only (benches/lib). Every unmet row and every part not built yet
 is listed with its reason in `signoff/pending`, which `make check` prints.
 
-Some runs outside CI bear on the review findings. With the bridge replaced by
-a 10 Ohm source (`signoff sim signoff/mirrorchop.toml gain --corner tt --at
-rarm=5`) the gain is 31.97 V/V, against 31.87 V/V with the 5 kOhm bridge.
-The difference of 0.32% is the bridge sampling term 4 fch (Rs/2) Cin, which
-predicts 0.32%. With DVDD 0.1 V below AVDD (`signoff sim
-signoff/mirrorchop.toml powerdown --corner ff_hot --at dvdd=1.88`) the
-power-down current is 1.97 nA, against 1.96 nA with the rails equal.
+Some runs outside CI bear on the review findings, all with the core
+extracted. With the bridge replaced by a 10 Ohm source (`signoff sim
+signoff/mirrorchop.toml gain --corner tt --at rarm=5,2.5k`) the gain is
+31.951 V/V, against 31.850 V/V with the 5 kOhm bridge. The difference of
+0.32% is the bridge sampling term 4 fch (Rs/2) Cin, which predicts 0.32%.
+With DVDD 0.1 V below AVDD (`signoff sim signoff/mirrorchop.toml powerdown
+--corner ff_hot --at dvdd=1.88,1.98`) the power-down current is 2.800 nA,
+against 2.801 nA with the rails equal. The crossings of the corners, the
+wake and reset runs with mismatch, and the margins over the bias spread are
+in the crossings, recorded runs and OTA documents.
 
 ## 4. Sign-off
 
