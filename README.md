@@ -39,6 +39,13 @@ with its kit standard cells (`spice/sequencer_io.spice`) and the top
 (`spice/mirrorchop.spice`) are hand-written SPICE subcircuits above them.
 Each block is described in its own document in `doc/`.
 
+The drawn core is 116.6 um by 257.9 um. From the bottom it holds the input
+pair (common-centroid, ABBA in two rows with dummies), the stage-1 cascodes,
+sources, switches and sinks, then the input chopper and the feedback
+chopper, whose switch tiles sit in mirrored positions (core document).
+
+![Layout of the core](doc/img/core_layout.png)
+
 ## 2. Ports
 
 The macro has the following ports.
