@@ -119,6 +119,12 @@ command with --schematic.
 | ss_cold | 31.866          | 31.836          |
 | ff_hot  | 31.908          | 31.905          |
 
+These runs were made at ngspice's default reltol. The sign-off runs at
+reltol 1e-4, and its figures are in the results table of the README. signoff
+judges a row of kind analog only when every cell of its bench is drawn, and
+the blocks around the core have no layout yet, so the core_gain row is on the
+pending list although its figure meets the limit at every corner.
+
 ## 4. Clock coupling to the virtual grounds
 
 A phase that couples 0.4 fF more to vgp than to vgn gives about 56 uV of
