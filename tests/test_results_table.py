@@ -96,3 +96,19 @@ def test_drawn_cells_are_named_beside_the_label():
     assert results_table.netlist_text({"schematic"}, ["core"]) == "core extracted, other blocks schematic"
     assert results_table.netlist_text({"schematic"}, []) == "schematic"
     assert results_table.netlist_text(set(), ["core"]) == "none"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_samples_give_their_worst_and_count(order):
+    entries = [("sample 1", 154.8), ("sample 2", 250.5), ("sample 3", 150.1)][::order]
+    assert results_table.cell({"max": 250}, entries) == "250.5 (worst of 3 samples)"
+
+
+def test_stretch_row_listed_under_its_own_name():
+    row = {"name": "cmrr", "min": 100, "unit": "dB", "stretch": True}
+    assert results_table.status("mirrorchop", row, [], {"cmrr"}) == "pending, not run (stretch, gates nothing)"
+    assert results_table.status("mirrorchop", row, [("tt", 90.0, "model")], set()) == "missed (stretch, gates nothing)"
+
+
+def test_limit_without_unit_has_no_trailing_space():
+    assert results_table.limit({"max": 0}) == "at most 0"

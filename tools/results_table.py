@@ -125,11 +125,17 @@ def cell(row, entries):
         return f"{max(abs(value) for value in values):.4g} ({samples} samples)"
     qualifiers = sorted({qualifier for qualifier, _ in entries if qualifier})
     text = f"{worst(row, values):.4g}"
+    if qualifiers and all(qualifier.startswith("sample ") for qualifier in qualifiers):
+        return f"{text} (worst of {len(qualifiers)} samples)"
     return f"{text} ({', '.join(qualifiers)})" if qualifiers else text
 
 
 def limit(row):
     unit = row.get("unit", "")
+    return limit_text(row, unit).strip()
+
+
+def limit_text(row, unit):
     low, high = row.get("min"), row.get("max")
     if row.get("statistic") == "3sigma":
         return f"{high:g} {unit}, abs(mean) + 3 sigma"
@@ -141,14 +147,12 @@ def limit(row):
 
 
 def status(name, row, entries, pending):
-    key = f"{name}:spec:{row['name']}"
+    listed = {f"{name}:spec:{row['name']}", row["name"]} & pending
+    stretch = " (stretch, gates nothing)" if row.get("stretch") else ""
     if not entries:
-        return "pending, not run" if key in pending else "not run"
+        return ("pending, not run" if listed else "not run") + stretch
     met = all(within(row, value) for _, value, _ in entries)
-    text = "met" if met else "missed"
-    if row.get("stretch"):
-        text += " (stretch, gates nothing)"
-    return text + (", pending" if key in pending else "")
+    return ("met" if met else "missed") + stretch + (", pending" if listed else "")
 
 
 def table(runs, pending):

@@ -77,11 +77,40 @@ and `signoff run signoff/core.toml` on a clean clone. Every row of both
 configurations simulates the drawn core extracted (capacitance only) and
 every other block as its schematic, with its estimated wire loads. signoff
 labels such a value "schematic" because some blocks of the bench have no
-layout, so the table names the drawn cell beside the label. Rows after
-`wake_ready_average` are the project's own, and the core rows come from the
-core's own configuration.
+layout, so the table names the drawn cell beside the label. The rows from
+`input_noise_slow_hot` on are the project's own, and the core row comes from
+the core's own configuration.
 
 <!-- results table: written by tools/results_table.py, do not edit -->
+Generated from the values of the CI run of commit 9c8c923 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical | 30.4 to 33.6 V/V | 31.85 |  |  | gain | core extracted, other blocks schematic | met |
+| function | 30.4 to 33.6 V/V | 31.85 | 31.84 | 31.88 | gain | core extracted, other blocks schematic | met |
+| closed_loop_gain | 31.68 to 32.32 V/V | 31.85 | 31.84 | 31.88 | gain | core extracted, other blocks schematic | met |
+| input_offset | 50 uV, abs(mean) + 3 sigma | 29.67 (30 samples) |  |  | offset | core extracted, other blocks schematic | met |
+| input_noise | at most 45 nV/rtHz | 30.96 | 29.6 | 30.27 | noise | core extracted, other blocks schematic | met |
+| phase_margin_dm | at least 55 deg | 86.06 | 86.68 | 84.98 | stability | core extracted, other blocks schematic | met |
+| phase_margin_cm | at least 55 deg | 68.28 | 69.67 | 65.56 | stability | core extracted, other blocks schematic | met |
+| wake_up_time | at most 250 us | 143.4 | 153.8 | 141.5 | wake | core extracted, other blocks schematic | met |
+| supply_current | at most 60 uA | 42.71 |  |  | current | core extracted, other blocks schematic | met |
+| powerdown_current | at most 200 nA |  |  | 2.801 | powerdown | core extracted, other blocks schematic | met |
+| cmrr_50hz | at least 100 dB |  |  |  | model | none | pending, not run (stretch, gates nothing) |
+| bias_startup | at most 20 us | 7.848 | 7.839 | 7.481 | startup | core extracted, other blocks schematic | met |
+| model_gain_agreement | at most 0.3 % |  |  |  | model | none | pending, not run |
+| sequencer_bench | at most 0 |  |  |  | sequencer | none | pending, not run |
+| sequencer_reset | at most 0 |  |  |  | sequencer | none | pending, not run |
+| flow_setup_slack | at least 0 ns |  |  |  | flow | none | pending, not run |
+| flow_hold_slack | at least 0 ns |  |  |  | flow | none | pending, not run |
+| flow_violations | at most 0 |  |  |  | flow | none | pending, not run |
+| input_noise_slow_hot | at most 45 nV/rtHz |  | 36.61 (temp=85) |  | noise | core extracted, other blocks schematic | met |
+| input_offset_ss_cold | 50 uV, abs(mean) + 3 sigma |  | 36.92 (30 samples) |  | offset | core extracted, other blocks schematic | met |
+| input_offset_ff_hot | 50 uV, abs(mean) + 3 sigma |  |  | 26.53 (30 samples) | offset | core extracted, other blocks schematic | met |
+| loop_crossover_dm | at most 250 kHz | 108.2 | 80.96 | 154.4 | stability | core extracted, other blocks schematic | met |
+| wake_up_time_mismatch | at most 250 us |  | 155.3 (worst of 10 samples) |  | wake | core extracted, other blocks schematic | met |
+| wake_ready_average | at most 1 % | 0.0004755 | 0.03614 | 0.0002927 | wake | core extracted, other blocks schematic | met |
+| core: core_gain | 31.68 to 32.32 V/V | 31.85 | 31.84 | 31.88 | loop | core extracted, other blocks schematic | met, pending |
 <!-- end of results table -->
 
 The noise figure is an estimate from .noise with the choppers held, because
@@ -127,22 +156,27 @@ and one command installs what the checks use and passes the tests, then runs
 
 ## 6. Compute budget
 
-The simulation time of the whole `signoff run` is given in the following
-table, from the per-run times in the logs of a CI run on a clean clone. On 8
-cores `bash .ci/run` took 3.5 minutes of wall time for 18.4 CPU minutes of
-simulation, and the planted fault reuses its start-up runs.
+The simulation time of the whole `signoff run` on both configurations is
+given in the following table. Each run's minutes are the time from its
+command file to the last write of its log (or of its measurement script's
+log), read from the build folder of the CI run of commit 9c8c923 on a clean
+clone, where up to 8 runs shared the 8 cores. On 8 cores `bash .ci/run` took
+23 minutes of wall time for 139 CPU minutes of simulation. Every run is at
+reltol 1e-4 with the core extracted, and the two planted faults reuse the
+start-up runs and the layout.
 
-| Bench     | Span               | Runs              | Minutes per run | CPU minutes |
-|-----------|--------------------|-------------------|-----------------|-------------|
-| gain      | 380 us transient   | 3 corners         | 1.1 to 1.3      | 3.6         |
-| wake      | 410 us transient   | 3 corners         | 1.1 to 1.2      | 3.4         |
-| offset    | 170 us transient   | 30 samples at tt  | 0.3 to 0.4      | 10.5        |
-| current   | 170 us transient   | tt                | 0.3             | 0.3         |
-| powerdown | 100 us transient   | ff_hot            | 0.2             | 0.2         |
-| stability | 4 ac sweeps        | 3 corners         | 0.1             | 0.2         |
-| noise     | .noise at 50 kHz   | 3 corners         | 0.03            | 0.1         |
-| startup   | 261 us transient   | 3 corners         | 0.03            | 0.1         |
-| total     |                    | 49                |                 | 18.4        |
+| Bench           | Span                | Runs                         | Minutes per run | CPU minutes |
+|-----------------|---------------------|------------------------------|-----------------|-------------|
+| offset          | 170 us transient    | 30 samples at 3 corners      | 0.76 to 1.58    | 89.5        |
+| wake            | 410 us transient    | 3 corners, 10 samples        | 2.59 to 3.13    | 36.6        |
+| gain            | 380 us transient    | 3 corners                    | 2.55 to 2.70    | 7.8         |
+| loop (core)     | 270 us transient    | 3 corners                    | 1.20 to 1.25    | 3.7         |
+| current         | 170 us transient    | tt                           | 0.83            | 0.8         |
+| powerdown       | 100 us transient    | ff_hot                       | 0.34            | 0.3         |
+| stability       | 4 ac sweeps         | 3 corners                    | 0.05 to 0.09    | 0.2         |
+| noise           | .noise at 50 kHz    | 3 corners, ss_cold at 85 C   | 0.02 to 0.03    | 0.1         |
+| startup         | 261 us transient    | 3 corners                    | 0.04 to 0.05    | 0.1         |
+| total           |                     | 121                          |                 | 139.2       |
 
 ## 7. Repository
 
@@ -150,11 +184,12 @@ The repository is laid out as follows.
 
 | Folder          | Content                                                           |
 |-----------------|-------------------------------------------------------------------|
-| xschem/         | leaf cells, one block a file                                      |
-| spice/          | OTA, signal path, core, sequencer wrapper and top subcircuits     |
-| rtl/, mk/       | sequencer and its d_cosim build                                   |
+| xschem/         | leaf cells, one block a file, and the core sheet with its symbols |
+| spice/          | signal path, analog part, sequencer wrapper and top subcircuits   |
+| layout/         | Magic script of the drawn core                                    |
+| rtl/, mk/       | sequencer, its d_cosim build and the layout build                 |
 | benches/        | ngspice decks of the sign-off rows and their shared sources       |
 | benches/curves/ | block curves run once outside CI, with their own configurations   |
 | tools/          | bench measurements and small generators, with tests in tests/     |
 | signoff/        | sign-off configuration, locked limits and the pending list        |
-| doc/            | block documents, design review, design-failure notes              |
+| doc/            | block documents, design review, crossings, recorded runs, notes   |
