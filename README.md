@@ -162,8 +162,9 @@ command file to the last write of its log (or of its measurement script's
 log), read from the build folder of the CI run of commit 9c8c923 on a clean
 clone, where up to 8 runs shared the 8 cores. On 8 cores `bash .ci/run` took
 23 minutes of wall time for 139 CPU minutes of simulation. Every run is at
-reltol 1e-4 with the core extracted, and the two planted faults reuse the
-start-up runs and the layout.
+reltol 1e-4 with the core extracted. The two planted faults are not in the
+table: they rerun the start-up row and the core's LVS, in checks of 4 s and
+9 s.
 
 | Bench           | Span                | Runs                         | Minutes per run | CPU minutes |
 |-----------------|---------------------|------------------------------|-----------------|-------------|
