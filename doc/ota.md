@@ -141,7 +141,8 @@ then a common-mode voltage there. The small-signal decks hold the phases and
 the chopper's bootstrapped gates at their charged level (benches/lib). The
 results of `signoff sim signoff/mirrorchop.toml stability noise --corner
 tt,ss_cold,ff_hot`, of the noise bench at ss_cold with `--at temp=85`, and of
-`signoff sim benches/curves/loop.toml stability noise --corner CROSSING` are
+`signoff sim benches/curves/loop.toml stability noise --corner CROSSING`, all
+with the core as a schematic while stage 1 was resized, are
 given in the following table. Both phases gave the same figures.
 
 | Corner        | DM unity gain | DM margin | CM unity gain | CM margin | Input noise at 50 kHz |
@@ -164,6 +165,10 @@ with the hold (crossings document). The supply current of the macro is 42.6 uA a
 noise contributors at ss_hot, referred to the input, are the input pair
 (15.8 nV/rtHz each), the fixed sinks (15.2 each) and the split sinks
 (10.0 each).
+
+The sign-off figures, with the core extracted and the present clock
+generator, are in the results table of the README, and the crossings with
+the final netlists are in the crossings document.
 
 ## 6. Common-mode amplifier and input range
 
