@@ -121,3 +121,14 @@ With the same 30 draws at tt, the first circuit gave a mean of -0.1 uV, a
 sigma of 7.5 uV and 22.5 uV in a scratch run. The gain at ss_cold with the
 clock of attempt 3 is 31.85 V/V
 (`signoff sim signoff/mirrorchop.toml gain --corner ss_cold`).
+
+## Result with the new stage 1
+
+These figures were made with the first stage 1 and with the choppers' bodies
+tied to the signal. The resized stage 1 gives the PMOS sources their
+headroom at ss_cold (design note on the stage-1 cascode headroom), and the
+untraced period-to-period spread was the simulator's tolerance (design note
+on the numerical spread of the chopped transients). With both, the core
+extracted and the clock of attempt 3, the offset rows of the CI run named in
+the README give abs(mean) + 3 sigma of 29.7 uV at tt, 36.9 uV at ss_cold and
+26.5 uV at ff_hot, so the cold corner now meets its design target of 50 uV.
