@@ -16,8 +16,12 @@ the following table.
 | ff_hot_rchigh | ff      | 1.98 V | 1.98 V | 85 C        | high                     |
 | ss_cold_dvdd  | ss      | 1.62 V | 1.52 V | -40 C       | high                     |
 
-Every run below used the schematics of every block, the core included, with
-the netlists of the commit that carries this document. Each command was run
+Every run below used the schematics of every block, the core included. The
+whole-circuit, clkgen and chopper Ron runs were made with the final netlists,
+and the bias and vgbias runs after the last change to those cells. The OTA
+runs were made after the last change to stage 1, bias and cmfb_dda but with
+the earlier 7 x 7 um boost capacitor of chopper_tg, which is open at the
+operating point that those two DC benches take. Each command was run
 from the repository root with the crossings as a comma-separated list after
 `--corner`, and each figure was read from the printed line of that crossing.
 
@@ -32,18 +36,15 @@ chopper phases gave the same margins.
 
 | Crossing      | Gain (V/V) | Output common mode against 7/11 AVDD | Noise (nV/rtHz) | DM margin | DM unity gain | CM margin | CM unity gain |
 |---------------|------------|--------------------------------------|-----------------|-----------|---------------|-----------|---------------|
-| ss_hot        | 31.833     | -2.1 mV                              | 36.3            | 86.7 deg  | 82 kHz        | 70.4 deg  | 161 kHz       |
+| ss_hot        | 31.822     | -2.1 mV                              | 36.3            | 86.7 deg  | 82 kHz        | 70.4 deg  | 161 kHz       |
 | ff_cold       | 31.893     | -6.3 mV                              | 25.0            | 85.8 deg  | 151 kHz       | 67.1 deg  | 279 kHz       |
 | ff_low        | 31.874     | 2.5 mV                               | 31.2            | 85.4 deg  | 143 kHz       | 65.3 deg  | 261 kHz       |
-| ss_cold_rclow | 31.886     | 5.3 mV                               | 24.8            | 85.5 deg  | 150 kHz       | 64.4 deg  | 275 kHz       |
-| ff_hot_rchigh | 31.852     | -3.8 mV                              | 37.5            | 87.0 deg  | 78 kHz        | 72.2 deg  | 158 kHz       |
-| ss_cold_dvdd  | 31.851     | -2.4 mV                              | 29.3            | 86.9 deg  | 82 kHz        | 70.0 deg  | 162 kHz       |
+| ss_cold_rclow | 31.884     | 5.3 mV                               | 24.8            | 85.5 deg  | 150 kHz       | 64.4 deg  | 275 kHz       |
+| ff_hot_rchigh | 31.846     | -3.8 mV                              | 37.5            | 87.0 deg  | 78 kHz        | 72.2 deg  | 158 kHz       |
+| ss_cold_dvdd  | 31.850     | -2.4 mV                              | 29.3            | 86.9 deg  | 82 kHz        | 70.0 deg  | 162 kHz       |
 
-The gain runs were made at ngspice's default reltol of 1e-3, before the
-configurations moved to 1e-4 (design note on the numerical spread of the
-chopped transients), which leaves a numerical error of a few tenths of a
-millivolt in each averaged level, below 0.2% of each gain
-figure. Every crossing meets the rows and the targets. Two crossings missed the noise
+These runs are at the reltol of 1e-4 of the curve configuration. Every
+crossing meets the rows and the targets. Two crossings missed the noise
 row in the first circuit, 49.4 nV/rtHz at ss_hot and 51.4 nV/rtHz at
 ff_hot_rchigh, where the bias current is lowest for its process and the
 folding sinks dominated. The stage-1 fold that fixed them is described in the

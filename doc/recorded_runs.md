@@ -42,8 +42,9 @@ run with 30 mismatch samples at tt and at ss_cold by
 
     signoff sim benches/curves/loop.toml reset_release --corner tt,ss_cold --samples 30
 
-at the default reltol, before the sign-off configurations moved to 1e-4. The
-results are given in the following table.
+at the default reltol, before the sign-off configurations moved to 1e-4,
+and with the earlier 7 x 7 um boost capacitor of chopper_tg. The results are
+given in the following table.
 
 | Corner  | Averaged output        | Ripple, peak to peak |
 |---------|------------------------|----------------------|
