@@ -1,0 +1,165 @@
+# =============================================================================
+# netlist.py  capacitor units and device gates read from the netlist
+# =============================================================================
+
+import math
+import re
+
+from model.blocks import BlockError
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Gates of the stage-1 devices whose noise the choppers modulate: the input
+# pair, the tail, the NMOS sinks (fixed and split) and the PMOS sources.
+MODULATED_GATES = {"vgp", "vgn", "vbn", "vcmfb", "vbp"}
+
+
+def subcircuit(text, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BlockError(f"the netlist holds no subcircuit {name}")
+    lines = []
+    for line in match.group(0).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def parameters(tokens):
+    values = {}
+    for token in tokens:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            values[key.lower()] = value
+    return values
+
+
+def capacitor_units(text):
+    """MIM units of the capacitor bank by plate pair, as lists of (W, L) in um.
+    Keys are (top, bottom) nets such as ('vgp', 'cip')."""
+    units = {}
+    for line in subcircuit(text, "capbank")[1:-1]:
+        tokens = line.split()
+        if len(tokens) < 4 or MIM not in tokens:
+            continue
+        values = parameters(tokens)
+        try:
+            width, length = float(values["w"]), float(values["l"])
+            count = int(values.get("mf", "1")) * int(values.get("m", "1"))
+        except (KeyError, ValueError):
+            raise BlockError(f"capbank: unreadable capacitor line {line.strip()}")
+        units.setdefault((tokens[1], tokens[2]), []).extend([(width, length)] * count)
+    if not units:
+        raise BlockError("capbank holds no MIM capacitor")
+    return units
+
+
+def transistors(text, name, prefix):
+    """Kit transistors of one subcircuit by path: gate, drain, source, model
+    and the drawn W and L in um."""
+    devices = {}
+    for line in subcircuit(text, name)[1:-1]:
+        tokens = line.split()
+        if tokens[0][0] not in "xXmM" or len(tokens) < 6 or "fet" not in tokens[5]:
+            continue
+        values = parameters(tokens[6:])
+        try:
+            width, length = float(values["w"]), float(values["l"])
+        except (KeyError, ValueError):
+            raise BlockError(f"{name}: no W or L in {line.strip()}")
+        devices[prefix + tokens[0].lower()] = {
+            "drain": tokens[1].lower(), "gate": tokens[2].lower(),
+            "source": tokens[3].lower(), "model": tokens[5].lower(),
+            "w": width, "l": length}
+    return devices
+
+
+def stage1_devices(text):
+    """Stage-1 transistors below the deck's xcore: xcore.x3 in the extracted
+    core, xcore.xstage1.xm3 in the schematic one."""
+    devices = transistors(text, "core", "xcore.")
+    if not devices:
+        devices = transistors(text, "stage1", "xcore.xstage1.")
+    if not devices:
+        raise BlockError("neither the core nor stage1 holds a transistor")
+    return devices
+
+
+def stage2_devices(text):
+    return transistors(text, "stage2", "xstage2.")
+
+
+def core_gates(text):
+    """Gate net of every stage-1 transistor, by path."""
+    return {path: device["gate"] for path, device in stage1_devices(text).items()}
+
+
+def modulated(device, gates):
+    """True for a noise source that sits ahead of the stage-1 demodulation.
+    device is ngspice's path, such as m.xcore.x3.msky130_fd_pr__pfet_01v8 or
+    m.xdut.xvgbias.xm1.msky130_fd_pr__nfet_01v8."""
+    parts = device.lower().split(".")
+    if "xvgbias" in parts:
+        return True
+    for depth in (2, 3):
+        path = ".".join(parts[1:1 + depth])
+        if path in gates:
+            return gates[path] in MODULATED_GATES
+    return False
+
+
+def kit_capacitor(header_text, name):
+    """Evaluate a kit .param such as sw_cap_mim_ca at the header's corner,
+    with corner_factor 1 and the Monte Carlo switches off."""
+    for line in header_text.splitlines():
+        match = re.match(r"\.include\s+(\S*parameters_cap_\w+\.spice)", line.strip())
+        if match:
+            with open(match.group(1)) as handle:
+                for entry in handle:
+                    found = re.match(rf"\.param\s+{name}\s*=\s*\{{([^}}]*)\}}", entry.strip())
+                    if found:
+                        expression = found.group(1).replace("corner_factor", "1")
+                        if not re.fullmatch(r"[0-9eE.+\-* ()]+", expression):
+                            raise BlockError(f"{name}: unexpected expression {expression}")
+                        return float(eval(expression))
+            raise BlockError(f"{match.group(1)} defines no {name}")
+    raise BlockError("the header includes no capacitor parameters")
+
+
+def kit_mismatch_cap(netlist_text, header_text):
+    """Sigma of the relative difference between the two input banks, from the
+    kit's MIM matching, sw_mm_cmim / sqrt(Wc Lc) for each unit."""
+    coefficient = None
+    for line in header_text.splitlines():
+        match = re.match(r"\.include\s+(\S*models_global\.spice)", line.strip())
+        if match:
+            with open(match.group(1)) as handle:
+                found = re.search(r"sw_mm_cmim\s*=\s*([0-9.eE+-]+)", handle.read())
+            if found:
+                coefficient = float(found.group(1))
+    if coefficient is None:
+        raise BlockError("the header's global models define no sw_mm_cmim")
+    dw = kit_capacitor(header_text, "sw_cap_mim_dw") * 1e6
+    units = capacitor_units(netlist_text)
+    variance = 0.0
+    for key in (("vgp", "cip"), ("vgn", "cin")):
+        areas = [(w + dw) * (l + dw) for w, l in units[key]]
+        # each unit varies as coefficient / sqrt(area), in proportion to its area
+        variance += sum((coefficient * a / math.sqrt(a)) ** 2 for a in areas) / sum(areas) ** 2
+    return math.sqrt(variance)
+
+
+def kit_vth_mismatch(header_text):
+    """Threshold matching coefficients sw_mm_vth0_MODEL of the kit, in V um."""
+    for line in header_text.splitlines():
+        match = re.match(r"\.include\s+(\S*models_global\.spice)", line.strip())
+        if match:
+            with open(match.group(1)) as handle:
+                found = re.findall(r"sw_mm_vth0_(\w+)\s*=\s*([0-9.eE+-]+)", handle.read())
+            if found:
+                return {model.lower(): float(value) for model, value in found}
+    raise BlockError("the header's global models define no sw_mm_vth0")
