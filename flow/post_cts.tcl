@@ -6,5 +6,5 @@
 set ::clock_tree_built 1
 source $::env(SEQUENCER_SDC)
 repair_timing_helper
-source $::env(FLOW_DIR)padding.tcl
+source $::env(SEQUENCER_FLOW_DIR)padding.tcl
 detailed_placement

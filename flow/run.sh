@@ -9,8 +9,9 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-${SIGNOFF_DIR:-$root/build}/flow}")
 mkdir -p "$work"
 
-# ORFS writes under WORK_HOME only. A fresh folder each run, so make never
-# takes an old result for a new one.
+# make runs in $FLOW_HOME, so WORK_HOME must be absolute or the results land
+# in the installed flow. The folder is cleared so that make never takes an old
+# result for a new one.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 make -C "$FLOW_HOME" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \

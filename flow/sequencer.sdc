@@ -6,9 +6,7 @@
 # Clock
 # -----------------------------------------------------------------------------
 
-set period        20000.0
-set port_delay    2000.0
-set port_load     0.010
+set period     20000.0
 
 create_clock -name CHOP_CLK -period $period [get_ports clk]
 
@@ -16,10 +14,12 @@ create_clock -name CHOP_CLK -period $period [get_ports clk]
 # Ports
 # -----------------------------------------------------------------------------
 # sequencer_io drives both inputs from buf_1 and loads each output with one
-# kit cell and its wire.
+# kit cell and its wire. The port budget is a tenth of the period.
 
-set inputs  [get_ports pd]
-set outputs [all_outputs]
+set port_delay 2000.0
+set port_load  0.010
+set inputs     [get_ports pd]
+set outputs    [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
 set_load $port_load $outputs
