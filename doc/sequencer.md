@@ -62,7 +62,7 @@ or set asynchronously by PD.
 ## 5. Power-down and unused states
 
 PD clears every register at once, without a clock edge. The outputs then
-reach power-down through the kit cells within a few nanoseconds (section 9).
+reach power-down through the kit cells within a few nanoseconds (section 10).
 Every unused state decodes to power-down: step 7 gives power-down outputs and
 restarts the count at 0, and a synchroniser state of 10 holds bias_en low. A
 runt PD pulse that resets only some flops therefore restarts the sequence,
@@ -126,7 +126,96 @@ following table.
 Ten of the combinational cells are clkinv_1 on the reset pins, and ABC picks
 one lpflow_isobufsrc_1, which the layout flow must mark as not to be used.
 
-## 8. Bench
+## 8. Layout flow
+
+The sequencer is placed and routed by the stock OpenROAD flow (ORFS) for
+platform sky130hd, from the RTL to the final GDS, by `flow/run.sh`. The
+configuration and SDC are in flow/. The flow writes only to its work folder,
+$SIGNOFF_DIR/flow under signoff and build/flow otherwise, and needs no HOME.
+The flow's own LVS target is not used.
+
+The flow is set up as given in the following table.
+
+| Setting            | Value                                                        |
+|--------------------|--------------------------------------------------------------|
+| front end          | read_slang (SYNTH_HDL_FRONTEND = slang)                       |
+| slow corner        | ss, 1.60 V, 100 C                                             |
+| fast corner        | ff, 1.95 V, -40 C, the highest supply that hd characterises   |
+| die                | 40 um x 40 um                                                 |
+| core               | 30.82 um x 29.92 um, 11 rows, one stripe pair on met4 and met5 |
+| placement density  | 0.60                                                          |
+| timing repair      | after the clock tree, setup and hold margins 0.1 ns           |
+| cells not used     | lpflow_isobufsrc_1, with the platform's own list              |
+| conb_1             | padded by one site on each side before every legalisation     |
+
+The port delays count from the mean clock arrival at the registers, so the
+SDC is read again once the tree is built, and timing is repaired only then.
+PD is timed as an asynchronous reset. Its release is checked by recovery and
+removal at every flop within the input-delay window. The constraints are
+given in the following table.
+
+| Constraint          | Value                                              |
+|---------------------|----------------------------------------------------|
+| CHOP_CLK on clk     | 20000 ns (50 kHz)                                  |
+| pd input delay      | 0 ns to 2000 ns against CHOP_CLK                   |
+| output delay        | 0 ns to 2000 ns against CHOP_CLK, all four outputs |
+| output load         | 10 fF                                              |
+| input driver        | buf_1, on clk and pd                               |
+| derate              | 0.95 early, 1.05 late                              |
+
+The stock reports give only the worst slack over both corners. After its
+final report, on the OpenRCX parasitics, the flow therefore writes the worst
+slack of each path group at each corner to 6_corner_slack.rpt. The slacks are
+given in the following table, in ns. The asynchronous group holds the
+recovery and removal checks on PD.
+
+| Check                       | slow     | fast     |
+|-----------------------------|----------|----------|
+| setup, CHOP_CLK             | 17998.00 | 17999.35 |
+| recovery, PD                | 17998.27 | 17999.39 |
+| hold, CHOP_CLK              | 0.814    | 0.257    |
+| removal, PD                 | 0.894    | 0.346    |
+
+The bench `flow` runs the script and then `tools/flow_report.py` on the work
+folder, which prints the figures in the following table. A missing report,
+a missing corner or check, or a line that it cannot read stops it with exit
+status 1.
+
+| Figure           | Value    | Source                                                       |
+|------------------|----------|--------------------------------------------------------------|
+| setup_slack_ns   | 17998    | 6_corner_slack.rpt, worst setup or recovery of slow and fast  |
+| hold_slack_ns    | 0.2568   | 6_corner_slack.rpt, worst hold or removal of slow and fast    |
+| route_violations | 0        | 5_route_drc.rpt, whose count must equal detailedroute__route__drc_errors in 5_2_route.json |
+
+The routed block holds the cells in the following table, read from the final
+metrics (6_report.json) by `python3 tools/flow_report.py build/flow --layout`.
+The 86 fill cells are not counted.
+
+| Class                        | Count | Area (um2) |
+|------------------------------|-------|------------|
+| flops                        | 8     | 201.4      |
+| multi-input combinational    | 13    | 97.6       |
+| inverters                    | 2     | 10.0       |
+| clock tree                   | 4     | 26.3       |
+| port and hold buffers        | 6     | 60.1       |
+| tap cells                    | 13    | 16.3       |
+| total, 45% of the core       | 46    | 411.6      |
+
+The port buffers are clkdlybuf4s15_1 on pd and on each output. The one hold
+buffer (dlygate4sd3_1) delays pd to the flops' reset pins, for removal at the
+fast corner. The clock tree is two levels of clkbuf_4 and a clkbuf_1 as a
+balancing load. The die area is 1600 um2 and the core area 922.1 um2.
+
+The figures above come from one run of `taskset -c 1,2 flow/run.sh` (52 s on
+two cores) followed by `python3 tools/flow_report.py build/flow`, and the
+same figures were printed by `signoff sim` of the bench at corner tt (70 s).
+The routed layout, rendered by `$PYTHON_EXE tools/render_layout.py
+build/flow/results/sky130hd/sequencer/base/6_final.gds
+doc/img/sequencer_routed.png --width 400`, is shown below.
+
+![Routed sequencer](img/sequencer_routed.png)
+
+## 9. Bench
 
 The bench sequencer_io (configuration benches/curves/sequencer.toml) drives
 CHOP_CLK at 50 kHz and 50% duty through 1 kOhm with 5 ns edges, and PD through
@@ -136,7 +225,7 @@ are loaded with 50 fF and READY with 1 pF. Times are taken at half of dvdd
 from the PD pin. A measure that finds no event stops the run with exit
 status 1.
 
-## 9. Results
+## 10. Results
 
 The bench was run once at each corner with `signoff sim`, giving the figures
 in the following table (wake-up in us after PD falls, power-down in ns after
@@ -162,7 +251,7 @@ PD rises).
 The 50 ns pulse clears bias_en, chop_en and rst within the same times as a
 long PD. The power-down times carry the 0.1 ns resolution of the transient.
 
-## 10. Limitations
+## 11. Limitations
 
 The d_cosim model has no gate delays, so the protection against runt PD
 pulses in section 5 is shown by construction and not by simulation. The
