@@ -208,7 +208,7 @@ balancing load. The die area is 1600 um2 and the core area 922.1 um2.
 
 The figures above come from one run of `taskset -c 1,2 flow/run.sh` (52 s on
 two cores) followed by `python3 tools/flow_report.py build/flow`, and the
-same figures were printed by `signoff sim` of the bench at corner tt (70 s).
+same figures were printed by `signoff sim` of the bench at corner tt (60 s).
 The routed layout, rendered by `$PYTHON_EXE tools/render_layout.py
 build/flow/results/sky130hd/sequencer/base/6_final.gds
 doc/img/sequencer_routed.png --width 400`, is shown below.
