@@ -136,17 +136,17 @@ The flow's own LVS target is not used.
 
 The flow is set up as given in the following table.
 
-| Setting            | Value                                                        |
-|--------------------|--------------------------------------------------------------|
-| front end          | read_slang (SYNTH_HDL_FRONTEND = slang)                       |
-| slow corner        | ss, 1.60 V, 100 C                                             |
-| fast corner        | ff, 1.95 V, -40 C, the highest supply that hd characterises   |
-| die                | 40 um x 40 um                                                 |
-| core               | 30.82 um x 29.92 um, 11 rows, one stripe pair on met4 and met5 |
-| placement density  | 0.60                                                          |
-| timing repair      | after the clock tree, setup and hold margins 0.1 ns           |
-| cells not used     | lpflow_isobufsrc_1, with the platform's own list              |
-| conb_1             | padded by one site on each side before every legalisation     |
+| Setting           | Value                                                          |
+|-------------------|----------------------------------------------------------------|
+| front end         | read_slang (SYNTH_HDL_FRONTEND = slang)                        |
+| slow corner       | ss, 1.60 V, 100 C                                              |
+| fast corner       | ff, 1.95 V, -40 C, the highest supply that hd characterises    |
+| die               | 40 um x 40 um                                                  |
+| core              | 30.82 um x 29.92 um, 11 rows, one stripe pair on met4 and met5 |
+| placement density | 0.60                                                           |
+| timing repair     | after the clock tree, setup and hold margins 0.1 ns            |
+| cells not used    | lpflow_isobufsrc_1, with the platform's own list               |
+| conb_1            | padded by one site on each side before every legalisation      |
 
 The port delays count from the mean clock arrival at the registers, so the
 SDC is read again once the tree is built, and timing is repaired only then.
@@ -154,14 +154,14 @@ PD is timed as an asynchronous reset. Its release is checked by recovery and
 removal at every flop within the input-delay window. The constraints are
 given in the following table.
 
-| Constraint          | Value                                              |
-|---------------------|----------------------------------------------------|
-| CHOP_CLK on clk     | 20000 ns (50 kHz)                                  |
-| pd input delay      | 0 ns to 2000 ns against CHOP_CLK                   |
-| output delay        | 0 ns to 2000 ns against CHOP_CLK, all four outputs |
-| output load         | 10 fF                                              |
-| input driver        | buf_1, on clk and pd                               |
-| derate              | 0.95 early, 1.05 late                              |
+| Constraint      | Value                                              |
+|-----------------|----------------------------------------------------|
+| CHOP_CLK on clk | 20000 ns (50 kHz)                                  |
+| pd input delay  | 0 ns to 2000 ns against CHOP_CLK                   |
+| output delay    | 0 ns to 2000 ns against CHOP_CLK, all four outputs |
+| output load     | 10 fF                                              |
+| input driver    | buf_1, on clk and pd                               |
+| derate          | 0.95 early, 1.05 late                              |
 
 The stock reports give only the worst slack over both corners. After its
 final report, on the OpenRCX parasitics, the flow therefore writes the worst
@@ -169,41 +169,41 @@ slack of each path group at each corner to 6_corner_slack.rpt. The slacks are
 given in the following table, in ns. The asynchronous group holds the
 recovery and removal checks on PD.
 
-| Check                       | slow     | fast     |
-|-----------------------------|----------|----------|
-| setup, CHOP_CLK             | 17998.00 | 17999.35 |
-| recovery, PD                | 17998.27 | 17999.39 |
-| hold, CHOP_CLK              | 0.814    | 0.257    |
-| removal, PD                 | 0.894    | 0.346    |
+| Check           | slow     | fast     |
+|-----------------|----------|----------|
+| setup, CHOP_CLK | 17998.00 | 17999.35 |
+| recovery, PD    | 17998.27 | 17999.39 |
+| hold, CHOP_CLK  | 0.814    | 0.257    |
+| removal, PD     | 0.894    | 0.346    |
 
 The bench `flow` runs the script and then `tools/flow_report.py` on the work
 folder, which prints the figures in the following table. A missing report,
 a missing corner or check, or a line that it cannot read stops it with exit
 status 1.
 
-| Figure           | Value    | Source                                                       |
-|------------------|----------|--------------------------------------------------------------|
-| setup_slack_ns   | 17998    | 6_corner_slack.rpt, worst setup or recovery of slow and fast  |
-| hold_slack_ns    | 0.2568   | 6_corner_slack.rpt, worst hold or removal of slow and fast    |
-| route_violations | 0        | 5_route_drc.rpt, whose count must equal detailedroute__route__drc_errors in 5_2_route.json |
+| Figure           | Value  | Source                                                                                     |
+|------------------|--------|--------------------------------------------------------------------------------------------|
+| setup_slack_ns   | 17998  | 6_corner_slack.rpt, worst setup or recovery of slow and fast                               |
+| hold_slack_ns    | 0.2568 | 6_corner_slack.rpt, worst hold or removal of slow and fast                                 |
+| route_violations | 0      | 5_route_drc.rpt, whose count must equal detailedroute__route__drc_errors in 5_2_route.json |
 
 The routed block holds the cells in the following table, read from the final
 metrics (6_report.json) by `python3 tools/flow_report.py build/flow --layout`.
 The 86 fill cells are not counted.
 
-| Class                        | Count | Area (um2) |
-|------------------------------|-------|------------|
-| flops                        | 8     | 201.4      |
-| multi-input combinational    | 13    | 97.6       |
-| inverters                    | 2     | 10.0       |
-| clock tree                   | 4     | 26.3       |
-| port and hold buffers        | 6     | 60.1       |
-| tap cells                    | 13    | 16.3       |
-| total, 45% of the core       | 46    | 411.6      |
+| Class                     | Count | Area (um2) |
+|---------------------------|-------|------------|
+| flops                     | 8     | 201.4      |
+| multi-input combinational | 13    | 97.6       |
+| inverters                 | 2     | 10.0       |
+| clock tree                | 4     | 26.3       |
+| port and hold buffers     | 6     | 60.1       |
+| tap cells                 | 13    | 16.3       |
+| total, 45% of the core    | 46    | 411.6      |
 
 The port buffers are clkdlybuf4s15_1 on pd and on each output. The one hold
-buffer (dlygate4sd3_1) delays pd to the flops' reset pins, for removal at the
-fast corner. The clock tree is two levels of clkbuf_4 and a clkbuf_1 as a
+buffer (dlygate4sd3_1) delays pd ahead of its port buffer, for the removal
+checks at the fast corner. The clock tree is two levels of clkbuf_4 and a clkbuf_1 as a
 balancing load. The die area is 1600 um2 and the core area 922.1 um2.
 
 The figures above come from one run of `taskset -c 1,2 flow/run.sh` (52 s on
