@@ -12,9 +12,10 @@ BRIDGE = {
     "delta_rs":   25.0,      # 1% of one 2.5 kOhm output resistance
 }
 
-# Spreads that a single-sample block run cannot give, by corner.
+# Spreads that a single-sample block run cannot give, by corner, from the
+# mismatch runs of the recorded runs document (switch sigma, section 5).
 RECORDED = {
-    "tt":      {"injection_mean": 0.0, "injection_sigma": 5e-6, "switch_sigma": 20.0},
+    "tt":      {"injection_mean": 0.0, "injection_sigma": 5e-6, "switch_sigma": 9.0},
+    "ss_cold": {"injection_mean": 0.0, "injection_sigma": 5e-6, "switch_sigma": 9.7},
+    "ff_hot":  {"injection_mean": 0.0, "injection_sigma": 5e-6, "switch_sigma": 8.7},
 }
-RECORDED["ss_cold"] = RECORDED["tt"]
-RECORDED["ff_hot"] = RECORDED["tt"]
