@@ -1,12 +1,12 @@
 # =============================================================================
-# sequencer.mk  d_cosim library and synthesis check of the sequencer
+# sequencer.mk  d_cosim library, synthesis and logic benches of the sequencer
 # =============================================================================
 
 SEQUENCER_RTL := rtl/sequencer_cosim.v rtl/sequencer.sv
 SEQUENCER_DIR := build/sequencer
 SEQUENCER_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: sequencer sequencer_synth
+.PHONY: sequencer sequencer_synth sequencer_bench
 
 all: sequencer
 
@@ -41,3 +41,10 @@ $(SEQUENCER_DIR)/synth.log: rtl/sequencer.sv
 	@mkdir -p $(SEQUENCER_DIR)
 	yosys -q -l $@.tmp -p '$(SEQUENCER_SYNTH)'
 	mv $@.tmp $@
+
+# -----------------------------------------------------------------------------
+# Self-checking bench and reset test
+# -----------------------------------------------------------------------------
+
+sequencer_bench:
+	python3 tools/sequencer_bench.py
