@@ -138,8 +138,9 @@ def main(argv=None):
         print(f"sequencer bench: {error}", file=sys.stderr)
         return 1
 
+    # signoff names a figure after its bench, so the prefix is dropped here.
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name.split('.', 1)[1]} = {value}")
     return 0
 
 
