@@ -94,6 +94,7 @@ module sequencer_tb;
     int unsigned samples  = 0;
     int unsigned failures = 0;
     int unsigned ambiguous = 0;
+    int unsigned shifted   = 0;
 
     function automatic int unsigned differing(logic [3:0] a, logic [3:0] b);
         return $countones(a ^ b);
@@ -102,26 +103,28 @@ module sequencer_tb;
     task automatic check();
         logic [3:0] seen;
         logic [3:0] nominal;
-        logic [3:0] shifted;
+        logic [3:0] other;
         logic       nominal_ok;
         logic       shifted_ok;
 
         seen    = {bias_en, chop_en, rst, ready};
         nominal = expected(pd, count);
-        shifted = expected(pd, count + shift);
+        other   = expected(pd, count + shift);
         samples = samples + 1;
-        if (nominal != shifted)
+        if (nominal != other)
             ambiguous = ambiguous + 1;
 
         nominal_ok = alive[0] && seen == nominal;
-        shifted_ok = alive[1] && seen == shifted;
+        shifted_ok = alive[1] && seen == other;
+        if (shifted_ok && !nominal_ok)
+            shifted = shifted + 1;
         if (nominal_ok || shifted_ok) begin
             alive = {shifted_ok, nominal_ok};
         end else begin
-            failures = failures + differing(seen, alive[0] ? nominal : shifted);
+            failures = failures + differing(seen, alive[0] ? nominal : other);
             if (failures <= REPORTED)
                 $display("mismatch at %0d ps, pd %b, %0d edges: seen %b, expected %b",
-                         $time, pd, count, seen, alive[0] ? nominal : shifted);
+                         $time, pd, count, seen, alive[0] ? nominal : other);
         end
     endtask
 
@@ -263,8 +266,8 @@ module sequencer_tb;
         anchor = anchor + 40;
         #(edge_time(anchor) + HALF - $time);
 
-        $display("checked %0d samples in %0d cycles, %0d of them ambiguous",
-                 samples, anchor, ambiguous);
+        $display("checked %0d samples in %0d cycles, %0d ambiguous, %0d on the shifted count",
+                 samples, anchor, ambiguous, shifted);
         $display("sequencer.failures = %0d", failures);
         $finish;
     end
