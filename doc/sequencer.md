@@ -126,7 +126,9 @@ following table.
 Ten of the combinational cells are clkinv_1 on the reset pins, and ABC picks
 one lpflow_isobufsrc_1, which the layout flow must mark as not to be used.
 
-## 8. Bench
+## 8. Benches
+
+### 8.1 Interface bench
 
 The bench sequencer_io (configuration benches/curves/sequencer.toml) drives
 CHOP_CLK at 50 kHz and 50% duty through 1 kOhm with 5 ns edges, and PD through
@@ -136,11 +138,78 @@ are loaded with 50 fF and READY with 1 pF. Times are taken at half of dvdd
 from the PD pin. A measure that finds no event stops the run with exit
 status 1.
 
+### 8.2 Self-checking bench
+
+The testbench sequencer_tb (benches/sequencer) runs the RTL under Verilator 5
+(`verilator --binary --timing`, -Os, one build job). The clock runs at 50 kHz
+with rising edges at 10 us + k x 20 us. The PD stimulus is drawn from a
+xorshift32 generator with a fixed seed and is given in the following table.
+Each PD edge falls at a random phase of the period unless the table places
+it near an edge, which means 0.1 ns to 5 ns before or after a rising edge.
+
+| Part                 | PD stimulus                                                          | Repeats |
+|----------------------|----------------------------------------------------------------------|---------|
+| held high            | high from time 0 through 13 rising edges                              | 1       |
+| whole wakes          | low for 12 to 15 cycles, then high for 1 to 3 cycles                  | 20      |
+| pulses               | low for 1 to 11 cycles, then high for 1 to 5 cycles                   | 150     |
+| runts                | low for 3 to 14 cycles, then a pulse shorter than a cycle that starts near an edge, ends near an edge, or does both within 10 ns | 150 |
+| release near an edge | low for 12 cycles, then high for 1 to 5 cycles, falling near an edge  | 40      |
+| held high and low    | high for 20 cycles, then low for 40 cycles                            | 1       |
+
+The run covers 3580 cycles (72 ms) and checks 11465 samples. The reference
+model in the testbench follows sections 3 and 5 and not the RTL. It counts
+the rising edges seen with PD low since PD last fell (n), and expects
+bias_en = (n >= 2), chop_en = (n >= 3), rst = (n < 6) and ready = (n >= 8).
+While PD is high it expects the power-down outputs. All four outputs are
+compared with the model 50 ps before and 50 ps after every rising edge,
+50 ps after every falling edge and 50 ps after every PD edge. Every PD edge
+lies on a 100 ps grid and never on a clock edge, while every sample lies
+between grid points, so no stimulus event and no sample share a time step.
+
+When PD falls within 1 ns of a rising edge, the recovery and removal times
+of the reset flops decide in silicon whether that edge is counted. The model
+then also accepts the count with that edge left out (PD falling just before
+the edge) or added (PD falling just after it). All four outputs must follow
+one of the two counts at each sample, and a count that the outputs leave is
+dropped for the rest of that wake. Every other sample must match exactly.
+The zero-delay RTL follows the nominal count at every one of the 158
+ambiguous samples.
+
+Each output that differs from the model at a sample adds one to the figure
+sequencer.failures. The planted fault that sets READY_STEP to 5, so that READY
+rises on edge 7, gives 630 failures.
+
+### 8.3 Reset test
+
+The reset test sequencer_reset_tb (benches/sequencer) runs the RTL in
+Icarus Verilog 13 (`iverilog -g2012`, vvp), in which every register starts
+unknown. No register is initialised. PD and CHOP_CLK are assigned at time 0
+from the unknown state, with PD high, as section 5 requires during a
+supply ramp. Note that PD must be assigned by a statement and not by a
+declaration initialiser, because the RTL's asynchronous reset acts on the
+rising edge of PD, and an initialiser gives no edge.
+
+PD stays high until 114.3 us, stays low through a whole wake of 12 cycles,
+goes high for 3 cycles, stays low for another 12 cycles, gives a 50 ns pulse,
+and stays low for 12 more cycles. From 1 ns on, the outputs are sampled
+every 1 us, 50 ps after each clock edge and 50 ps after each PD edge, 989
+samples in all. Each output that is X or Z at a sample adds one to the
+figure sequencer.unknown_outputs.
+
+A second instance covers a supply ramp with PD low, which section 5 forbids.
+PD is held low, and each of the 256 values of the eight flops is loaded in
+turn through hierarchical references at a falling clock edge. The outputs
+are then followed for 10 rising edges. The figure
+sequencer.powerup_ready_early counts the starting states in which READY is
+high before edge 8, the edge on which a wake from power-down raises it.
+
 ## 9. Results
 
-The bench was run once at each corner with `signoff sim`, giving the figures
-in the following table (wake-up in us after PD falls, power-down in ns after
-PD rises).
+### 9.1 Interface timing
+
+The bench of section 8.1 was run once at each corner with `signoff sim`,
+giving the figures in the following table (wake-up in us after PD falls,
+power-down in ns after PD rises).
 
 | Figure                              | tt     | ss_cold | ff_hot |
 |-------------------------------------|--------|---------|--------|
@@ -162,9 +231,46 @@ PD rises).
 The 50 ns pulse clears bias_en, chop_en and rst within the same times as a
 long PD. The power-down times carry the 0.1 ns resolution of the transient.
 
+### 9.2 Logic benches
+
+Both logic benches are built and run by `python3 tools/sequencer_bench.py`
+(also `make sequencer_bench`), the command of the signoff bench sequencer,
+which gave the figures in the following table. The command takes about 9 s
+on one core, nearly all of it in the Verilator build.
+
+| Figure                         | Value | Limit     |
+|--------------------------------|-------|-----------|
+| sequencer.failures             | 0     | at most 0 |
+| sequencer.unknown_outputs      | 0     | at most 0 |
+| sequencer.powerup_ready_early  | 128   | none      |
+
+With PD low at power-up, READY first rises on the edges given in the
+following table, counted from the moment the state is loaded.
+
+| READY first high | States | Starting state                                  |
+|------------------|--------|-------------------------------------------------|
+| at once          | 8      | sync 11, chop_q 1, rst_q 0, ready_q 1            |
+| edge 1           | 14     | sync 11, step 5 or 6                             |
+| edges 2 to 6     | 35     | sync 11, step 4 to 0 (7 states each)             |
+| edge 7           | 71     | sync 01, or sync 11 with step 7                  |
+| edge 8           | 128    | sync 00 or 10                                    |
+
+Every state reaches the woken state by edge 8, and no output is unknown.
+Of the 128 early states, 71 are early by one edge, which the synchroniser
+uncertainty of section 8.2 allows, and 57 are early by more. In 8 states
+READY is high at once, with chop_en high and rst low, before the bias or the
+loop have settled, and in 6 of them it falls again on the first edge. This
+is the hazard that the rule of section 5 removes, since PD high from time 0
+leaves every output known and at its power-down level.
+
 ## 10. Limitations
 
-The d_cosim model has no gate delays, so the protection against runt PD
-pulses in section 5 is shown by construction and not by simulation. The
-sequencer's own self-checking Verilator bench, its reset test in Icarus and
-its OpenROAD flow have not been written yet.
+Neither the d_cosim model nor the logic benches have gate delays, so a runt
+PD pulse resets every flop at once in simulation. The protection against
+runt pulses that reset only some flops (section 5) is therefore shown by
+construction and not by simulation. The one-cycle uncertainty of a PD fall
+near an edge is accepted by the model and not produced by the RTL.
+Verilator is two-state, so unknown values are checked only in the reset
+test. With PD low during a supply ramp, READY can rise up to 8 edges early
+(section 9.2), and the macro relies on PD being high during ramps. The
+sequencer's OpenROAD flow has not been written yet.
