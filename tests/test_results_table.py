@@ -112,3 +112,35 @@ def test_stretch_row_listed_under_its_own_name():
 
 def test_limit_without_unit_has_no_trailing_space():
     assert results_table.limit({"max": 0}) == "at most 0"
+
+
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+
+def datasheet_rows():
+    runs = [("mirrorchop", results_table.read_rows(LIMITS), results_table.read_values(VALUES), [])]
+    lines = results_table.datasheet(runs)
+    return {line.split("|")[1].strip(): [part.strip() for part in line.split("|")[1:-1]]
+            for line in lines[2:]}
+
+
+def test_datasheet_minimum_typical_maximum():
+    gain = datasheet_rows()["gain"]
+    assert gain[2:6] == ["31.7", "31.87", "32.4", "V/V"]
+    noise = datasheet_rows()["noise"]
+    assert noise[2:5] == ["39.4", "41", "44.1"]
+
+
+def test_datasheet_three_sigma_gives_the_bound_only():
+    assert datasheet_rows()["offset"][2:5] == ["", "", "22.5"]
+
+
+def test_datasheet_two_typical_values_leave_typ_empty():
+    assert datasheet_rows()["margin"][2:5] == ["58", "", "61"]
+
+
+def test_datasheet_source_of_model_and_logic_rows():
+    assert results_table.source({"figure": "model.gain_vv"}, "schematic") == "model"
+    assert results_table.source({"figure": "flow.setup_slack_ns"}, "none") == "routed layout"
+    assert results_table.source({"figure": "gain.gain_vv"}, "schematic") == "schematic"

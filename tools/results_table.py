@@ -176,13 +176,51 @@ def table(runs, pending):
     return lines
 
 
+def source(row, netlists):
+    """Where a row's figure comes from, in the datasheet's words."""
+    bench = row.get("figure", "").partition(".")[0]
+    if bench == "model":
+        return "model"
+    if bench == "sequencer":
+        return "RTL"
+    if bench == "flow":
+        return "routed layout"
+    return netlists
+
+
+def datasheet(runs):
+    """Minimum, typical (tt) and maximum of every row over its corners."""
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, rows, values, drawn in runs:
+        for row in rows:
+            entries = values.get(row["name"], [])
+            title = row["name"] if name == "mirrorchop" else f"{name}: {row['name']}"
+            if not entries:
+                lines.append(f"| {title} | {row.get('about', '')} | | | | {row.get('unit', '')} "
+                             f"| not run | {row.get('figure', '').partition('.')[0]} |")
+                continue
+            numbers = [value for _, value, _ in entries]
+            typical = [value for where, value, _ in entries if split_where(where)[0] == "tt"]
+            if row.get("statistic") == "3sigma":
+                low, typ, high = "", "", f"{max(abs(value) for value in numbers):.4g}"
+            else:
+                low, high = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
+                typ = f"{typical[0]:.4g}" if len(typical) == 1 else ""
+            netlists = netlist_text({netlist for _, _, netlist in entries}, drawn)
+            lines.append(f"| {title} | {row.get('about', '')} | {low} | {typ} | {high} "
+                         f"| {row.get('unit', '')} | {source(row, netlists)} "
+                         f"| {row.get('figure', '').partition('.')[0]} |")
+    return lines
+
+
 # -----------------------------------------------------------------------------
 # README
 # -----------------------------------------------------------------------------
 
 def replace(text, lines, run):
     if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise TableError("the README must hold the table markers once each")
+        raise TableError("the file must hold the table markers once each")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     body = "\n".join([BEGIN, f"Generated from the values of {run}.", "", *lines, END])
@@ -196,6 +234,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the values")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", help="rewrite this file's table in place")
+    parser.add_argument("--datasheet", help="rewrite this file's characteristics table in place")
     args = parser.parse_args(argv)
     try:
         runs = []
@@ -206,6 +245,11 @@ def main(argv=None):
             name = os.path.splitext(os.path.basename(config))[0]
             runs.append((name, read_rows(config), read_values(values), read_drawn(config)))
         lines = table(runs, read_pending(args.pending))
+        if args.datasheet:
+            with open(args.datasheet) as handle:
+                text = replace(handle.read(), datasheet(runs), args.run)
+            with open(args.datasheet, "w") as handle:
+                handle.write(text)
         if args.readme:
             with open(args.readme) as handle:
                 text = replace(handle.read(), lines, args.run)
