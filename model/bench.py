@@ -11,7 +11,8 @@ import numpy as np
 
 from model import blocks, equations, netlist
 from model.parameters import BRIDGE, CLOCK, RECORDED
-from tools.measure import MeasureError, closed_loop_gain, column, read_table, whole_periods
+from tools.measure import (MeasureError, closed_loop_gain, column, print_figures, read_table,
+                           whole_periods)
 
 
 # -----------------------------------------------------------------------------
@@ -262,12 +263,7 @@ def main():
 
     figures["transistor_gain_vv"] = measured
     figures["gain_agreement_pct"] = agreement_pct(figures["gain_vv"], measured)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "model")
 
 
 if __name__ == "__main__":

@@ -133,16 +133,10 @@ def kit_capacitor(header_text, name):
 def kit_mismatch_cap(netlist_text, header_text):
     """Sigma of the relative difference between the two input banks, from the
     kit's MIM matching, sw_mm_cmim / sqrt(Wc Lc) for each unit."""
-    coefficient = None
-    for line in header_text.splitlines():
-        match = re.match(r"\.include\s+(\S*models_global\.spice)", line.strip())
-        if match:
-            with open(match.group(1)) as handle:
-                found = re.search(r"sw_mm_cmim\s*=\s*([0-9.eE+-]+)", handle.read())
-            if found:
-                coefficient = float(found.group(1))
-    if coefficient is None:
+    found = re.search(r"sw_mm_cmim\s*=\s*([0-9.eE+-]+)", global_models(header_text))
+    if not found:
         raise BlockError("the header's global models define no sw_mm_cmim")
+    coefficient = float(found.group(1))
     dw = kit_capacitor(header_text, "sw_cap_mim_dw") * 1e6
     units = capacitor_units(netlist_text)
     variance = 0.0
@@ -155,11 +149,17 @@ def kit_mismatch_cap(netlist_text, header_text):
 
 def kit_vth_mismatch(header_text):
     """Threshold matching coefficients sw_mm_vth0_MODEL of the kit, in V um."""
+    found = re.findall(r"sw_mm_vth0_(\w+)\s*=\s*([0-9.eE+-]+)", global_models(header_text))
+    if not found:
+        raise BlockError("the header's global models define no sw_mm_vth0")
+    return {model.lower(): float(value) for model, value in found}
+
+
+def global_models(header_text):
+    """Text of the kit's global model parameters that the header includes."""
     for line in header_text.splitlines():
         match = re.match(r"\.include\s+(\S*models_global\.spice)", line.strip())
         if match:
             with open(match.group(1)) as handle:
-                found = re.findall(r"sw_mm_vth0_(\w+)\s*=\s*([0-9.eE+-]+)", handle.read())
-            if found:
-                return {model.lower(): float(value) for model, value in found}
-    raise BlockError("the header's global models define no sw_mm_vth0")
+                return handle.read()
+    raise BlockError("the header includes no global model parameters")

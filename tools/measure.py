@@ -399,10 +399,17 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
+    return print_figures(figures, "measure")
+
+
+def print_figures(figures, program):
+    """Print 'name = value' lines for signoff; a value that is not a number
+    fails the run."""
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"measure: {name} is not a number", file=sys.stderr)
+            print(f"{program}: {name} is not a number", file=sys.stderr)
             return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -75,21 +75,23 @@ def ripple(args):
     finish(fig, axis, args.output, "time (us)", "output ripple (mV)")
 
 
-def noise(args):
-    data = np.loadtxt(args.spectrum)
+def model_curve(path):
+    """Two columns written by the model bench."""
+    data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2:
-        raise measure.MeasureError(f"{args.spectrum}: not two columns")
+        raise measure.MeasureError(f"{path}: not two columns")
+    return data[:, 0], data[:, 1]
+
+
+def noise(args):
     fig, axis = figure()
-    axis.loglog(data[:, 0], data[:, 1])
+    axis.loglog(*model_curve(args.spectrum))
     finish(fig, axis, args.output, "frequency (Hz)", "input noise (nV/rtHz)")
 
 
 def cmrr(args):
-    data = np.loadtxt(args.cmrr)
-    if data.ndim != 2 or data.shape[1] != 2:
-        raise measure.MeasureError(f"{args.cmrr}: not two columns")
     fig, axis = figure()
-    axis.semilogx(data[:, 0], data[:, 1])
+    axis.semilogx(*model_curve(args.cmrr))
     axis.axhline(100, color="gray", linestyle="--")
     finish(fig, axis, args.output, "frequency (Hz)", "CMRR (dB)")
 
