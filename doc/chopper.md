@@ -30,10 +30,28 @@ other. MGC has AVDD on its gate and the boosted gate on its drain, and its
 source follows only to AVDD less a threshold, so its drain to source voltage
 exceeds AVDD when the input is high. On the ramp of section 4 it reaches
 1.49 V over the feedback range and 1.92 V with the input at AVDD at ff_hot.
-In the clocked copy of section 4 it settles at up to 2.15 V (ff_cold, input
-at AVDD) and peaks at 2.54 V for a few nanoseconds at the turn-on edge, while
-the source charges. The drain junction of MGC to the substrate sees the whole
-boosted gate, up to 3.8 V at ff_hot_rchigh, which is well inside the junction
+The clocked bench benches/curves/chopper_stress.sp (both inputs at a fixed
+fraction of AVDD behind 2.5 kOhm, 6.4 pF plates, 50 kHz phases with 100 ns of
+non-overlap) gives the drain to source voltage of MGC in the following
+table, as the largest over the corners tt, ss_cold, ff_hot and the crossings
+ff_cold, ff_low, ff_cold_low and ss_hot. It was run with `signoff sim
+benches/curves/chopper.toml chopper_stress --corner
+tt,ss_cold,ff_hot,ff_cold,ff_low,ff_cold_low,ss_hot --at
+level=0.5,0.56,0.88,1.0` and once more with `--at level=0.72`.
+
+| Input level (of AVDD) | Case                                   | Settled, largest | Turn-on peak, largest |
+|-----------------------|----------------------------------------|------------------|-----------------------|
+| 0.50                  | input chopper, mid-rail                | 1.31 V (ss_cold) | 1.62 V (ff_cold)      |
+| 0.56                  | input chopper, top of its range        | 1.40 V (ss_cold) | 1.73 V (ff_cold)      |
+| 0.72                  | feedback chopper, output at +15 mV in  | 1.67 V (ff_cold) | 2.04 V (ff_cold)      |
+| 0.88                  | feedback chopper, 7/11 AVDD + 0.4 V    | 1.97 V (ff_cold) | 2.34 V (ff_cold)      |
+| 1.00                  | input at AVDD                          | 2.15 V (ff_cold) | 2.53 V (ff_cold)      |
+
+Over the input range and the outputs' linear range MGC settles below the
+supply, and only the turn-on edge of the feedback chopper reaches 2.04 V for
+a few nanoseconds at ff_cold (1.98 V supply).
+
+The drain junction of MGC to the substrate sees the whole boosted gate, up to 3.8 V at ff_hot_rchigh, which is well inside the junction
 breakdown. MCH and MTR sit in an n-well of their own on the top
 plate, because the top plate rises to the input plus AVDD.
 
@@ -188,6 +206,8 @@ The turn-on time of the bootstrap was not measured. Charge injection and
 clock feedthrough of the switch have not been simulated,
 and the PMOS width was not tuned for them. Mismatch was not run.
 
-The drain to source voltage of MGC exceeds AVDD by up to 0.6 V (section 1).
-The stress has not been judged against the kit's device limits, and a
-second cascode or a longer MGC has not been tried.
+The drain to source voltage of MGC exceeds the supply at the turn-on edge of
+the feedback chopper and, settled, once an input rises above 0.88 of AVDD
+(section 1). The kit on this machine gives no drain to source rating for the
+1.8 V devices, so the stress has not been judged against one, and a second
+cascode or a longer MGC has not been tried.
