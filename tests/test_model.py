@@ -257,3 +257,39 @@ def test_modulated_devices_by_gate():
 def test_agreement_is_symmetric():
     assert bench.agreement_pct(32.0, 31.9) == pytest.approx(100 * 0.1 / 31.9)
     assert bench.agreement_pct(31.8, 31.9) == pytest.approx(100 * 0.1 / 31.9)
+
+
+# -----------------------------------------------------------------------------
+# Resistor and capacitor corner of a bench
+# -----------------------------------------------------------------------------
+
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import rc_corner  # noqa: E402
+
+HEADER_FF = """.include /kit/continuous/parameters_fet_ff.spice
+.include /kit/continuous/parameters_res_low.spice
+.include /kit/continuous/parameters_cap_low.spice
+.include /kit/rescap/res_low__cap_low.spice
+.include /kit/rescap/res_low__cap_low__lin.spice
+"""
+
+
+def test_corner_swap_to_high():
+    moved = rc_corner.swap_corner(HEADER_FF, "high", "high")
+    assert "parameters_res_high.spice" in moved and "parameters_cap_high.spice" in moved
+    assert "rescap/res_high__cap_high.spice" in moved
+    assert "rescap/res_high__cap_high__lin.spice" in moved
+    assert "parameters_fet_ff.spice" in moved and "low" not in moved
+
+
+def test_corner_swap_mixed_and_typical():
+    moved = rc_corner.swap_corner(HEADER_FF, "typ", "high")
+    assert "parameters_res_nom.spice" in moved
+    assert "rescap/res_typical__cap_high__lin.spice" in moved
+
+
+def test_corner_swap_without_rescap_fails():
+    with pytest.raises(blocks.BlockError):
+        rc_corner.swap_corner(HEADER_FF.replace("rescap", "other"), "high", "high")
+    with pytest.raises(blocks.BlockError):
+        rc_corner.swap_corner(HEADER_FF.replace("parameters_cap_low", "cap"), "high", "high")

@@ -49,9 +49,11 @@ row in the first circuit, 49.4 nV/rtHz at ss_hot and 51.4 nV/rtHz at
 ff_hot_rchigh, where the bias current is lowest for its process and the
 folding sinks dominated. The stage-1 fold that fixed them is described in the
 OTA document. The ss_hot case is kept as the row input_noise_slow_hot.
-The ff_hot_rchigh case cannot be a row, because a row takes its resistor and
-capacitor corner from its process corner, so it is listed in
-signoff/pending (noise_ff_rchigh).
+The ff_hot_rchigh case cannot be a row of signoff's own, because a row takes
+its resistor and capacitor corner from its process corner. The command bench
+noise_rc (tools/rc_corner.py) runs the noise deck at ff_hot through a header
+moved to res and cap high, and its own row input_noise_fast_rchigh keeps the
+case in CI. The limitation stays listed in signoff/pending (noise_ff_rchigh).
 
 ## 3. Bias and virtual-ground bias
 
@@ -78,8 +80,9 @@ The bias starts within 9.1 us everywhere. The unit current moves from -34%
 (ss_cold) to +51% (ff_hot) around tt, and the rows that it sets are met at
 both extremes and at every crossing (OTA document, section 9). The tail keeps
 only 42 mV and 55 mV above Vdsat at ss_cold_rclow and ff_low, where a large
-current meets a low supply. It stays in saturation, and no row moves there,
-but the margin is thin and is listed in signoff/pending (tail_headroom).
+current meets a low supply. It stays in saturation, and every row is met
+at both crossings, so the case is recorded here rather than kept as a row.
+A larger bias current at the low supply is what would use it up.
 
 ## 4. Chopper, clocks and OTA
 
