@@ -13,7 +13,10 @@ the sources of the PMOS cascodes, so that the input pair, the NMOS sinks and
 the PMOS sources are all modulated and only the cascodes and the second stage
 stay at baseband. Every analog block is at transistor level on the kit's
 devices, and the wake-up sequencer is synthesisable SystemVerilog that runs
-inside ngspice through d_cosim with Verilator.
+inside ngspice through d_cosim with Verilator. A Python model of errors and
+noise, fed by block runs at each corner, carries what the transistor runs
+cannot (the long noise spectrum, CMRR, the settled ripple). The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## 1. Block diagram
 
@@ -189,8 +192,11 @@ The repository is laid out as follows.
 | spice/          | signal path, analog part, sequencer wrapper and top subcircuits   |
 | layout/         | Magic script of the drawn core                                    |
 | rtl/, mk/       | sequencer, its d_cosim build and the layout build                 |
+| model/          | Python model of errors and noise, its block-run decks and bench   |
+| flow/           | OpenROAD flow configuration, SDC and run script of the sequencer  |
 | benches/        | ngspice decks of the sign-off rows and their shared sources       |
 | benches/curves/ | block curves run once outside CI, with their own configurations   |
+| benches/sequencer/ | Verilator testbench and Icarus reset test of the sequencer     |
 | tools/          | bench measurements and small generators, with tests in tests/     |
 | signoff/        | sign-off configuration, locked limits and the pending list        |
 | doc/            | block documents, design review, crossings, recorded runs, notes   |

@@ -1,0 +1,191 @@
+# mirrorchop datasheet
+
+mirrorchop is a chopper-stabilized, capacitively coupled instrumentation
+amplifier for a resistive bridge. It is a SKY130 hard macro with a closed-loop
+gain of 32, set by 6.4 pF input capacitors against 200 fF feedback
+capacitors, and an untrimmed input offset below 50 uV. It runs from 1.62 V to
+1.98 V over -40 C to 85 C, powers down between samples and wakes in a fixed
+number of chopping periods, with READY raised when the averaged output is
+valid.
+
+## 1. Description
+
+The bridge drives bootstrapped CMOS input choppers, which modulate it onto
+the input capacitors ahead of the virtual grounds. The feedback capacitors
+return through a second chopper of the same design, so both plates flip
+together. The first stage is a fully differential folded cascode with a PMOS
+input pair, chopped at its NMOS folding nodes and at the sources of its PMOS
+cascodes. Its input pair, sinks and sources are therefore modulated, and only
+the cascodes and the Miller second stage stay at baseband, where the
+first-stage gain divides them. A differential-difference CMFB holds the
+output common mode at 7/11 of AVDD, pseudo-resistors bias the virtual
+grounds, and a reset switch restores them on wake-up.
+
+A wake-up sequencer in sky130_fd_sc_hd, clocked by CHOP_CLK, releases the
+bias, the chopping, the reset and READY in turn. In power-down every current
+source is off and the analog supply draws a few nanoamperes.
+
+The macro has the following main features.
+
+| Feature                    | Value                                             |
+|----------------------------|---------------------------------------------------|
+| Closed-loop gain           | 32 V/V nominal, 31.84 to 31.88 V/V averaged       |
+| Input offset               | below 50 uV, abs(mean) + 3 sigma, untrimmed       |
+| Input noise                | 31 nV/rtHz at 50 kHz with the bridge (estimate)   |
+| Supply                     | 1.62 V to 1.98 V, 43 uA at 1.8 V                  |
+| Power-down current         | below 3 nA at ff, 1.98 V, 85 C                    |
+| Wake-up to a valid output  | below 160 us, READY at 140 to 160 us              |
+| Chopping clock             | 50 kHz, duty 50% +- 0.07%                         |
+| Temperature                | -40 C to 85 C                                     |
+
+## 2. Ports
+
+The macro has the ports given in the following table.
+
+| Port       | Type   | Description                                                           |
+|------------|--------|-----------------------------------------------------------------------|
+| AVDD       | supply | analog supply, 1.62 V to 1.98 V                                       |
+| DVDD       | supply | sequencer supply, the same rail as AVDD within 0.1 V                  |
+| VSS        | ground | common ground and substrate                                           |
+| INP, INN   | input  | bridge outputs, common mode AVDD/2 +- 0.1 V, linear range +-15 mV     |
+| OUTP, OUTN | output | differential output, common mode 7/11 of AVDD, 5 pF each to VSS       |
+| CHOP_CLK   | input  | 50 kHz chopping clock at DVDD levels, duty 50% +- 0.07%               |
+| PD         | input  | power-down, high is off, asynchronous, high during supply ramps       |
+| READY      | output | high when the chop-period-averaged output is valid                    |
+
+## 3. Electrical characteristics
+
+### 3.1 Rows of the specification and of the project
+
+The characteristics are given in the following table for the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
+1.98 V, 85 C, res and cap low). The typical value is that at tt, and the
+minimum and maximum are taken over the corners that the row runs at. Every
+transistor figure comes from a run in which the drawn core is extracted
+(capacitance only) and every other block is its schematic with estimated
+wire loads, which signoff labels "schematic". A model figure comes from the
+Python model fed by block runs at the same corner (section 3.2). The noise
+figure is an estimate from .noise with the choppers held, because ngspice
+has no periodic noise analysis.
+
+<!-- results table: written by tools/results_table.py, do not edit -->
+<!-- end of results table -->
+
+### 3.2 Model figures
+
+The model (doc/model.md) takes the OTA's open-loop response, the feedback
+factor, the chopper's on-resistance, the operating point of both stages and
+the noise of every device from its own block runs at each corner, and the
+capacitor units from the netlist. Its figures are given in the following
+table.
+
+<!-- model table -->
+
+### 3.3 Output ripple
+
+The offset of the modulated devices leaves the output as ripple at the
+chopping frequency, which the chop-period average removes. The ripple from
+the model and from the transistor runs is given side by side in the
+following table.
+
+<!-- ripple table -->
+
+## 4. Operation
+
+### 4.1 Power-down
+
+While PD is high, bias_en and chop_en are low, rst is high and READY is low.
+Every gate of the analog part is parked at a rail, the clock phases are
+held, the bias resistor is open, and the virtual grounds and feedback plates
+are held at their reset levels. PD resets the sequencer asynchronously, so
+it must be high during supply ramps.
+
+### 4.2 Wake-up sequence
+
+After PD falls, the sequencer counts rising edges of CHOP_CLK and releases
+the analog part as given in the following table. One period is 20 us.
+
+| Edge after PD falls | Output change | Purpose                                          |
+|---------------------|---------------|--------------------------------------------------|
+| 2                   | bias_en high  | PD synchronised, bias starts (within 9.1 us)     |
+| 3                   | chop_en high  | chopping starts with the virtual grounds forced  |
+| 6                   | rst low       | the loop closes with no charge on Cf             |
+| 8                   | READY high    | two whole periods after rst falls                |
+
+READY therefore rises 140 us to 160 us after PD falls, depending on where in
+the period PD falls. The chop-period-averaged output is within 1% of its
+final value when READY rises (row wake_ready_average).
+
+### 4.3 Reset release
+
+While rst is high, the virtual grounds are held at vcmi, the chopper side of
+every Cf at vcmo with the feedback chopper open, and OUTP is shorted to OUTN.
+All are released on one clock edge, so that the loop closes with no
+differential charge on Cf. The charge that the reset switches inject sits
+ahead of the feedback chopper and leaves as ripple rather than offset.
+
+## 5. Typical curves
+
+The curves below are made by tools/plot_datasheet.py from the runs named
+under each one.
+
+<!-- curves -->
+
+## 6. Layout
+
+The core (the input chopper, the feedback chopper and stage 1) is drawn in
+Magic by layout/core.tcl. It is 116.6 um by 257.9 um, with a common-centroid
+input pair (ABBA in two rows with dummies), interdigitated sinks, sources and
+cascodes, choppers in mirrored tiles and virtual grounds shielded by VSS. It
+is DRC clean in the kit's KLayout and Magic rules and matches its schematic
+in Netgen (core document).
+
+![Layout of the core](img/core_layout.png)
+
+The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in
+a 40 um by 40 um die (sequencer document, section 8).
+
+![Routed sequencer](img/sequencer_routed.png)
+
+The capacitor bank, vgbias, stage 2, the CMFB amplifier, the bias cell and
+clkgen are not drawn yet, and are simulated as schematics with estimated
+wire loads.
+
+## 7. Application notes
+
+### 7.1 Bridge
+
+The input is specified for a 5 kOhm full bridge excited from AVDD, whose
+outputs sit at AVDD/2 behind 2.5 kOhm each. Each chopping flip recharges the
+input capacitors through the bridge and the switch, which lowers the
+averaged gain by 4 fch (Rs/2 + Ron) Cin, about 0.38% at tt for Rs = 5 kOhm
+differential. The model carries this term (section 3.2), and a lower bridge
+resistance raises the gain toward 32 (31.951 V/V with a 10 Ohm source at
+tt). An imbalance of the two output resistances turns the input common-mode
+current into a differential input, which sets the CMRR at 50 Hz (section
+3.2, assumed 25 Ohm).
+
+### 7.2 Clock duty tolerance
+
+A duty error D - 0.5 of CHOP_CLK leaves a residue 2 (D - 0.5) Vos of the
+modulated offset Vos at the averaged output. The port table's 50% +- 0.07%
+keeps it near 2 uV at 3 sigma of the stage-1 offset. The offset rows are run
+at 50.07% duty.
+
+### 7.3 Power-down between samples
+
+A measurement cycle asserts PD between samples, releases it and takes the
+averaged output once READY is high. The analog supply draws below 3 nA in
+power-down. Each wake costs 140 us to 160 us of supply current at 43 uA,
+about 7 nC per sample, so the average current is set by the sample rate.
+READY must be respected, because the ripple right after reset and the
+settling of the loop make earlier averages unreliable.
+
+### 7.4 Linear input range
+
+The averaged gain stays within 0.1% of its value at 5 mV up to the linear
+range of +-15 mV given in the port table (section 5 curves). The outputs sit at
+7/11 of AVDD, so a larger input first drives the negative output and the
+CMFB amplifier's differential range. The ripple of section 3.3 adds to the
+signal, so the linear range assumes the ripple at 3 sigma of the stage-1
+offset.

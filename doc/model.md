@@ -1,0 +1,134 @@
+# Model of errors and noise
+
+## 1. Design
+
+The model in model/ computes the closed-loop gain, the offset, the chopped
+ripple, the noise of the averaged output and the CMRR of mirrorchop from
+parameters that its own block runs measure at the corner being judged. Each
+effect is one function of model/equations.py, written with the symbols of
+the architecture document. The command bench `model` (model/bench.py) runs
+the blocks through the header and netlist that signoff gives it, evaluates
+the equations, makes its own transistor gain run at the same corner and
+prints the figures. The row model_gain_agreement compares the model's gain
+with that run, the row model_gain holds the model's gain to the
+specification's 1%, and the stretch row cmrr_50hz reads its CMRR.
+
+## 2. Equations
+
+### 2.1 Gain
+
+The averaged gain for a DC input is
+
+    G = (Cin / Cf) x 1 / (1 + 1 / (A0 beta)) x (1 - 4 fch (Rs/2 + Ron) Cin)
+
+with beta = Cf / (Cin + Cf + Cp). Cin and Cf are the sums of the MIM units
+that the netlist's capacitor bank holds on each side, each unit
+Ca (W + dw)(L + dw) with the kit's Ca and dw at the corner, so that units of
+unequal size carry their edge term. Cp is the rest of the capacitance at a
+virtual ground, taken from the feedback factor that the AC run measures. The
+last factor is the bridge sampling term: after each flip the input plates
+recharge through the source and the switch, and the chop-period average loses
+that transient's area. Rs is the bridge's differential source resistance
+(5 kOhm) and Ron the input chopper's on-resistance.
+
+### 2.2 Offset
+
+The offset is abs(mean) + 3 sigma of independent terms:
+
+| Term                         | Equation                                               |
+|------------------------------|--------------------------------------------------------|
+| chopper charge injection     | mean and sigma from the injection runs (recorded runs document, section 4) |
+| cascode mismatch             | sigma(Vt) of the cascode units times the conductance of the devices that feed their sources, over gm of one input side |
+| stage-2 mismatch             | sigma of the stage-2 input offset over the stage-1 gain A1 |
+| clock duty residue           | 2 (D - 0.5) Vos, with D - 0.5 = 0.07%                   |
+
+Vos is the offset of the modulated devices (input pair, NMOS sinks, PMOS
+sources), sum of (gm sigma(Vt))^2 over gm of one side, with sigma(Vt) the
+kit's sw_mm_vth0 over sqrt(W L) of each unit. The pair cascodes isolate the
+pair's drains, so only the sinks feed the NMOS cascodes.
+
+### 2.3 Chopped ripple
+
+Right after reset the virtual grounds hold the charge that cancels Vos, and
+the output carries a square wave of amplitude Vos (Cin + Cf + Cp) / Cf. The
+pseudo-resistors then remove that charge, the virtual grounds settle at
+vcmi, and the OTA integrates Vos over each half period, which gives a
+triangle of amplitude Vos 2 pi GBW T/4. The model prints both peak to peak
+at 3 sigma of Vos.
+
+### 2.4 Noise under chopping
+
+The .noise run gives every device's output noise, split by ngspice into
+flicker and the rest, and the model refers each to the input. White noise
+passes the choppers unchanged. A flicker source behind the demodulation (the
+cascodes, stage 2, the CMFB and the bias) stays at baseband, and one ahead
+of it (the input pair, the sinks, the sources and vgbias) is moved to the odd
+harmonics of fch, so that the baseband sees
+
+    S(f) = sum over odd n of (2 / pi n)^2 [Sf(n fch - f) + Sf(n fch + f)]
+
+Each flicker spectrum is fitted as k f^-alpha from 100 Hz to 1 MHz. The
+average over one chopping period weights the result with sinc^2(f T). The
+bench writes the spectrum from 0.01 Hz to 25 kHz to model_spectrum.txt.
+
+### 2.5 Common-mode rejection
+
+Each term is the input-referred differential per volt of input common mode,
+with every mismatch at 3 sigma, and the terms add in amplitude:
+
+| Term                          | Equation                                                     |
+|-------------------------------|--------------------------------------------------------------|
+| bridge source imbalance       | 2 pi f Ccm dRs, dRs = 25 Ohm (1% of 2.5 kOhm)                 |
+| chopper switch mismatch       | 2 pi f Ccm sigma(Ron), the baseband half of the two phases    |
+| input-capacitor mismatch      | (dC/C) (Ccm / Cin) x r(f), dC/C from the kit's MIM matching   |
+| OTA common mode               | (vo1cm / A1) (d_ahead r(f) + d_behind)                       |
+
+Ccm is the common-mode capacitance that an input pin drives, measured by the
+AC run. An error that arises behind the input chopper and ahead of the
+demodulation leaves the output at fch and is removed by the period average to
+its residue r(f) = 4 sin^2(w T/4) / (w T), about pi f T / 2. d_ahead and
+d_behind are the relative current mismatches of the modulated devices and of
+the cascodes and stage 2 (3 sigma of their offsets times gm/Id of the pair).
+
+## 3. Block runs
+
+The bench runs four decks of its own in its signoff folder, each with the
+extracted core and the schematics of the other blocks, as given in the
+following table.
+
+| Deck               | Circuit                                               | Parameters                           |
+|--------------------|-------------------------------------------------------|--------------------------------------|
+| ota_ac.sp          | signal path, choppers held, loop broken at the feedback chopper | A(f), beta, A1, Ccm, Ron     |
+| operating_point.sp | the same circuit, operating point                     | gm, gds, Id of every stage-1 and stage-2 device |
+| noise.sp           | signal path with the bridge, choppers held            | noise of every device, 100 Hz to 10 MHz |
+| gain.sp            | analog part, reset released from the bench, +-5 mV    | the transistor gain                  |
+
+A0 and GBW come from a one-pole fit of the low band of A(f),
+1/|A|^2 = 1/A0^2 + f^2/GBW^2. Ron is the voltage step across the input
+chopper for a 1 uA step out of each plate. The held-gate sources reach the
+chopper gates by the extracted core's flattened names, as signoff does for its
+own decks. The sigma of Ron and the injection figures need mismatch samples,
+which a single block run cannot give, so they are typed into
+model/parameters.py from the recorded runs document.
+
+## 4. Results
+
+<!-- model results -->
+
+## 5. Tests
+
+tests/test_model.py checks the equations and the readers with known
+answers: an ideal OTA gives exactly Cin/Cf, a zero source resistance removes
+the sampling term and a 5 kOhm one takes 0.32% at 6.4 pF, a doubled Cf halves
+the gain, a flicker corner far below fch leaves the white level while the
+same source behind the demodulation raises it sixfold, and a missing or
+garbled block output fails.
+
+## 6. Limitations
+
+The noise is an estimate from .noise with the choppers held, because ngspice
+has no periodic noise analysis, and the chopping is applied to it by the
+equations of section 2.4. The offset terms that need mismatch come from the
+kit's matching coefficients and the operating point, not from mismatch
+samples of the block runs. The CMRR depends on an assumed bridge imbalance of
+25 Ohm.
