@@ -186,17 +186,17 @@ table: they rerun the start-up row and the core's LVS, in checks of 4 s and
 
 The repository is laid out as follows.
 
-| Folder          | Content                                                           |
-|-----------------|-------------------------------------------------------------------|
-| xschem/         | leaf cells, one block a file, and the core sheet with its symbols |
-| spice/          | signal path, analog part, sequencer wrapper and top subcircuits   |
-| layout/         | Magic script of the drawn core                                    |
-| rtl/, mk/       | sequencer, its d_cosim build and the layout build                 |
-| model/          | Python model of errors and noise, its block-run decks and bench   |
-| flow/           | OpenROAD flow configuration, SDC and run script of the sequencer  |
-| benches/        | ngspice decks of the sign-off rows and their shared sources       |
-| benches/curves/ | block curves run once outside CI, with their own configurations   |
-| benches/sequencer/ | Verilator testbench and Icarus reset test of the sequencer     |
-| tools/          | bench measurements and small generators, with tests in tests/     |
-| signoff/        | sign-off configuration, locked limits and the pending list        |
-| doc/            | block documents, design review, crossings, recorded runs, notes   |
+| Folder             | Content                                                           |
+|--------------------|-------------------------------------------------------------------|
+| xschem/            | leaf cells, one block a file, and the core sheet with its symbols |
+| spice/             | signal path, analog part, sequencer wrapper and top subcircuits   |
+| layout/            | Magic script of the drawn core                                    |
+| rtl/, mk/          | sequencer, its d_cosim build and the layout build                 |
+| model/             | Python model of errors and noise, its block-run decks and bench   |
+| flow/              | OpenROAD flow configuration, SDC and run script of the sequencer  |
+| benches/           | ngspice decks of the sign-off rows and their shared sources       |
+| benches/curves/    | block curves run once outside CI, with their own configurations   |
+| benches/sequencer/ | Verilator testbench and Icarus reset test of the sequencer        |
+| tools/             | bench measurements and small generators, with tests in tests/     |
+| signoff/           | sign-off configuration, locked limits and the pending list        |
+| doc/               | block documents, design review, crossings, recorded runs, notes   |
