@@ -131,9 +131,13 @@ signoff/mirrorchop.toml gain --corner tt --at rarm=5,2.5k`) the gain is
 0.32% is the bridge sampling term 4 fch (Rs/2) Cin, which predicts 0.32%.
 With DVDD 0.1 V below AVDD (`signoff sim signoff/mirrorchop.toml powerdown
 --corner ff_hot --at dvdd=1.88,1.98`) the power-down current is 2.800 nA,
-against 2.801 nA with the rails equal. The crossings of the corners, the
-wake and reset runs with mismatch, and the margins over the bias spread are
-in the crossings, recorded runs and OTA documents.
+against 2.801 nA with the rails equal. The averaged gain at tt stays between
+31.850 and 31.879 V/V for bridge imbalances of 1 mV to 40 mV and falls to
+31.771 V/V at 50 mV (`signoff sim signoff/mirrorchop.toml gain --corner tt
+--at imbalance=1m,2m,5m,10m,15m,20m,25m` and `--at imbalance=30m,40m,50m`,
+datasheet section 5). The crossings of the corners, the wake and reset runs
+with mismatch, and the margins over the bias spread are in the crossings,
+recorded runs and OTA documents.
 
 ## 4. Sign-off
 
