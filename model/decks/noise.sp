@@ -35,7 +35,7 @@ cloadn OUTN 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(OUTP,OUTN) vimbalance dec 5 100 10meg 1
+noise v(OUTP,OUTN) vimbalance dec 10 50 5meg 1
 setplot noise1
 wrdata noise_devices.txt all
 .endc

@@ -100,7 +100,7 @@ following table.
 |--------------------|-------------------------------------------------------|--------------------------------------|
 | ota_ac.sp          | signal path, choppers held, loop broken at the feedback chopper | A(f), beta, A1, Ccm, Ron     |
 | operating_point.sp | the same circuit, operating point                     | gm, gds, Id of every stage-1 and stage-2 device |
-| noise.sp           | signal path with the bridge, choppers held            | noise of every device, 100 Hz to 10 MHz |
+| noise.sp           | signal path with the bridge, choppers held            | noise of every device, 50 Hz to 5 MHz |
 | gain.sp            | analog part, reset released from the bench, +-5 mV    | the transistor gain                  |
 
 A0 and GBW come from a one-pole fit of the low band of A(f),
