@@ -72,8 +72,10 @@ def ripple_after_reset(v_os, c_in, c_f, c_p):
 
 
 def ripple_settled(v_os, gbw, f_chop):
-    """Triangle amplitude once the pseudo-resistors have removed that charge,
-    Vos 2 pi GBW T/4: the OTA integrates Vos over each half period."""
+    """Amplitude once the pseudo-resistors have drained that charge,
+    Vos 2 pi GBW T/4. The drain stops where the area that the settling of each
+    edge leaves on the virtual grounds cancels Vos over the period, so the
+    output is a square wave with exponential edges of that amplitude."""
     return v_os * 2.0 * math.pi * gbw / (4.0 * f_chop)
 
 

@@ -51,10 +51,13 @@ pair's drains, so only the sinks feed the NMOS cascodes.
 
 Right after reset the virtual grounds hold the charge that cancels Vos, and
 the output carries a square wave of amplitude Vos (Cin + Cf + Cp) / Cf. The
-pseudo-resistors then remove that charge, the virtual grounds settle at
-vcmi, and the OTA integrates Vos over each half period, which gives a
-triangle of amplitude Vos 2 pi GBW T/4. The model prints both peak to peak
-at 3 sigma of Vos.
+pseudo-resistors then drain that charge until the area that the settling of
+each chopping edge leaves on the virtual grounds cancels Vos over the
+period. The output is then a square wave with exponential edges of amplitude
+Vos 2 pi GBW T/4, where GBW is the OTA's unity-gain frequency and T the
+chopping period. The model prints both peak to peak at 3 sigma of Vos. The
+drained state takes about a second at ff_hot and minutes at tt to reach, and
+every wake-up starts again from the released state.
 
 ### 2.4 Noise under chopping
 
