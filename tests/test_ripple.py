@@ -136,3 +136,17 @@ def test_missing_vector_fails(tmp_path):
         for line in lines:
             handle.write(" ".join(line.split()[:-1]) + "\n")
     assert ripple.main(["--folder", str(tmp_path), "--gbw", "5.6e6"]) == 1
+
+
+def test_zero_offset_fails_unless_no_ratio_is_asked(tmp_path, capsys):
+    bench(tmp_path)
+    for name in ("released.txt", "settled.txt"):
+        with open(tmp_path / name) as handle:
+            lines = handle.readlines()
+        with open(tmp_path / name, "w") as handle:
+            handle.write(lines[0])
+            for line in lines[1:]:
+                handle.write(" ".join(line.split()[:-1] + ["0"]) + "\n")
+    assert ripple.main(["--folder", str(tmp_path), "--gbw", "5.6e6"]) == 1
+    assert ripple.main(["--folder", str(tmp_path), "--gbw", "5.6e6", "--no-ratio"]) == 0
+    assert "settled_ratio" not in capsys.readouterr().out

@@ -108,6 +108,8 @@ def bench_settled(folder, args):
                           seconds(args.settled_plus), seconds(args.settled_minus),
                           args.periods, "settled")
     figures = {**released, **settled}
+    if args.no_ratio:
+        return figures
 
     offset = released["released_vos_mv"]
     if abs(offset) < 1e-4:
@@ -129,6 +131,8 @@ def main(argv=None):
     parser.add_argument("--settled-minus", default="470u")
     parser.add_argument("--gbw", type=float, required=True,
                         help="unity-gain frequency of the OTA alone (Hz)")
+    parser.add_argument("--no-ratio", action="store_true",
+                        help="for a run without mismatch, whose offset is zero")
     args = parser.parse_args(argv)
     try:
         figures = bench_settled(args.folder, args)
