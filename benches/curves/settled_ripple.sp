@@ -5,6 +5,7 @@
 
 .param rdrain   = 1e16
 .param t_switch = 170u
+.param vdrain   = 0
 
 .include spice/mloop.spice
 .include benches/lib/bench.spice
@@ -63,8 +64,12 @@ cloadn OUTN 0 5p
 * loop.sp after the reset release, and 1.5 MOhm in the second, which brings
 * the virtual-ground charge to its settled level within 300 us.
 
-rdrainp vgp vcmi {rdrain}
-rdrainn vgn vcmi {rdrain}
+* vdrain moves the level that the drain settles the virtual grounds to, so
+* that a part without mismatch settles as one with an offset of vdrain.
+bdrainp drainp 0 v = v(vcmi) + {vdrain} / 2
+bdrainn drainn 0 v = v(vcmi) - {vdrain} / 2
+rdrainp vgp drainp {rdrain}
+rdrainn vgn drainn {rdrain}
 
 .control
 set wr_singlescale
