@@ -24,7 +24,8 @@ With tau near 1 us at ff_hot that is five times the RC.
 
 The deck drains through 1.5 MOhm, whose mode time constant is about 60 us,
 and averages from 370 us, five time constants after the release. The ripple
-of the first two and the last two averaged periods then agrees within 0.1%.
+of the first two and the last two averaged periods then agrees within
+0.33% in every sample.
 The resistor costs 0.24% of gain at ff_hot, which the nominal run of the deck
 measures and which is taken off the settled gain (recorded runs document,
 section 5).
