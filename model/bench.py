@@ -152,9 +152,11 @@ def model_figures(caps, loop, ron, cm, noise, offsets, corner):
     # offset and ripple
     recorded = RECORDED[corner]
     v_os = offsets["modulated"]
-    sigmas = [recorded["injection_sigma"], offsets["cascode"], offsets["stage2"],
-              equations.offset_duty(0.5 + CLOCK["duty_error"], v_os)]
-    offset = equations.offset_total(recorded["injection_mean"], sigmas)
+    injection = [recorded["input_chopper"], recorded["stage1_switches"]]
+    sigmas = [sigma for _, sigma in injection] + [
+        offsets["cascode"], offsets["stage2"],
+        equations.offset_duty(0.5 + CLOCK["duty_error"], v_os)]
+    offset = equations.offset_total(sum(mean for mean, _ in injection), sigmas)
     reset = equations.ripple_after_reset(3 * v_os, c_in, c_f, c_p)
     settled = equations.ripple_settled(3 * v_os, loop["gbw"], f_chop)
 

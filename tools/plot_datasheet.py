@@ -56,22 +56,23 @@ def gain_level(args):
 
 
 def ripple(args):
-    """Differential output of a transient around its average, with the
-    model's ripple amplitudes."""
-    table = measure.read_table(args.data)
-    time = measure.column(table, "time")
-    vout = np.real(measure.column(table, args.vector))
-    start, stop = args.start, args.stop
-    keep = (time >= start) & (time <= stop)
-    average = measure.window_average(time, vout, start, stop)
+    """Differential output of transients around their own averages, each over
+    whole periods from its start time, with the model's amplitudes."""
     fig, axis = figure()
-    axis.plot((time[keep] - start) * 1e6, (vout[keep] - average) * 1e3, label="transistors")
-    for amplitude, style, label in ((args.reset_mv, "--", "model, after reset"),
-                                    (args.settled_mv, ":", "model, settled")):
-        if amplitude is not None:
-            axis.axhline(amplitude / 2, color="black", linestyle=style, label=label)
-            axis.axhline(-amplitude / 2, color="black", linestyle=style)
-    axis.legend(fontsize=8)
+    for entry in args.curves:
+        label, path, start, amplitude = entry.split(",")
+        table = measure.read_table(path)
+        time = measure.column(table, "time")
+        vout = np.real(measure.column(table, args.vector))
+        stop = float(start) + args.periods * measure.PERIOD
+        keep = (time >= float(start)) & (time <= stop)
+        average = measure.window_average(time, vout, float(start), stop)
+        line, = axis.plot((time[keep] - float(start)) * 1e6, (vout[keep] - average) * 1e3,
+                          label=f"{label}, transistors")
+        half = float(amplitude) / 2
+        axis.axhline(half, color=line.get_color(), linestyle="--", label=f"{label}, model")
+        axis.axhline(-half, color=line.get_color(), linestyle="--")
+    axis.legend(fontsize=7, loc="upper right")
     finish(fig, axis, args.output, "time (us)", "output ripple (mV)")
 
 
@@ -118,12 +119,9 @@ def main():
     sub.set_defaults(run=gain_level)
 
     sub = plots.add_parser("ripple")
-    sub.add_argument("data")
+    sub.add_argument("curves", nargs="+", help="LABEL,FILE,START,MODEL_PP_MV")
     sub.add_argument("--vector", default="v(outp,outn)")
-    sub.add_argument("--start", type=float, required=True)
-    sub.add_argument("--stop", type=float, required=True)
-    sub.add_argument("--reset-mv", type=float)
-    sub.add_argument("--settled-mv", type=float)
+    sub.add_argument("--periods", type=int, default=2)
     sub.set_defaults(run=ripple)
 
     sub = plots.add_parser("noise")

@@ -203,8 +203,10 @@ Cin/Cf is 32 at each of them because every capacitor is the same unit.
 ## 8. Open items
 
 The turn-on time of the bootstrap was not measured. Charge injection and
-clock feedthrough of the switch have not been simulated,
-and the PMOS width was not tuned for them. Mismatch was not run.
+clock feedthrough with mismatch were run with clkgen (recorded runs document,
+section 4), giving 4.2 to 5.1 uV of input offset at abs(mean) + 3 sigma, and
+Ron with mismatch (same document, section 6) has a sigma of 8.7 to 9.7 Ohm.
+The PMOS width was not tuned for injection.
 
 The drain to source voltage of MGC exceeds the supply at the turn-on edge of
 the feedback chopper and, settled, once an input rises above 0.88 of AVDD

@@ -5,8 +5,9 @@
 The runs with mismatch below are too long for CI and are recorded here.
 They use the schematics of every block, the core included, and the fixed
 seeds that signoff gives each sample, and they were run from the repository
-root. Sections 2, 3 and 5 run the whole circuit, and section 4 runs the
-choppers with the clock generator, the bias and stage 1.
+root. Sections 2, 3 and 5 run the whole circuit, section 4 runs the
+choppers with the clock generator, the bias and stage 1, and section 6 runs
+chopper_tg alone.
 
 ## 2. Wake-up with mismatch at ss_cold
 
@@ -245,3 +246,22 @@ every run of the table, up to the +3 mV row. The outputs stay between 0.89
 and 1.61 V on the 1.98 V supply. The settled state is reached only after
 about a second of running at ff_hot (minutes at tt), and every wake-up
 starts again from the released state.
+
+## 6. Chopper on-resistance with mismatch
+
+The on-resistance of switch 1 of chopper_tg at mid-rail (the deck
+benches/curves/chopper_ron.sp of the chopper document, section 4) was run
+with 30 mismatch samples at each corner by
+
+    signoff sim benches/curves/chopper_mismatch.toml chopper_ron --corner tt --samples 30
+    signoff sim benches/curves/chopper_mismatch.toml chopper_ron --corner ss_cold,ff_hot --samples 30
+
+at reltol 1e-3, the configuration's default. The spread of each switch is
+given in the following table. The model takes the sigma for the switch term
+of its CMRR.
+
+| Corner  | Ron, least | Ron, greatest | Sigma   |
+|---------|------------|---------------|---------|
+| tt      | 515 Ohm    | 548 Ohm       | 9.0 Ohm |
+| ss_cold | 535 Ohm    | 583 Ohm       | 9.7 Ohm |
+| ff_hot  | 466 Ohm    | 502 Ohm       | 8.7 Ohm |
