@@ -76,19 +76,60 @@ has no periodic noise analysis.
 The model (doc/model.md) takes the OTA's open-loop response, the feedback
 factor, the chopper's on-resistance, the operating point of both stages and
 the noise of every device from its own block runs at each corner, and the
-capacitor units from the netlist. Its figures are given in the following
-table.
+capacitor units from the netlist. Its figures, printed by the model bench of
+the sign-off run (`signoff sim signoff/mirrorchop.toml model --corner
+tt,ss_cold,ff_hot` gives the same), are given in the following table.
 
-<!-- model table -->
+| Figure                                   | tt     | ss_cold | ff_hot | Unit    |
+|------------------------------------------|--------|---------|--------|---------|
+| closed-loop gain, model                  | 31.878 | 31.860  | 31.896 | V/V     |
+| closed-loop gain, own transistor run     | 31.852 | 31.840  | 31.877 | V/V     |
+| agreement                                | 0.085  | 0.062   | 0.058  | %       |
+| capacitor ratio Cin/Cf                   | 32     | 32      | 32     |         |
+| bridge sampling term                     | 0.379  | 0.437   | 0.325  | %       |
+| input chopper Ron                        | 463    | 503     | 404    | Ohm     |
+| parasitic capacitance at a virtual ground | 672   | 706     | 665    | fF      |
+| OTA GBW                                  | 3.95   | 2.94    | 5.72   | MHz     |
+| offset, abs(mean) + 3 sigma              | 20.8   | 28.9    | 14.7   | uV      |
+| stage-1 modulated offset, sigma          | 0.710  | 0.715   | 0.705  | mV      |
+| input noise at 10 Hz, averaged output    | 32.7   | 32.4    | 31.5   | nV/rtHz |
+| input noise, 0.1 Hz to 10 Hz             | 113    | 118     | 108    | nV rms  |
+| CMRR at 50 Hz                            | 150.7  | 150.9   | 147.2  | dB      |
+
+The model's offset leaves out the rectified ripple of stage 2 and the CMFB,
+so it lies below the transistor rows of section 3.1. The noise at 10 Hz
+contains the baseband flicker of the cascodes, which chopping cannot remove,
+and the CMRR assumes a bridge whose two output resistances differ by
+25 Ohm.
 
 ### 3.3 Output ripple
 
 The offset of the modulated devices leaves the output as ripple at the
-chopping frequency, which the chop-period average removes. The ripple from
-the model and from the transistor runs is given side by side in the
-following table.
+chopping frequency, which the chop-period average removes. Right after
+reset the output carries a square wave of about 36 Vos. Once the
+pseudo-resistors have drained the virtual grounds' charge, after about a
+second at ff_hot and minutes at tt, it becomes a square wave with
+exponential edges of amplitude Vos 2 pi GBW T/4. Every wake-up starts again
+from the released state. The ripple from the model at 3 sigma of the
+stage-1 offset and from the transistor runs with mismatch (recorded runs
+document, sections 3 and 5) is given peak to peak in the following table.
 
-<!-- ripple table -->
+| Corner  | After reset, model | After release, transistors       | Drained, model | Drained, transistors              |
+|---------|--------------------|----------------------------------|----------------|-----------------------------------|
+| tt      | 155 mV             | 13.4 to 119.1 mV (30 samples)    | 529 mV         | not run (minutes to drain)        |
+| ss_cold | 155 mV             | 13.9 to 210.7 mV (30 samples)    | 396 mV         | not run (minutes to drain)        |
+| ff_hot  | 156 mV             | 11.5 to 120.1 mV (10 samples)    | 761 mV         | 37.6 to 504.5 mV (10 samples), 709.6 mV at Vos = 2 mV |
+
+The transistor samples do not reach 3 sigma of Vos. Sample by sample, the
+drained amplitude at ff_hot is 0.92 to 1.03 times the model's term with the
+model's GBW of 5.72 MHz (0.94 to 1.06 with the 5.58 MHz of the loop
+crossover that the recorded runs use), and a run with a set offset of 2 mV
+gives 709.6 mV against the model's 719 mV. The
+ripple after release is not a fixed multiple of Vos, because the release
+itself leaves a charge on the virtual grounds (3.8 to 62.7 times Vos). At 3
+sigma in the drained state each output moves 0.26 V to 0.30 V from its
+common mode, the outputs stay within 0.89 V to 1.61 V, and the averaged gain
+stays within 31.87 V/V to 31.98 V/V.
 
 ## 4. Operation
 
@@ -127,9 +168,40 @@ ahead of the feedback chopper and leaves as ripple rather than offset.
 ## 5. Typical curves
 
 The curves below are made by tools/plot_datasheet.py from the runs named
-under each one.
+beside each one.
 
-<!-- curves -->
+The averaged gain against the bridge imbalance at tt, from `signoff sim
+signoff/mirrorchop.toml gain --corner tt --at
+imbalance=1m,2m,5m,10m,15m,20m,25m` and `--at imbalance=30m,40m,50m`, is
+shown below.
+
+![Gain against input level](img/gain_level.png)
+
+The output ripple of mismatch sample 8 at ff_hot (Vos = 1.27 mV) after
+release and drained, from `signoff sim benches/curves/ripple.toml
+settled_ripple --corner ff_hot`, is shown below against the model's
+amplitudes for that offset (93.8 mV and 458 mV peak to peak).
+
+![Output ripple against the model](img/ripple.png)
+
+The input noise of the averaged output from the model's long spectrum at tt,
+written by the model bench (`signoff sim signoff/mirrorchop.toml model
+--corner tt`, model_spectrum.txt), is shown below. The flicker of the
+cascodes, which stay at baseband, sets the corner near 1 Hz, and the period
+average rolls the spectrum off toward 25 kHz.
+
+![Input noise spectrum](img/noise_spectrum.png)
+
+The CMRR from the model at tt, from the same run (model_cmrr.txt), is shown
+below. It falls with frequency because every term is a common-mode current
+or a chop residue, both proportional to frequency.
+
+![CMRR against frequency](img/cmrr.png)
+
+The wake-up transient at tt, from the wake bench of the sign-off run, is
+shown below with PD and READY.
+
+![Wake-up transient](img/wake.png)
 
 ## 6. Layout
 

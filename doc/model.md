@@ -116,7 +116,39 @@ model/parameters.py from the recorded runs document.
 
 ## 4. Results
 
-<!-- model results -->
+The model bench of the sign-off configuration was run with `signoff sim
+signoff/mirrorchop.toml model --corner tt,ss_cold,ff_hot`. Its gains are
+given in the following table.
+
+| Corner  | Model gain | Transistor gain | Agreement | Sampling term | Ron     | Cp     | GBW      |
+|---------|------------|-----------------|-----------|---------------|---------|--------|----------|
+| tt      | 31.878     | 31.852          | 0.085%    | 0.379%        | 463 Ohm | 672 fF | 3.95 MHz |
+| ss_cold | 31.860     | 31.840          | 0.062%    | 0.437%        | 503 Ohm | 706 fF | 2.94 MHz |
+| ff_hot  | 31.896     | 31.877          | 0.058%    | 0.325%        | 404 Ohm | 665 fF | 5.72 MHz |
+
+The loop-gain term is below 0.001% at every corner (A0 above 130 dB), so the
+sampling term carries the gain error. Without it the model would read 32.0,
+0.39% to 0.50% from the transistors, and miss the agreement row.
+
+The offset terms are given in the following table (uV, sigma unless
+stated).
+
+| Corner  | Modulated Vos | Cascodes | Stage 2 | Input chopper | Stage-1 switches | Duty residue | abs(mean) + 3 sigma |
+|---------|---------------|----------|---------|---------------|------------------|--------------|---------------------|
+| tt      | 710           | 6.69     | 0.12    | 1.35          | 0.23             | 0.99         | 20.8                |
+| ss_cold | 715           | 9.32     | 0.17    | 1.60          | 0.36             | 1.00         | 28.9                |
+| ff_hot  | 705           | 4.55     | 0.08    | 1.40          | 0.16             | 0.99         | 14.7                |
+
+Two terms were checked against transistor runs with mismatch. The cascode
+sigma agrees with the unchopped term of the injection runs (6.34, 9.43 and
+4.22 uV, recorded runs document, section 4) within 8%. The drained ripple of
+ten samples at ff_hot is 0.92 to 1.03 times the settled term (section 5 of
+the same document). The offset rows of the specification, 29.7, 36.9 and
+26.5 uV, also contain the rectified ripple of stage 2 and the CMFB and the
+extracted wiring, which the model leaves out.
+
+The noise, ripple and CMRR figures are in the datasheet, sections 3.2 and
+3.3.
 
 ## 5. Tests
 
