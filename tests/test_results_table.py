@@ -140,7 +140,27 @@ def test_datasheet_two_typical_values_leave_typ_empty():
     assert datasheet_rows()["margin"][2:5] == ["58", "", "61"]
 
 
+def test_datasheet_escapes_pipes_in_conditions():
+    rows = [{"name": "offset", "figure": "offset.offset_uv", "max": 50, "unit": "uV",
+             "statistic": "3sigma", "about": "|mean| + 3 sigma"}]
+    values = {"offset": [("tt, 3sigma of 30 samples", 22.5, "schematic")]}
+    line = results_table.datasheet([("mirrorchop", rows, values, [])])[2]
+    assert "\\|mean\\| + 3 sigma" in line
+    assert len(line.replace("\\|", "").split("|")) == 11
+
+
 def test_datasheet_source_of_model_and_logic_rows():
-    assert results_table.source({"figure": "model.gain_vv"}, "schematic") == "model"
-    assert results_table.source({"figure": "flow.setup_slack_ns"}, "none") == "routed layout"
+    assert results_table.source({"figure": "model.gain_vv"}, "schematic") == \
+        "model, block runs with schematic"
+    assert results_table.source({"figure": "flow.setup_slack_ns"}, "none") == \
+        "layout routed by OpenROAD"
+    assert results_table.source({"figure": "sequencer.failures"}, "none") == \
+        "RTL in Verilator and Icarus"
     assert results_table.source({"figure": "gain.gain_vv"}, "schematic") == "schematic"
+
+
+def test_large_numbers_are_written_whole():
+    assert results_table.number(17998.0) == "17998"
+    assert results_table.number(-17998.4) == "-17998"
+    assert results_table.number(0.2568) == "0.2568"
+    assert results_table.number(31.8784) == "31.88"

@@ -115,6 +115,11 @@ def worst(row, values):
     return max(values)
 
 
+def number(value):
+    """Four significant digits, whole numbers from 10000 up."""
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
 def cell(row, entries):
     """Text of one corner's cell from its (qualifier, value) entries."""
     if not entries:
@@ -122,9 +127,9 @@ def cell(row, entries):
     values = [value for _, value in entries]
     if row.get("statistic") == "3sigma":
         samples = row.get("samples", "")
-        return f"{max(abs(value) for value in values):.4g} ({samples} samples)"
+        return f"{number(max(abs(value) for value in values))} ({samples} samples)"
     qualifiers = sorted({qualifier for qualifier, _ in entries if qualifier})
-    text = f"{worst(row, values):.4g}"
+    text = number(worst(row, values))
     if qualifiers and all(qualifier.startswith("sample ") for qualifier in qualifiers):
         return f"{text} (worst of {len(qualifiers)} samples)"
     return f"{text} ({', '.join(qualifiers)})" if qualifiers else text
@@ -168,7 +173,7 @@ def table(runs, pending):
                 here = [(split_where(where)[1], value) for where, value, _ in entries
                         if split_where(where)[0] == corner]
                 cells.append(cell(row, here))
-            netlists = netlist_text({netlist for _, _, netlist in entries}, drawn)
+            netlists = source(row, netlist_text({netlist for _, _, netlist in entries}, drawn))
             title = row["name"] if name == "mirrorchop" else f"{name}: {row['name']}"
             bench = row.get("figure", "").partition(".")[0]
             lines.append(f"| {title} | {limit(row)} | " + " | ".join(cells)
@@ -180,36 +185,37 @@ def source(row, netlists):
     """Where a row's figure comes from, in the datasheet's words."""
     bench = row.get("figure", "").partition(".")[0]
     if bench == "model":
-        return "model"
+        return f"model, block runs with {netlists}"
     if bench == "sequencer":
-        return "RTL"
+        return "RTL in Verilator and Icarus"
     if bench == "flow":
-        return "routed layout"
+        return "layout routed by OpenROAD"
     return netlists
 
 
 def datasheet(runs):
     """Minimum, typical (tt) and maximum of every row over its corners."""
-    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Bench |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name, rows, values, drawn in runs:
         for row in rows:
             entries = values.get(row["name"], [])
             title = row["name"] if name == "mirrorchop" else f"{name}: {row['name']}"
+            about = row.get("about", "").replace("|", "\\|")
             if not entries:
-                lines.append(f"| {title} | {row.get('about', '')} | | | | {row.get('unit', '')} "
+                lines.append(f"| {title} | {about} | | | | {row.get('unit', '')} | {limit(row)} "
                              f"| not run | {row.get('figure', '').partition('.')[0]} |")
                 continue
             numbers = [value for _, value, _ in entries]
             typical = [value for where, value, _ in entries if split_where(where)[0] == "tt"]
             if row.get("statistic") == "3sigma":
-                low, typ, high = "", "", f"{max(abs(value) for value in numbers):.4g}"
+                low, typ, high = "", "", number(max(abs(value) for value in numbers))
             else:
-                low, high = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
-                typ = f"{typical[0]:.4g}" if len(typical) == 1 else ""
+                low, high = number(min(numbers)), number(max(numbers))
+                typ = number(typical[0]) if len(typical) == 1 else ""
             netlists = netlist_text({netlist for _, _, netlist in entries}, drawn)
-            lines.append(f"| {title} | {row.get('about', '')} | {low} | {typ} | {high} "
-                         f"| {row.get('unit', '')} | {source(row, netlists)} "
+            lines.append(f"| {title} | {about} | {low} | {typ} | {high} "
+                         f"| {row.get('unit', '')} | {limit(row)} | {source(row, netlists)} "
                          f"| {row.get('figure', '').partition('.')[0]} |")
     return lines
 

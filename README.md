@@ -85,7 +85,7 @@ layout, so the table names the drawn cell beside the label. The rows from
 the core's own configuration.
 
 <!-- results table: written by tools/results_table.py, do not edit -->
-Generated from the values of the CI run of commit 9c8c923 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
+Generated from the values of the CI run of commit cd7f0b0 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,20 +99,22 @@ Generated from the values of the CI run of commit 9c8c923 on a clean clone (bash
 | wake_up_time | at most 250 us | 143.4 | 153.8 | 141.5 | wake | core extracted, other blocks schematic | met |
 | supply_current | at most 60 uA | 42.71 |  |  | current | core extracted, other blocks schematic | met |
 | powerdown_current | at most 200 nA |  |  | 2.801 | powerdown | core extracted, other blocks schematic | met |
-| cmrr_50hz | at least 100 dB |  |  |  | model | none | pending, not run (stretch, gates nothing) |
+| cmrr_50hz | at least 100 dB | 150.7 | 150.9 | 147.2 | model | model, block runs with core extracted, other blocks schematic | met (stretch, gates nothing) |
 | bias_startup | at most 20 us | 7.848 | 7.839 | 7.481 | startup | core extracted, other blocks schematic | met |
-| model_gain_agreement | at most 0.3 % |  |  |  | model | none | pending, not run |
-| sequencer_bench | at most 0 |  |  |  | sequencer | none | pending, not run |
-| sequencer_reset | at most 0 |  |  |  | sequencer | none | pending, not run |
-| flow_setup_slack | at least 0 ns |  |  |  | flow | none | pending, not run |
-| flow_hold_slack | at least 0 ns |  |  |  | flow | none | pending, not run |
-| flow_violations | at most 0 |  |  |  | flow | none | pending, not run |
+| model_gain_agreement | at most 0.3 % | 0.08452 | 0.06167 | 0.05793 | model | model, block runs with core extracted, other blocks schematic | met |
+| sequencer_bench | at most 0 | 0 |  |  | sequencer | RTL in Verilator and Icarus | met |
+| sequencer_reset | at most 0 | 0 |  |  | sequencer | RTL in Verilator and Icarus | met |
+| flow_setup_slack | at least 0 ns | 17998 |  |  | flow | layout routed by OpenROAD | met |
+| flow_hold_slack | at least 0 ns | 0.2568 |  |  | flow | layout routed by OpenROAD | met |
+| flow_violations | at most 0 | 0 |  |  | flow | layout routed by OpenROAD | met |
 | input_noise_slow_hot | at most 45 nV/rtHz |  | 36.61 (temp=85) |  | noise | core extracted, other blocks schematic | met |
 | input_offset_ss_cold | 50 uV, abs(mean) + 3 sigma |  | 36.92 (30 samples) |  | offset | core extracted, other blocks schematic | met |
 | input_offset_ff_hot | 50 uV, abs(mean) + 3 sigma |  |  | 26.53 (30 samples) | offset | core extracted, other blocks schematic | met |
 | loop_crossover_dm | at most 250 kHz | 108.2 | 80.96 | 154.4 | stability | core extracted, other blocks schematic | met |
 | wake_up_time_mismatch | at most 250 us |  | 155.3 (worst of 10 samples) |  | wake | core extracted, other blocks schematic | met |
 | wake_ready_average | at most 1 % | 0.0004755 | 0.03614 | 0.0002927 | wake | core extracted, other blocks schematic | met |
+| input_noise_fast_rchigh | at most 45 nV/rtHz |  |  | 37.63 | noise_rc | core extracted, other blocks schematic | met |
+| model_gain | 31.68 to 32.32 V/V | 31.88 | 31.86 | 31.9 | model | model, block runs with core extracted, other blocks schematic | met |
 | core: core_gain | 31.68 to 32.32 V/V | 31.85 | 31.84 | 31.88 | loop | core extracted, other blocks schematic | met, pending |
 <!-- end of results table -->
 
@@ -166,25 +168,30 @@ and one command installs what the checks use and passes the tests, then runs
 The simulation time of the whole `signoff run` on both configurations is
 given in the following table. Each run's minutes are the time from its
 command file to the last write of its log (or of its measurement script's
-log), read from the build folder of the CI run of commit 9c8c923 on a clean
+log), read from the build folder of the CI run of commit cd7f0b0 on a clean
 clone, where up to 8 runs shared the 8 cores. On 8 cores `bash .ci/run` took
-23 minutes of wall time for 139 CPU minutes of simulation. Every run is at
-reltol 1e-4 with the core extracted. The two planted faults are not in the
-table: they rerun the start-up row and the core's LVS, in checks of 4 s and
-9 s.
+19 minutes of wall time for 108 CPU minutes of simulation. Every run is at
+reltol 1e-4 with the core extracted. The four planted faults are not in the
+table: they rerun the start-up row, the model's gain row at three corners,
+the sequencer bench and the core's LVS, in checks of 152 s for the three of
+mirrorchop and 7 s for the core.
 
-| Bench           | Span                | Runs                         | Minutes per run | CPU minutes |
-|-----------------|---------------------|------------------------------|-----------------|-------------|
-| offset          | 170 us transient    | 30 samples at 3 corners      | 0.76 to 1.58    | 89.5        |
-| wake            | 410 us transient    | 3 corners, 10 samples        | 2.59 to 3.13    | 36.6        |
-| gain            | 380 us transient    | 3 corners                    | 2.55 to 2.70    | 7.8         |
-| loop (core)     | 270 us transient    | 3 corners                    | 1.20 to 1.25    | 3.7         |
-| current         | 170 us transient    | tt                           | 0.83            | 0.8         |
-| powerdown       | 100 us transient    | ff_hot                       | 0.34            | 0.3         |
-| stability       | 4 ac sweeps         | 3 corners                    | 0.05 to 0.09    | 0.2         |
-| noise           | .noise at 50 kHz    | 3 corners, ss_cold at 85 C   | 0.02 to 0.03    | 0.1         |
-| startup         | 261 us transient    | 3 corners                    | 0.04 to 0.05    | 0.1         |
-| total           |                     | 121                          |                 | 139.2       |
+| Bench           | Span                          | Runs                         | Minutes per run | CPU minutes |
+|-----------------|-------------------------------|------------------------------|-----------------|-------------|
+| offset          | 170 us transient              | 30 samples at 3 corners      | 0.66 to 0.82    | 63.1        |
+| wake            | 410 us transient              | 3 corners, 10 samples        | 1.98 to 2.32    | 28.3        |
+| gain            | 380 us transient              | 3 corners                    | 2.02 to 2.23    | 6.4         |
+| model           | block runs, 270 us transient  | 3 corners                    | 1.14 to 1.23    | 3.6         |
+| loop (core)     | 270 us transient              | 3 corners                    | 1.17 to 1.21    | 3.6         |
+| flow            | OpenROAD, slow and fast       | once                         | 1.03            | 1.0         |
+| current         | 170 us transient              | tt                           | 0.66            | 0.7         |
+| powerdown       | 100 us transient              | ff_hot                       | 0.25            | 0.3         |
+| stability       | 4 ac sweeps                   | 3 corners                    | 0.04 to 0.06    | 0.2         |
+| sequencer       | Verilator bench, Icarus test  | once                         | 0.13            | 0.1         |
+| noise           | .noise at 50 kHz              | 3 corners, ss_cold at 85 C   | 0.02            | 0.1         |
+| startup         | 261 us transient              | 3 corners                    | 0.04            | 0.1         |
+| noise_rc        | .noise at 50 kHz              | ff_hot with res and cap high | 0.02            | 0.0         |
+| total           |                               | 127                          |                 | 107.5       |
 
 ## 7. Repository
 

@@ -69,6 +69,37 @@ figure is an estimate from .noise with the choppers held, because ngspice
 has no periodic noise analysis.
 
 <!-- results table: written by tools/results_table.py, do not edit -->
+Generated from the values of the CI run of commit cd7f0b0 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | whole circuit with its sequencer, chop-period-averaged output, typical corner | 31.85 | 31.85 | 31.85 | V/V | 30.4 to 33.6 V/V | core extracted, other blocks schematic | gain |
+| function | whole circuit with its sequencer, chop-period-averaged output, every corner | 31.84 | 31.85 | 31.88 | V/V | 30.4 to 33.6 V/V | core extracted, other blocks schematic | gain |
+| closed_loop_gain | chop-period-averaged output over a DC bridge input, extracted core | 31.84 | 31.85 | 31.88 | V/V | 31.68 to 32.32 V/V | core extracted, other blocks schematic | gain |
+| input_offset | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods, schematic blocks with the core extracted once drawn |  |  | 29.67 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
+| input_noise | at 50 kHz with the bridge, estimate from .noise with the choppers held | 29.6 | 30.96 | 30.96 | nV/rtHz | at most 45 nV/rtHz | core extracted, other blocks schematic | noise |
+| phase_margin_dm | differential loop at gain 32 into 5 pF, choppers held, extracted core | 84.98 | 86.06 | 86.68 | deg | at least 55 deg | core extracted, other blocks schematic | stability |
+| phase_margin_cm | common-mode loop into 5 pF, choppers held, extracted core | 65.56 | 68.28 | 69.67 | deg | at least 55 deg | core extracted, other blocks schematic | stability |
+| wake_up_time | power-down release to averaged output within 1% of final, 1 mV input, with the sequencer | 141.5 | 143.4 | 153.8 | us | at most 250 us | core extracted, other blocks schematic | wake |
+| supply_current | analog supply, chopping, averaged over whole chopping periods | 42.71 | 42.71 | 42.71 | uA | at most 60 uA | core extracted, other blocks schematic | current |
+| powerdown_current | analog supply in power-down, sequencer excluded | 2.801 |  | 2.801 | nA | at most 200 nA | core extracted, other blocks schematic | powerdown |
+| cmrr_50hz | model | 147.2 | 150.7 | 150.9 | dB | at least 100 dB | model, block runs with core extracted, other blocks schematic | model |
+| bias_startup | bias current within 5% of final after a supply ramp and after power-down release | 7.481 | 7.848 | 7.848 | us | at most 20 us | core extracted, other blocks schematic | startup |
+| model_gain_agreement | model closed-loop gain against the transistors at the same corner | 0.05793 | 0.08452 | 0.08452 | % | at most 0.3 % | model, block runs with core extracted, other blocks schematic | model |
+| sequencer_bench | self-checking bench against the sequencer model, Verilator | 0 | 0 | 0 |  | at most 0 | RTL in Verilator and Icarus | sequencer |
+| sequencer_reset | reset test in Icarus, any unknown output fails | 0 | 0 | 0 |  | at most 0 | RTL in Verilator and Icarus | sequencer |
+| flow_setup_slack | worst of slow and fast, 5% derate | 17998 | 17998 | 17998 | ns | at least 0 ns | layout routed by OpenROAD | flow |
+| flow_hold_slack | worst of slow and fast, 5% derate | 0.2568 | 0.2568 | 0.2568 | ns | at least 0 ns | layout routed by OpenROAD | flow |
+| flow_violations | detailed-route violations of the routed sequencer | 0 | 0 | 0 |  | at most 0 | layout routed by OpenROAD | flow |
+| input_noise_slow_hot | at 50 kHz with the bridge, ss, 1.62 V, 85 C, res and cap high, estimate from .noise with the choppers held | 36.61 |  | 36.61 | nV/rtHz | at most 45 nV/rtHz | core extracted, other blocks schematic | noise |
+| input_offset_ss_cold | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods |  |  | 36.92 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
+| input_offset_ff_hot | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods |  |  | 26.53 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
+| loop_crossover_dm | differential loop crossover, choppers held in phase 1; a held chopper gate that misses its net in the extracted core moves it above 600 kHz | 80.96 | 108.2 | 154.4 | kHz | at most 250 kHz | core extracted, other blocks schematic | stability |
+| wake_up_time_mismatch | power-down release to averaged output within 1% of final, 1 mV input, with the sequencer and mismatch | 149.7 |  | 155.3 | us | at most 250 us | core extracted, other blocks schematic | wake |
+| wake_ready_average | average over the period that ends as READY rises, against the final output | 0.0002927 | 0.0004755 | 0.03614 | % | at most 1 % | core extracted, other blocks schematic | wake |
+| input_noise_fast_rchigh | at 50 kHz with the bridge, ff, 1.98 V, 85 C, res and cap high, estimate from .noise with the choppers held | 37.63 |  | 37.63 | nV/rtHz | at most 45 nV/rtHz | core extracted, other blocks schematic | noise_rc |
+| model_gain | closed-loop gain of the model from the netlist's capacitor units, the loop gain and the bridge sampling term | 31.86 | 31.88 | 31.9 | V/V | 31.68 to 32.32 V/V | model, block runs with core extracted, other blocks schematic | model |
+| core: core_gain | extracted core in the signal path, bench-driven reset release, chop-period-averaged output over a DC bridge input | 31.84 | 31.85 | 31.88 | V/V | 31.68 to 32.32 V/V | core extracted, other blocks schematic | loop |
 <!-- end of results table -->
 
 ### 3.2 Model figures
@@ -77,8 +108,9 @@ The model (doc/model.md) takes the OTA's open-loop response, the feedback
 factor, the chopper's on-resistance, the operating point of both stages and
 the noise of every device from its own block runs at each corner, and the
 capacitor units from the netlist. Its figures, printed by the model bench of
-the sign-off run (`signoff sim signoff/mirrorchop.toml model --corner
-tt,ss_cold,ff_hot` gives the same), are given in the following table.
+the CI run of commit cd7f0b0 (`signoff sim signoff/mirrorchop.toml model
+--corner tt,ss_cold,ff_hot` gives the same), are given in the following
+table.
 
 | Figure                                   | tt     | ss_cold | ff_hot | Unit    |
 |------------------------------------------|--------|---------|--------|---------|
@@ -185,8 +217,8 @@ amplitudes for that offset (93.8 mV and 458 mV peak to peak).
 ![Output ripple against the model](img/ripple.png)
 
 The input noise of the averaged output from the model's long spectrum at tt,
-written by the model bench (`signoff sim signoff/mirrorchop.toml model
---corner tt`, model_spectrum.txt), is shown below. The flicker of the
+written by the model bench of the CI run of commit cd7f0b0
+(model_spectrum.txt in its run folder), is shown below. The flicker of the
 cascodes, which stay at baseband, sets the corner near 1 Hz, and the period
 average rolls the spectrum off toward 25 kHz.
 
@@ -198,8 +230,9 @@ or a chop residue, both proportional to frequency.
 
 ![CMRR against frequency](img/cmrr.png)
 
-The wake-up transient at tt, from the wake bench of the sign-off run, is
-shown below with PD and READY.
+The wake-up transient at tt, from the wake bench of the CI run of commit
+cd7f0b0 (wake.txt), is shown below with PD and READY. PD falls at 10 us, the
+outputs are shorted until rst falls, and READY rises at 170 us.
 
 ![Wake-up transient](img/wake.png)
 
