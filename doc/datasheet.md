@@ -30,7 +30,7 @@ The macro has the following main features.
 | Feature                    | Value                                             |
 |----------------------------|---------------------------------------------------|
 | Closed-loop gain           | 32 V/V nominal, 31.84 to 31.88 V/V averaged       |
-| Input offset               | below 50 uV, abs(mean) + 3 sigma, untrimmed       |
+| Input offset               | 26.5 to 36.9 uV, abs(mean) + 3 sigma, untrimmed   |
 | Input noise                | 31 nV/rtHz at 50 kHz with the bridge (estimate)   |
 | Supply                     | 1.62 V to 1.98 V, 43 uA at 1.8 V                  |
 | Power-down current         | below 3 nA at ff, 1.98 V, 85 C                    |
@@ -144,7 +144,9 @@ second at ff_hot and minutes at tt, it becomes a square wave with
 exponential edges of amplitude Vos 2 pi GBW T/4. Every wake-up starts again
 from the released state. The ripple from the model at 3 sigma of the
 stage-1 offset and from the transistor runs with mismatch (recorded runs
-document, sections 3 and 5) is given peak to peak in the following table.
+document, sections 3 and 5, the first made with the earlier 7 x 7 um boost
+capacitor at the default reltol) is given peak to peak in the following
+table.
 
 | Corner  | After reset, model | After release, transistors       | Drained, model | Drained, transistors              |
 |---------|--------------------|----------------------------------|----------------|-----------------------------------|
@@ -156,8 +158,7 @@ The transistor samples do not reach 3 sigma of Vos. Sample by sample, the
 drained amplitude at ff_hot is 0.92 to 1.03 times the model's term with the
 model's GBW of 5.72 MHz (0.94 to 1.06 with the 5.58 MHz of the loop
 crossover that the recorded runs use), and a run with a set offset of 2 mV
-gives 709.6 mV against the model's 719 mV. The
-ripple after release is not a fixed multiple of Vos, because the release
+gives 709.6 mV against the model's 719 mV. The ripple after release is not a fixed multiple of Vos, because the release
 itself leaves a charge on the virtual grounds (3.8 to 62.7 times Vos). At 3
 sigma in the drained state each output moves 0.26 V to 0.30 V from its
 common mode, the outputs stay within 0.89 V to 1.61 V, and the averaged gain
@@ -168,10 +169,9 @@ stays within 31.87 V/V to 31.98 V/V.
 ### 4.1 Power-down
 
 While PD is high, bias_en and chop_en are low, rst is high and READY is low.
-Every gate of the analog part is parked at a rail, the clock phases are
-held, the bias resistor is open, and the virtual grounds and feedback plates
-are held at their reset levels. PD resets the sequencer asynchronously, so
-it must be high during supply ramps.
+Every current source is off, the gates of the analog part are parked at a
+rail, the clock phases are held and the bias resistor is open. PD resets the
+sequencer asynchronously, so it must be high during supply ramps.
 
 ### 4.2 Wake-up sequence
 
@@ -248,7 +248,8 @@ in Netgen (core document).
 ![Layout of the core](img/core_layout.png)
 
 The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in
-a 40 um by 40 um die (sequencer document, section 8).
+a 40 um by 40 um die, with 46 cells and 411.6 um2 of cell area besides fill
+(sequencer document, section 8).
 
 ![Routed sequencer](img/sequencer_routed.png)
 
@@ -274,7 +275,7 @@ current into a differential input, which sets the CMRR at 50 Hz (section
 
 A duty error D - 0.5 of CHOP_CLK leaves a residue 2 (D - 0.5) Vos of the
 modulated offset Vos at the averaged output. The port table's 50% +- 0.07%
-keeps it near 2 uV at 3 sigma of the stage-1 offset. The offset rows are run
+keeps it near 3 uV at 3 sigma of the stage-1 offset. The offset rows are run
 at 50.07% duty.
 
 ### 7.3 Power-down between samples
@@ -288,9 +289,9 @@ settling of the loop make earlier averages unreliable.
 
 ### 7.4 Linear input range
 
-The averaged gain stays within 0.1% of its value at 5 mV up to the linear
-range of +-15 mV given in the port table (section 5 curves). The outputs sit at
-7/11 of AVDD, so a larger input first drives the negative output and the
-CMFB amplifier's differential range. The ripple of section 3.3 adds to the
-signal, so the linear range assumes the ripple at 3 sigma of the stage-1
-offset.
+The averaged gain stays within 0.1% of its value at 5 mV up to 40 mV, beyond
+the linear range of +-15 mV given in the port table, and falls by 0.25% at
+50 mV (section 5). The ripple of section 3.3 adds to the signal at the
+outputs and at the inputs of the CMFB amplifier, so the port table's range
+keeps room for the drained ripple at 3 sigma of the stage-1 offset, which
+alone moves each output by up to 0.30 V.
