@@ -80,9 +80,12 @@ and `signoff run signoff/core.toml` on a clean clone. Every row of both
 configurations simulates the drawn core extracted (capacitance only) and
 every other block as its schematic, with its estimated wire loads. signoff
 labels such a value "schematic" because some blocks of the bench have no
-layout, so the table names the drawn cell beside the label. The rows from
+layout, so the table names the drawn cell beside the label. The model rows
+come from the model bench, whose block runs use the same netlists, and the
+logic rows from the RTL and the routed sequencer. The rows from
 `input_noise_slow_hot` on are the project's own, and the core row comes from
-the core's own configuration.
+the core's own configuration. The datasheet gives the same figures as
+minimum, typical and maximum.
 
 <!-- results table: written by tools/results_table.py, do not edit -->
 Generated from the values of the CI run of commit cd7f0b0 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
@@ -145,8 +148,11 @@ recorded runs and OTA documents.
 
 `signoff` is a tool that this project needs: it is installed on the machine,
 and CI runs it on every configuration in `signoff/`. Only a last line of
-SIGNOFF PASS is signed off. While rows are open the run ends SIGNOFF OPEN,
-and the open rows are those in `signoff/pending`.
+SIGNOFF PASS is signed off. In the CI run of commit cd7f0b0,
+`signoff run signoff/mirrorchop.toml` ended SIGNOFF PASS, with every row
+and the three planted faults of mirrorchop passed. `signoff run
+signoff/core.toml` ended SIGNOFF OPEN, with only core_gain open, which is
+listed in `signoff/pending` with a reason that starts with 'tool:'.
 
 ## 5. Getting started
 
