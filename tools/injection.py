@@ -4,14 +4,13 @@
 # =============================================================================
 
 import argparse
-import math
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, PERIOD, column, read_table,  # noqa: E402
+from measure import (MeasureError, PERIOD, column, print_figures, read_table,  # noqa: E402
                      seconds, window_average)
 
 CIN = 6.4e-12
@@ -162,12 +161,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"injection: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"injection: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "injection")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, PERIOD, closed_loop_gain, column,  # noqa: E402
+from measure import (MeasureError, PERIOD, closed_loop_gain, column, print_figures,  # noqa: E402
                      read_table, seconds, whole_periods, window_average)
 
 STEP = 5e-3             # bridge step of the bench, each sign
@@ -139,12 +139,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"ripple: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "ripple")
 
 
 if __name__ == "__main__":
