@@ -247,7 +247,8 @@ def main():
         blocks.run_deck("noise", folder, header, cells)
         noise = noise_terms(folder, netlist.core_gates(netlist_text), CLOCK["f_chop"])
 
-        blocks.run_deck("gain", folder, header, cells)
+        # the core configuration's loop bench, at this corner
+        blocks.run_bench(os.path.join(root, "benches", "loop.sp"), "gain", folder, header, cells)
         measured = transistor_gain(folder)
 
         stage1 = netlist.stage1_devices(netlist_text)

@@ -68,6 +68,23 @@ def run_deck(name, folder, header, netlist):
     return run_written(name, folder)
 
 
+def bench_deck(path, header, netlist):
+    """A sign-off deck of benches/ as a deck of its own: the header and the
+    netlist after its title line, and the held-gate sources that prepare()
+    wrote for the core in the netlist."""
+    with open(path) as handle:
+        title, _, body = handle.read().partition("\n")
+    body = body.replace(".include benches/lib/held_boost.spice", ".include held_boost.spice")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def run_bench(path, name, folder, header, netlist):
+    """Run the sign-off deck at path in folder as NAME.sp."""
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(bench_deck(path, header, netlist))
+    return run_written(name, folder)
+
+
 def run_written(name, folder):
     """Run NAME.sp, already written in folder; the log is NAME.log."""
     path = os.path.join(folder, name + ".sp")

@@ -293,3 +293,16 @@ def test_corner_swap_without_rescap_fails():
         rc_corner.swap_corner(HEADER_FF.replace("rescap", "other"), "high", "high")
     with pytest.raises(blocks.BlockError):
         rc_corner.swap_corner(HEADER_FF.replace("parameters_cap_low", "cap"), "high", "high")
+
+
+def test_bench_deck_takes_header_and_netlist_after_its_title(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title line\n.include benches/lib/held_boost.spice\n.end\n")
+    text = blocks.bench_deck(str(deck), "header.spice", "cells.spice")
+    assert text.splitlines()[:4] == ["* title line", ".include header.spice",
+                                     ".include cells.spice", ".include held_boost.spice"]
+
+
+def test_missing_bench_deck_fails(tmp_path):
+    with pytest.raises(OSError):
+        blocks.bench_deck(str(tmp_path / "none.sp"), "header.spice", "cells.spice")

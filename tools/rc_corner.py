@@ -48,12 +48,7 @@ def main():
             moved = swap_corner(handle.read(), args.res, args.cap)
         with open(os.path.join(folder, "header_rc.spice"), "w") as handle:
             handle.write(moved)
-        with open(args.deck) as handle:
-            title, _, body = handle.read().partition("\n")
-        body = body.replace(".include benches/lib/held_boost.spice", ".include held_boost.spice")
-        with open(os.path.join(folder, "run.sp"), "w") as handle:
-            handle.write(f"{title}\n.include header_rc.spice\n.include {cells}\n{body}")
-        blocks.run_written("run", folder)
+        blocks.run_bench(args.deck, "run", folder, "header_rc.spice", cells)
     except (blocks.MeasureError, OSError) as error:
         print(f"rc_corner: {error}", file=sys.stderr)
         return 1

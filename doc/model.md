@@ -95,16 +95,18 @@ the cascodes and stage 2 (3 sigma of their offsets times gm/Id of the pair).
 
 ## 3. Block runs
 
-The bench runs four decks of its own in its signoff folder, each with the
-extracted core and the schematics of the other blocks, as given in the
-following table.
+The bench runs four decks in its signoff folder, each with the extracted
+core and the schematics of the other blocks, as given in the following
+table. The first three are in model/decks. The gain run is the core
+configuration's loop bench, benches/loop.sp, written out with the header and
+netlist that signoff gives the model at that corner.
 
 | Deck               | Circuit                                               | Parameters                           |
 |--------------------|-------------------------------------------------------|--------------------------------------|
 | ota_ac.sp          | signal path, choppers held, loop broken at the feedback chopper | A(f), beta, A1, Ccm, Ron     |
 | operating_point.sp | the same circuit, operating point                     | gm, gds, Id of every stage-1 and stage-2 device |
 | noise.sp           | signal path with the bridge, choppers held            | noise of every device, 50 Hz to 5 MHz |
-| gain.sp            | analog part, reset released from the bench, +-5 mV    | the transistor gain                  |
+| benches/loop.sp    | analog part, reset released from the bench, +-5 mV    | the transistor gain                  |
 
 A0 and GBW come from a one-pole fit of the low band of A(f),
 1/|A|^2 = 1/A0^2 + f^2/GBW^2. Ron is the voltage step across the input
