@@ -26,5 +26,5 @@ noise table). The noise sweep runs at 10 points a decade from 50 Hz, which
 puts 50 kHz on the grid, and its held figure now equals the noise row at
 every corner. A0 and GBW come from a one-pole fit of the low band,
 1/|A|^2 = 1/A0^2 + f^2/GBW^2, on a sweep that starts at 1 Hz, tested with
-two known poles. The gain terms that they set stay below 0.001%, so the
-model's gain did not move.
+two known poles. The loop-gain term fell from 0.009% to below 0.001%, and
+the model's gain at tt moved from 31.876 to 31.878 V/V.
