@@ -6,14 +6,18 @@
 .include spice/analog.spice
 .include benches/lib/bench.spice
 
+* The clock runs at an edge of its duty tolerance, 50.07% unless --at
+* clock_high= sets the other edge (9.986u), because a duty error turns the
+* modulated offset into a residue.
+.param clock_high = 10.014u
+.param rarm = 2.5k
+
 * supplies and a balanced bridge
 vavdd AVDD 0 {vdd}
 vimbalance vd 0 0
-xbridge AVDD 0 INP INN vd bridge
+xbridge AVDD 0 INP INN vd bridge rarm={rarm}
 
-* The clock runs at the edge of its duty tolerance, 50.07%, because a duty
-* error turns the modulated offset into a residue.
-xwakeup CHOP_CLK bias_en chop_en rst 0 wakeup high=10.014u
+xwakeup CHOP_CLK bias_en chop_en rst 0 wakeup high={clock_high}
 
 * core and its loads
 xdut AVDD 0 INP INN OUTP OUTN OUTP OUTN CHOP_CLK bias_en chop_en rst analog

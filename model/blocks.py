@@ -58,14 +58,27 @@ def prepare(folder, header, netlist, root):
     return extracted
 
 
-def run_deck(name, folder, header, netlist):
-    """Run model/decks/NAME.sp in folder; the log is NAME.log."""
+def run_deck(name, folder, header, netlist, run=None, parameters=None, replace=None):
+    """Run model/decks/NAME.sp in folder as RUN.sp (NAME.sp by default), with
+    the deck's own .param lines set to the given values and each line of
+    replace swapped for its new text; the log is RUN.log."""
     with open(os.path.join(DECKS, name + ".sp")) as handle:
         deck = handle.read()
     deck = deck.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+    for old, new in (replace or {}).items():
+        lines = deck.split("\n")
+        if lines.count(old) != 1:
+            raise BlockError(f"{name}.sp has not exactly one line {old!r}")
+        deck = "\n".join(new if line == old else line for line in lines)
+    for key, value in (parameters or {}).items():
+        deck, count = re.subn(rf"^\.param {key} = \S+$", f".param {key} = {value:.6g}", deck,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise BlockError(f"{name}.sp has no line .param {key}")
+    run = run or name
+    with open(os.path.join(folder, run + ".sp"), "w") as handle:
         handle.write(deck)
-    return run_written(name, folder)
+    return run_written(run, folder)
 
 
 def bench_deck(path, header, netlist):
@@ -121,8 +134,8 @@ def read_ota(folder):
             "feedback": vg / vfb, "stage1": vo1 / vg}
 
 
-def read_common_mode(folder):
-    table = read_table(os.path.join(folder, "ota_cm.txt"))
+def read_common_mode(folder, name="ota_cm.txt"):
+    table = read_table(os.path.join(folder, name))
     frequency = float(np.real(column(table, "frequency"))[0])
     icm = complex(column(table, "icm")[0])
     return {"frequency": frequency, "input_current": icm,

@@ -157,14 +157,14 @@ def cm_capacitor_mismatch(frequency, c_cm, c_in, mismatch, period):
     return mismatch * c_cm / c_in * chop_residue(frequency, period)
 
 
-def cm_amplifier(frequency, stage1_cm, a1, mismatch_ahead,
-                 mismatch_behind, period):
-    """Stage-1 common mode turned differential by mismatch, ahead of the
-    demodulation (removed to the chop residue) and behind it (cascodes and
-    stage 2), referred to the input through the stage-1 gain."""
-    conversion = np.abs(stage1_cm) / np.abs(a1)
-    return conversion * (mismatch_ahead * chop_residue(frequency, period)
-                         + mismatch_behind)
+def cm_amplifier(frequency, vg_cm, conversion, mismatch_ahead, mismatch_behind, period):
+    """Common mode at the pair's gates turned differential by mismatch. The
+    tail's output conductance gives a common-mode current of conversion =
+    g_tail / (2 gm) of the pair's differential one, which mismatch ahead of
+    the demodulation leaves at the chop residue and mismatch behind it (the
+    cascodes and stage 2) leaves at baseband."""
+    return (np.abs(vg_cm) * conversion
+            * (mismatch_ahead * chop_residue(frequency, period) + mismatch_behind))
 
 
 def cmrr_db(*terms):

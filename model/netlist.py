@@ -163,3 +163,93 @@ def global_models(header_text):
             with open(match.group(1)) as handle:
                 return handle.read()
     raise BlockError("the header includes no global model parameters")
+
+
+# -----------------------------------------------------------------------------
+# Threshold steps for the sensitivity runs
+# -----------------------------------------------------------------------------
+
+# Devices moved by the sensitivity runs in the extracted core, by gate, kit
+# model, a channel terminal and the parameter of the step: in switch 1 of the
+# input chopper (INP to cip) the switch pair and the three bootstrap devices
+# whose thresholds move the charge left on the plate (bottom-plate discharge,
+# gate discharge and the park of the charge-transfer gate), the stage-1
+# switches between fp and sp and between qp and up, and every finger of the
+# input pair's M1P.
+STEPPED = {
+    "input_n":   ("xchopin_gate1", "nfet_01v8", "cip", "step_n"),
+    "input_p":   ("ip1b", "pfet_01v8", "cip", "step_p"),
+    "input_mbd": ("ip1b", "nfet_01v8", "xchopin_bottom1", "step_mbd"),
+    "input_mgd": ("ip1b", "nfet_01v8", "xchopin_stack1", "step_mgd"),
+    "input_mpu": ("ip1", "pfet_01v8_hvt", "xchopin_pgate1", "step_mpu"),
+    "stage1_n":  ("c1", "nfet_01v8", "xstage1_sp", "step_n"),
+    "stage1_p":  ("c1b", "pfet_01v8", "xstage1_up", "step_p"),
+    "pair":      ("vgp", "pfet_01v8", None, "step_pair"),
+}
+
+
+def step_gates(text, stepped=STEPPED):
+    """Copy of the netlist in which each chosen device of the extracted core
+    has its gate behind a voltage source of the named parameter. Returns the
+    text and each entry's model, W and L (W summed over fingers)."""
+    match = re.search(r"^\.subckt\s+core\b.*?^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BlockError("the netlist holds no core subcircuit")
+    lines = match.group(0).splitlines()
+    found = {}
+    for key, (gate, model, terminal, parameter) in stepped.items():
+        node = f"{gate}_{key}"
+        for index, line in enumerate(lines):
+            tokens = line.split()
+            if (len(tokens) < 6 or tokens[0][0] not in "xX" or tokens[2] != gate
+                    or tokens[5] != f"sky130_fd_pr__{model}"
+                    or (terminal and terminal not in (tokens[1], tokens[3]))):
+                continue
+            values = parameters(tokens[6:])
+            try:
+                width, length = float(values["w"]), float(values["l"])
+            except (KeyError, ValueError):
+                raise BlockError(f"core: no W or L in {line.strip()}")
+            tokens[2] = node
+            lines[index] = " ".join(tokens)
+            entry = found.setdefault(key, {"model": f"sky130_fd_pr__{model}", "w": 0.0, "l": length})
+            if entry["l"] != length:
+                raise BlockError(f"core: fingers of {key} differ in length")
+            entry["w"] += width
+            if terminal:
+                break
+        if key not in found:
+            raise BlockError(f"core: no {model} on gate {gate} (extracted core needed)")
+        lines.insert(-1, f"vstep_{key} {node} {gate} {{{parameter}}}")
+    return text[:match.start()] + "\n".join(lines) + text[match.end():], found
+
+
+def kit_threshold_scale(header_text, model, width, length):
+    """Factor by which the kit scales a device's threshold mismatch with its
+    geometry, read from its delvto expression. The nfet_01v8 family scales
+    the whole shift, mismatch included, so a minimum-length switch draws about
+    1.8 times sw_mm_vth0 / sqrt(W L); where the mismatch term stands alone the
+    factor is 1."""
+    text = fet_models(header_text)
+    found = re.search(rf"^\.subckt\s+{model}\s+d\s+g\s+s\s+b\b.*?^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BlockError(f"the kit's models define no {model}")
+    delvto = re.search(r"delvto\s*=\s*\{\s*swx_vth\s*\*(.*?)\}\s*$", found.group(0), re.MULTILINE)
+    if not delvto:
+        return 1.0
+    expression = delvto.group(1)
+    if not re.fullmatch(r"[0-9eE.+\-*/ ()wl]+", expression):
+        raise BlockError(f"{model}: unexpected delvto expression {expression}")
+    return float(eval(expression, {"__builtins__": {}}, {"w": width, "l": length}))
+
+
+def fet_models(header_text):
+    """Text of the kit's transistor models that the header includes."""
+    for line in header_text.splitlines():
+        match = re.match(r"\.include\s+(\S*models_fet\.spice)", line.strip())
+        if match:
+            with open(match.group(1)) as handle:
+                return handle.read()
+    raise BlockError("the header includes no transistor models")

@@ -234,3 +234,81 @@ def test_startup_command(tmp_path, capsys):
     assert float(figures["settle_ramp_us"]) == pytest.approx(3 * math.log(20), rel=0.02)
     assert float(figures["settle_enable_us"]) == pytest.approx(math.log(20), rel=0.02)
     assert float(figures["bias_settle_us"]) == float(figures["settle_ramp_us"])
+
+
+# -----------------------------------------------------------------------------
+# Power-down
+# -----------------------------------------------------------------------------
+
+def test_node_labels():
+    assert measure.node_label("v(xdut.xanalog.xbias.rtop)") == "bias_rtop"
+    assert measure.node_label("v(xdut.xanalog.xcore.xstage1_up)") == "core_xstage1_up"
+    assert measure.node_label("v(xdut.xanalog.xloop.xcmfb.x)") == "loop_cmfb_x"
+    assert measure.node_label("v(xdut.xanalog.vgp)") == "vgp"
+    with pytest.raises(measure.MeasureError):
+        measure.node_label("v(xdut..rtop)")
+
+
+def test_rail_margins_in_both_orders():
+    time = np.linspace(0, 100e-6, 101)
+    avdd = np.full_like(time, 1.62)
+    dip = np.where((time > 40e-6) & (time < 45e-6), -0.3, 0.2)
+    over = np.where(time > 70e-6, 1.82, 1.0)
+    for names, columns in ((["v(a)", "v(b)"], [dip, over]), (["v(b)", "v(a)"], [over, dip])):
+        table = {"time": time, "v(avdd)": avdd}
+        table.update(dict(zip(names, columns)))
+        margins = measure.rail_margins(table, 20e-6)
+        assert margins["a"][0] == pytest.approx(-0.3)
+        assert margins["a"][1] == pytest.approx(1.42)
+        assert margins["b"][0] == pytest.approx(1.0)
+        assert margins["b"][1] == pytest.approx(-0.2)
+
+
+def test_rail_margins_skip_the_start():
+    time = np.linspace(0, 100e-6, 101)
+    value = np.where(time < 10e-6, -1.0, 0.5)
+    table = {"time": time, "v(avdd)": np.full_like(time, 1.8), "v(a)": value}
+    assert measure.rail_margins(table, 20e-6)["a"][0] == pytest.approx(0.5)
+
+
+def write_powerdown(folder, settle):
+    """A record in the powerdown deck's shape: PD high until 70 us, low to
+    250 us, high to 290 us, then low. The output after the second release
+    approaches 32 mV as 1 - exp, so that it is within 1% after settle."""
+    time = np.linspace(0, 650e-6, 65001)
+    pd = np.where((time < 70e-6) | ((time > 250e-6) & (time < 290e-6)), 1.8, 0.0)
+    tau = settle / math.log(100)
+    vout = np.where(time < 290e-6, 0.0,
+                    32e-3 * (1 - np.exp(-np.clip(time - 290e-6, 0, None) / tau)))
+    current = np.where(pd > 0, -3e-9, -40e-6)
+    write_table(folder / "powerdown.txt", ["time", "i(vavdd)", "v(outp,outn)", "v(pd)", "v(dvdd)"],
+                [time, current, vout, pd, np.full_like(time, 1.8)])
+    write_table(folder / "powerdown_nodes.txt",
+                ["time", "v(avdd)", "v(xdut.xanalog.xbias.rtop)", "v(xdut.xanalog.xloop.xcmfb.sa1)"],
+                [time, np.full_like(time, 1.8), np.where(time > 251e-6, -0.12, 0.3),
+                 np.full_like(time, 0.4)])
+
+
+def test_powerdown_command(tmp_path, capsys):
+    write_powerdown(tmp_path, 60e-6)
+    assert measure.main(["--folder", str(tmp_path), "powerdown", "--start", "20u",
+                         "--periods", "2", "--awake", "200u"]) == 0
+    output = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in output.split("\n") if " = " in line)
+    assert float(figures["avdd_na"]) == pytest.approx(3.0, rel=1e-3)
+    # settling is counted in whole-period averages, so it is near 60 us, not at it
+    assert 60 < float(figures["settle_us"]) < 85
+    assert float(figures["bias_rtop_low_mv"]) == pytest.approx(-120)
+    assert float(figures["lowest_mv"]) == pytest.approx(-120)
+    assert float(figures["headroom_mv"]) == pytest.approx(1400)
+    assert "lowest node: bias_rtop" in output
+    # the last 20 us before the second release, 270 to 290 us
+    assert float(figures["rest_low_mv"]) == pytest.approx(-120)
+    assert float(figures["rest_headroom_mv"]) == pytest.approx(1400)
+
+
+def test_powerdown_command_fails_without_nodes(tmp_path):
+    write_powerdown(tmp_path, 60e-6)
+    os.remove(tmp_path / "powerdown_nodes.txt")
+    assert measure.main(["--folder", str(tmp_path), "powerdown", "--start", "20u",
+                         "--awake", "200u"]) == 1

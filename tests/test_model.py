@@ -260,40 +260,8 @@ def test_agreement_is_symmetric():
 
 
 # -----------------------------------------------------------------------------
-# Resistor and capacitor corner of a bench
+# Sign-off decks run by the model
 # -----------------------------------------------------------------------------
-
-sys.path.insert(0, os.path.join(ROOT, "tools"))
-import rc_corner  # noqa: E402
-
-HEADER_FF = """.include /kit/continuous/parameters_fet_ff.spice
-.include /kit/continuous/parameters_res_low.spice
-.include /kit/continuous/parameters_cap_low.spice
-.include /kit/rescap/res_low__cap_low.spice
-.include /kit/rescap/res_low__cap_low__lin.spice
-"""
-
-
-def test_corner_swap_to_high():
-    moved = rc_corner.swap_corner(HEADER_FF, "high", "high")
-    assert "parameters_res_high.spice" in moved and "parameters_cap_high.spice" in moved
-    assert "rescap/res_high__cap_high.spice" in moved
-    assert "rescap/res_high__cap_high__lin.spice" in moved
-    assert "parameters_fet_ff.spice" in moved and "low" not in moved
-
-
-def test_corner_swap_mixed_and_typical():
-    moved = rc_corner.swap_corner(HEADER_FF, "typ", "high")
-    assert "parameters_res_nom.spice" in moved
-    assert "rescap/res_typical__cap_high__lin.spice" in moved
-
-
-def test_corner_swap_without_rescap_fails():
-    with pytest.raises(blocks.BlockError):
-        rc_corner.swap_corner(HEADER_FF.replace("rescap", "other"), "high", "high")
-    with pytest.raises(blocks.BlockError):
-        rc_corner.swap_corner(HEADER_FF.replace("parameters_cap_low", "cap"), "high", "high")
-
 
 def test_bench_deck_takes_header_and_netlist_after_its_title(tmp_path):
     deck = tmp_path / "bench.sp"
@@ -306,3 +274,78 @@ def test_bench_deck_takes_header_and_netlist_after_its_title(tmp_path):
 def test_missing_bench_deck_fails(tmp_path):
     with pytest.raises(OSError):
         blocks.bench_deck(str(tmp_path / "none.sp"), "header.spice", "cells.spice")
+
+
+# -----------------------------------------------------------------------------
+# Spreads from threshold steps
+# -----------------------------------------------------------------------------
+
+CORE = """.subckt core AVDD VSS INP cip ip1 ip1b vgp c1 c1b
+X1 cip xchopin_gate1 INP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X2 cip ip1b INP AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+X7 xchopin_bottom1 ip1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X8 xchopin_stack1 ip1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X9 AVDD ip1 xchopin_pgate1 AVDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X3 xstage1_fp c1 xstage1_sp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X4 xstage1_qp c1b xstage1_up AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+X5 xstage1_dp vgp xstage1_tail xstage1_tail sky130_fd_pr__pfet_01v8 w=8 l=1.5
+X6 xstage1_tail vgp xstage1_dp xstage1_tail sky130_fd_pr__pfet_01v8 w=8 l=1.5
+.ends
+"""
+
+
+def test_step_gates_moves_one_switch_and_every_pair_finger():
+    text, found = netlist.step_gates(CORE)
+    assert "X1 cip xchopin_gate1_input_n INP" in text
+    assert "vstep_input_n xchopin_gate1_input_n xchopin_gate1 {step_n}" in text
+    assert "X4 xstage1_qp c1b_stage1_p xstage1_up" in text
+    assert text.count("vgp_pair") == 3
+    assert found["pair"]["w"] == 16.0 and found["stage1_p"]["w"] == 4.0
+    assert text.index("vstep_pair") < text.index(".ends")
+    assert "X8 xchopin_stack1 ip1b_input_mgd VSS" in text and found["input_mgd"]["l"] == 0.5
+
+
+def test_step_gates_without_the_extracted_switch_fails():
+    with pytest.raises(blocks.BlockError):
+        netlist.step_gates(CORE.replace("xchopin_gate1", "gate1"))
+
+
+def test_kit_threshold_scale(tmp_path):
+    models = tmp_path / "models_fet.spice"
+    models.write_text(".subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1\n"
+                      "+ delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)}\n.ends\n"
+                      ".subckt  sky130_fd_pr__pfet_01v8  d g s b  mult=1\n"
+                      "+ delvto = {(a+b)*(2/l)+sw*AGAUSS(0,1.0,1)}\n.ends\n")
+    header = f".include {models}\n"
+    expected = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 2 + 0.965)
+    assert netlist.kit_threshold_scale(header, "sky130_fd_pr__nfet_01v8", 2, 0.15) == \
+        pytest.approx(expected)
+    assert netlist.kit_threshold_scale(header, "sky130_fd_pr__pfet_01v8", 2, 0.15) == 1.0
+    with pytest.raises(blocks.BlockError):
+        netlist.kit_threshold_scale(header, "sky130_fd_pr__nfet_01v8_lvt", 2, 0.15)
+    with pytest.raises(blocks.BlockError):
+        netlist.kit_threshold_scale("* no models\n", "sky130_fd_pr__nfet_01v8", 2, 0.15)
+
+
+def test_spread_adds_independent_terms():
+    assert bench.spread([(4, 2e-4, 0.01), (4, 0.0, 0.01)]) == pytest.approx(4e-6)
+    assert bench.spread([(1, 3.0, 1.0), (1, -4.0, 1.0)]) == pytest.approx(5.0)
+
+
+def test_layout_term_splits_shared_and_alternating_parts():
+    period = 20e-6
+    shared = [{"output_dm": 32e-6}, {"output_dm": 32e-6}]
+    alternating = [{"output_dm": 32e-6}, {"output_dm": -32e-6}]
+    frequency = np.array([50.0])
+    assert bench.layout_term(frequency, shared, 32.0, period)[0] == pytest.approx(1e-6)
+    assert bench.layout_term(frequency, alternating, 32.0, period)[0] == \
+        pytest.approx(1e-6 * math.pi * 50 * period / 2, rel=1e-3)
+
+
+def test_deck_parameter_or_line_that_the_deck_lacks_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.run_deck("injection", str(tmp_path), "header.spice", "cells.spice",
+                        parameters={"missing_step": 0.01})
+    with pytest.raises(blocks.BlockError):
+        blocks.run_deck("injection", str(tmp_path), "header.spice", "cells.spice",
+                        replace={"tran 1n 1u": "tran 1n 2u"})

@@ -28,16 +28,24 @@ def rows_by_name():
 
 def test_corner_cells_and_status():
     gain = rows_by_name()["gain"]
-    assert gain[2:5] == ["31.87", "31.7", "32.4"]
-    assert gain[5] == "gain"
-    assert gain[7] == "missed, pending"
+    assert gain[2:6] == ["31.87", "31.7", "32.4", "32.1"]
+    assert gain[6] == "gain"
+    assert gain[8] == "missed, pending"
 
 
 def test_three_sigma_takes_the_larger_magnitude():
     offset = rows_by_name()["offset"]
     assert offset[2] == "22.5 (30 samples)"
-    assert offset[7] == "met"
+    assert offset[8] == "met"
     assert offset[1] == "50 uV, abs(mean) + 3 sigma"
+
+
+def test_values_at_a_corner_with_no_column_fail(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,ss_hot,31.9,V/V,schematic\n")
+    runs = [("mirrorchop", results_table.read_rows(LIMITS), results_table.read_values(str(values)), [])]
+    with pytest.raises(results_table.TableError):
+        results_table.table(runs, set())
 
 
 def test_qualified_place_stays_beside_its_corner():

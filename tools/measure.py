@@ -213,6 +213,38 @@ def slowest(values):
     return max(values)
 
 
+def node_label(name):
+    """Short name of a probed node, v(xdut.xanalog.xbias.rtop) -> bias_rtop."""
+    inner = name.strip()
+    if inner.startswith("v(") and inner.endswith(")"):
+        inner = inner[2:-1]
+    parts = [part for part in inner.split(".") if part not in ("xdut", "xanalog")]
+    if not parts or not all(parts):
+        raise MeasureError(f"unreadable node name {name}")
+    *instances, net = parts
+    return "_".join([part[1:] if part.startswith("x") else part for part in instances] + [net])
+
+
+def rail_margins(table, start, stop=math.inf):
+    """Lowest level above VSS and least headroom below AVDD of each node
+    between start and stop, in V. Negative figures are excursions past the
+    rail."""
+    time = column(table, "time")
+    avdd = column(table, "v(avdd)")
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise MeasureError(f"the record holds no window from {start:g} to {stop:g}")
+    margins = {}
+    for name, value in table.items():
+        if name in ("time", "v(avdd)"):
+            continue
+        margins[node_label(name)] = (float(np.min(value[keep])),
+                                     float(np.min(avdd[keep] - value[keep])))
+    if not margins:
+        raise MeasureError("no node besides AVDD in the record")
+    return margins
+
+
 def error_pct(measured, final):
     if final == 0:
         raise MeasureError("a final value of zero has no relative error")
@@ -303,6 +335,42 @@ def bench_current(folder, args):
     return {args.figure: current * args.scale}
 
 
+def bench_powerdown(folder, args):
+    table = read_table(os.path.join(folder, "powerdown.txt"))
+    time = column(table, "time")
+    window = whole_periods(seconds(args.start), args.periods)
+    figures = {"avdd_na": -window_average(time, column(table, "i(vavdd)"), *window) * 1e9}
+
+    # second wake, measured as in the wake bench
+    pd = column(table, "v(pd)")
+    level = float(np.max(column(table, "v(dvdd)"))) / 2
+    entry = crossing(time, pd, level, rising=True, after=seconds(args.awake))
+    release = crossing(time, pd, level, rising=False, after=entry)
+    vout = column(table, "v(outp,outn)")
+    final = window_average(time, vout, *whole_periods(
+        time[-1] - args.final_periods * PERIOD, args.final_periods))
+    figures["settle_us"] = settle_time(time, vout, release, final, args.tolerance) * 1e6
+
+    # nodes at rest at the end of the second power-down
+    nodes = read_table(os.path.join(folder, "powerdown_nodes.txt"))
+    rest = rail_margins(nodes, release - seconds(args.rest), release)
+    figures["rest_low_mv"] = min(low for low, _ in rest.values()) * 1e3
+    figures["rest_headroom_mv"] = min(headroom for _, headroom in rest.values()) * 1e3
+
+    # nodes against the rails over the whole record
+    margins = rail_margins(nodes, seconds(args.start))
+    for node, (low, headroom) in sorted(margins.items()):
+        figures[f"{node}_low_mv"] = low * 1e3
+        figures[f"{node}_headroom_mv"] = headroom * 1e3
+    lowest = min(margins, key=lambda node: margins[node][0])
+    tightest = min(margins, key=lambda node: margins[node][1])
+    print(f"lowest node: {lowest}")
+    print(f"highest node: {tightest}")
+    figures["lowest_mv"] = margins[lowest][0] * 1e3
+    figures["headroom_mv"] = margins[tightest][1] * 1e3
+    return figures
+
+
 def bench_noise(folder, args):
     table = read_table(os.path.join(folder, "noise.txt"))
     frequency = column(table, "frequency")
@@ -387,6 +455,15 @@ def main(argv=None):
     current.add_argument("--start", required=True)
     current.add_argument("--periods", type=int, default=4)
     current.set_defaults(run=bench_current)
+
+    powerdown = benches.add_parser("powerdown")
+    powerdown.add_argument("--start", required=True)
+    powerdown.add_argument("--periods", type=int, default=4)
+    powerdown.add_argument("--awake", required=True)
+    powerdown.add_argument("--rest", default="20u")
+    powerdown.add_argument("--tolerance", type=float, default=0.01)
+    powerdown.add_argument("--final-periods", type=int, default=4)
+    powerdown.set_defaults(run=bench_powerdown)
 
     noise = benches.add_parser("noise")
     noise.add_argument("--frequency", type=float, default=50e3)

@@ -91,9 +91,19 @@ def noise(args):
 
 
 def cmrr(args):
+    """Total CMRR and each of its terms, from the columns that the model
+    names in its header line."""
+    with open(args.cmrr) as handle:
+        names = handle.readline().lstrip("#").split()
+    data = np.loadtxt(args.cmrr)
+    if data.ndim != 2 or data.shape[1] != len(names) or names[:2] != ["frequency_hz", "cmrr_db"]:
+        raise measure.MeasureError(f"{args.cmrr}: not the model's CMRR columns")
     fig, axis = figure()
-    axis.semilogx(*model_curve(args.cmrr))
+    axis.semilogx(data[:, 0], data[:, 1], color="black", label="total")
+    for index, name in enumerate(names[2:], start=2):
+        axis.semilogx(data[:, 0], data[:, index], linestyle=":", label=name.removesuffix("_db"))
     axis.axhline(100, color="gray", linestyle="--")
+    axis.legend(fontsize=7, loc="upper right", ncol=2)
     finish(fig, axis, args.output, "frequency (Hz)", "CMRR (dB)")
 
 

@@ -10,7 +10,7 @@ import os
 import sys
 import tomllib
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_rchigh")
 BEGIN = "<!-- results table: written by tools/results_table.py, do not edit -->"
 END = "<!-- end of results table -->"
 
@@ -168,6 +168,10 @@ def table(runs, pending):
     for name, rows, values, drawn in runs:
         for row in rows:
             entries = values.get(row["name"], [])
+            unknown = {split_where(where)[0] for where, _, _ in entries} - set(CORNERS)
+            if unknown:
+                raise TableError(f"{row['name']}: values at corners with no column: "
+                                 f"{', '.join(sorted(unknown))}")
             cells = []
             for corner in CORNERS:
                 here = [(split_where(where)[1], value) for where, value, _ in entries

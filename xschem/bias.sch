@@ -382,3 +382,37 @@ C {lab_pin.sym} 1220 1570 0 1 {name=lMK2R_D lab=vbnr}
 C {lab_pin.sym} 1180 1600 0 0 {name=lMK2R_G lab=pda}
 C {lab_pin.sym} 1220 1630 0 1 {name=lMK2R_S lab=VSS}
 C {lab_pin.sym} 1220 1600 0 1 {name=lMK2R_B lab=VSS}
+T {------------------------------------------ floating-node parks} 2000 1450 0 0 0.3 0.3 {}
+T {Hold the nodes that the bias parks leave floating at VSS, so that vbnr
+and vbnc falling cannot pull them below VSS through the gate capacitance of
+MN2A-D, MNC and MC2. L=0.5 for leakage.} 2000 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1650 0 0 {name=MK6 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1620 0 1 {name=lMK6_D lab=rtop}
+C {lab_pin.sym} 1980 1650 0 0 {name=lMK6_G lab=pda}
+C {lab_pin.sym} 2020 1680 0 1 {name=lMK6_S lab=VSS}
+C {lab_pin.sym} 2020 1650 0 1 {name=lMK6_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1650 0 0 {name=MK7 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1620 0 1 {name=lMK7_D lab=nref}
+C {lab_pin.sym} 2180 1650 0 0 {name=lMK7_G lab=pda}
+C {lab_pin.sym} 2220 1680 0 1 {name=lMK7_S lab=VSS}
+C {lab_pin.sym} 2220 1650 0 1 {name=lMK7_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1650 0 0 {name=MK8 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1620 0 1 {name=lMK8_D lab=cn}
+C {lab_pin.sym} 2380 1650 0 0 {name=lMK8_G lab=pda}
+C {lab_pin.sym} 2420 1680 0 1 {name=lMK8_S lab=VSS}
+C {lab_pin.sym} 2420 1650 0 1 {name=lMK8_B lab=VSS}
+T {55 fF on the start-up sense node against the charge that the channel of
+MS3 draws when pda falls and vbnr moves it through its gate (0.55 V below VSS
+and 0.18 V above AVDD without it at ss_cold)} 2000 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1900 0 0 {name=CSU W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2000 1870 0 1 {name=lCSU_P lab=sup}
+C {lab_pin.sym} 2000 1930 0 1 {name=lCSU_M lab=VSS}

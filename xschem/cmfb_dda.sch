@@ -121,3 +121,37 @@ C {lab_pin.sym} 1820 -330 0 1 {name=l64 lab=AVDD}
 C {lab_pin.sym} 1780 -300 0 0 {name=l65 lab=pdab}
 C {lab_pin.sym} 1820 -270 0 1 {name=l66 lab=y}
 C {lab_pin.sym} 1820 -300 0 1 {name=l67 lab=AVDD}
+T {parks the pair sources at VSS in power-down, which the tails and the
+vcmo park would leave floating below VSS; L=0.5 for leakage} 1860 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -600 0 0 {name=MKA1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -630 0 1 {name=lMKA1_D lab=sa1}
+C {lab_pin.sym} 1880 -600 0 0 {name=lMKA1_G lab=pda}
+C {lab_pin.sym} 1920 -570 0 1 {name=lMKA1_S lab=VSS}
+C {lab_pin.sym} 1920 -600 0 1 {name=lMKA1_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -600 0 0 {name=MKA2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -630 0 1 {name=lMKA2_D lab=sa2}
+C {lab_pin.sym} 2080 -600 0 0 {name=lMKA2_G lab=pda}
+C {lab_pin.sym} 2120 -570 0 1 {name=lMKA2_S lab=VSS}
+C {lab_pin.sym} 2120 -600 0 1 {name=lMKA2_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -400 0 0 {name=MKB1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -430 0 1 {name=lMKB1_D lab=sb1}
+C {lab_pin.sym} 1880 -400 0 0 {name=lMKB1_G lab=pda}
+C {lab_pin.sym} 1920 -370 0 1 {name=lMKB1_S lab=VSS}
+C {lab_pin.sym} 1920 -400 0 1 {name=lMKB1_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=MKB2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -430 0 1 {name=lMKB2_D lab=sb2}
+C {lab_pin.sym} 2080 -400 0 0 {name=lMKB2_G lab=pda}
+C {lab_pin.sym} 2120 -370 0 1 {name=lMKB2_S lab=VSS}
+C {lab_pin.sym} 2120 -400 0 1 {name=lMKB2_B lab=VSS}

@@ -23,16 +23,17 @@ rminus open_n INN {rarm}
 * than from power-down. Edges follow the sequencer's: bias_en first, chop_en
 * on the 10 us clock edge, rst released on the 70 us edge after three periods
 * of chopping with the virtual grounds forced. high is the clock's high time
-* at half swing, so a duty error can be set.
+* at half swing, so a duty error can be set. A slower clock (period) moves
+* the release to a later rising edge (release).
 
-.subckt wakeup CHOP_CLK bias_en chop_en rst VSS high=10u
-vclock clock_source VSS pulse(0 {dvdd} 10u 5n 5n {high - 5n} 20u)
+.subckt wakeup CHOP_CLK bias_en chop_en rst VSS high=10u period=20u release=70.001u
+vclock clock_source VSS pulse(0 {dvdd} 10u 5n 5n {high - 5n} {period})
 rclock clock_source CHOP_CLK 1k
 vbias  bias_source  VSS pwl(0 0 0.5u 0 0.501u {dvdd})
 rbias  bias_source  bias_en 1k
 vchop  chop_source  VSS pwl(0 0 10.001u 0 10.002u {dvdd})
 rchop  chop_source  chop_en 1k
-vrst   rst_source   VSS pwl(0 {dvdd} 70.001u {dvdd} 70.002u 0)
+vrst   rst_source   VSS pwl(0 {dvdd} {release} {dvdd} {release + 1n} 0)
 rrst   rst_source   rst 1k
 .ends wakeup
 

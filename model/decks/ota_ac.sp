@@ -9,6 +9,12 @@
 .include benches/lib/bench.spice
 .include held_boost.spice
 .include benches/lib/held_vg.spice
+.param step_n = 0
+.param step_p = 0
+.param step_mbd = 0
+.param step_mgd = 0
+.param step_mpu = 0
+.param step_pair = 0
 
 * supplies, and a bridge whose excitation carries the common-mode test signal
 vavdd AVDD 0 {vdd}
@@ -61,6 +67,16 @@ let vgcm = (v(vgp) + v(vgn)) / 2
 let vo1cm = (v(o1p) + v(o1n)) / 2
 let vout = v(OUTP) - v(OUTN)
 wrdata ota_cm.txt icm vgcm vo1cm vout
+
+* the same in phase 2
+alter v.xheld.vselect dc = 0
+ac lin 1 50 50
+let icm = (i(vsensep) + i(vsensen)) / 2
+let vgcm = (v(vgp) + v(vgn)) / 2
+let vo1cm = (v(o1p) + v(o1n)) / 2
+let vout = v(OUTP) - v(OUTN)
+wrdata ota_cm2.txt icm vgcm vo1cm vout
+alter v.xheld.vselect dc = 1
 
 * switch resistance from a 1 uA step out of each plate
 op
