@@ -71,11 +71,11 @@ set tile_wells {{6.5 6.7} {12.2 12.4}}
 # chopper rows: row, base and its channels {side first-track order}, from
 # the chopper's foot and named for the left half; the bridges lie lowest
 set chopper_rows {
-    n  13.1  {lo 6.2 {VSS AVDD bottom pgate A YA YB P1B P2B}  hi 18.4 {gate stack VSS P1 P2 P1B P2B}}
-    p  29.5  {lo 24.0 {top gate pgate AVDD A YA YB}  hi 34.9 {pgate top AVDD P1 P2 P1B P2B}}
-    c  42.5  {lo 40.5 {top bottom}}
+    n  14.5  {lo 7.6 {VSS AVDD bottom pgate A YA YB P1B P2B}  hi 19.8 {gate stack VSS P1 P2 P1B P2B}}
+    p  30.9  {lo 25.4 {top gate pgate AVDD A YA YB}  hi 36.3 {pgate top AVDD P1 P2 P1B P2B}}
+    c  43.9  {lo 41.9 {top bottom}}
 }
-set bridges {YA P2B YB {} P1 P1B P2}
+set bridges {VSS YA VSS YB VSS P1 P1B P2 P2B}
 
 # chopper, a, b, ya, yb, p1, p1b, p2, p2b
 set choppers {
@@ -202,7 +202,10 @@ proc unit {name type w l nets cx base orient {flip 0}} {
     via1 [expr {$cx + $dx}] $cy
     set xb [expr {$cx - $sx * ($l / 2.0 + 0.6)}]
     set yb [expr {$cy - $sign * $ring}]
-    rect metal1 [expr {$cx - $sx * ($l / 2.0 + 0.8)}] [expr {$yb - 0.115}] [expr {$xb + $sx * 0.1}] [expr {$yb + 0.115}]
+    foreach side {-1 1} {
+        rect metal1 [expr {$cx + $side * ($l / 2.0 + 0.8)}] [expr {$yb - 0.115}] \
+            [expr {$cx + $side * ($l / 2.0 + 0.5)}] [expr {$yb + 0.115}]
+    }
     via1 $xb $yb
     lappend drops [list $s [expr {$cx - $dx}] $cy $sd] [list $d [expr {$cx + $dx}] $cy $sd] [list $b $xb $yb $sd]
 
@@ -216,7 +219,7 @@ proc unit {name type w l nets cx base orient {flip 0}} {
     if {$g eq $s && $g eq $d} {
         set xs [expr {$cx - $dx}]
         rect metal1 [expr {$xs - 0.115}] $cy [expr {$xs + 0.115}] [expr {$yg - $sign * 0.115}]
-        rect metal1 [expr {$xs - 0.115}] [expr {$yg - 0.115}] $cx [expr {$yg + 0.115}]
+        rect metal1 [expr {$xs - $sx * 0.115}] [expr {$yg - 0.115}] $cx [expr {$yg + 0.115}]
     } else {
         via1 $cx $yg 1
         lappend drops [list $g $cx $yg $gside]
@@ -261,14 +264,15 @@ proc capacitor {name w l nets cx base flip} {
     lappend drops [list $top $cx [expr {$edge - 2.0}] lo] [list $bottom $xb [expr {$edge + 0.5}] lo]
 }
 
-# stage-1 row: pairs of device name and x offset from the row's axis
+# stage-1 row: pairs of device name and x offset from the row's axis, the
+# right half flipped so that the drops mirror those of the left
 proc row {x0 base orient units} {
     global device placed
     foreach {name offset} $units {
         lassign $device($name) type w l count nets
         set index [expr {[info exists placed($name)] ? $placed($name) : 0}]
         set placed($name) [expr {$index + 1}]
-        unit ${name}_$index $type $w $l $nets [expr {$x0 + $offset}] $base $orient
+        unit ${name}_$index $type $w $l $nets [expr {$x0 + $offset}] $base $orient [expr {$offset > 0}]
     }
 }
 
@@ -329,6 +333,13 @@ proc channel {side y0 order} {
             if {[info exists xs($twin($net))]} { lappend ends {*}$xs($twin($net)) }
         }
         track $net $at($net) $ends
+    }
+
+    # every supply slot is a shield track, though the drops use the first
+    foreach net $order index [lsearch -all -regexp $order .*] {
+        if {$net in {AVDD VSS} && $index != [lsearch -exact $order $net]} {
+            track $net [expr {$y0 + $index * 0.7}] [ends_of $net]
+        }
     }
 }
 
@@ -428,16 +439,18 @@ proc chopper {prefix pins y0} {
     # bridges, each over both trunks of its net
     set index 0
     foreach role $bridges {
-        if {$role ne ""} {
+        set yt [expr {$y0 + 0.6 + $index * 0.7}]
+        if {$role eq "VSS"} {
+            track VSS $yt [ends_of VSS]
+        } else {
             set net [dict get $roles $role]
             set xs [concat $trunk($net@L) $trunk($net@R) [ends_of $net]]
-            set yt [expr {$y0 + 0.6 + $index * 0.7}]
             track $net@L $yt $xs
             track $net@R $yt $xs
         }
         incr index
     }
-    return [expr {$y0 + 53.2}]
+    return [expr {$y0 + 54.6}]
 }
 
 # -----------------------------------------------------------------------------
@@ -545,48 +558,48 @@ foreach name {MSCN MSKP MSKN MSCP MSCP MSKN MSKP MSCN} {
     set x [expr {$x + $w + 2.5}]
 }
 channel lo 3.6 {VSS vbn vcmfb}
-channel hi 36.6 {dp fp VSS fn dn}
+channel hi 36.6 {VSS dp fp VSS fn dn VSS}
 
 # --- PMOS cascodes -------------------------------------------------------------
 # over the pair, each unit in its own n-well on its source
 
-row $pair_axis 40.7 up {MPCP -12.665 MPCN -8.765 MPCP -4.865 MPCN -0.965
+row $pair_axis 42.1 up {MPCP -12.665 MPCN -8.765 MPCP -4.865 MPCN -0.965
                         MPCN 0.965 MPCP 4.865 MPCN 8.765 MPCP 12.665}
-channel lo 36.6  {dp fp VSS fn dn}
-channel hi 52.09 {VSS}
+channel lo 36.6  {VSS dp fp VSS fn dn VSS}
+channel hi 53.49 {VSS}
 
 # --- tail ----------------------------------------------------------------------
 
 set offsets {-23.575 -14.145 -4.715 4.715 14.145 23.575}
-row $axis 55.5 up [concat {*}[lmap offset $offsets {list MT $offset}]]
-channel lo 53.5  {tail AVDD}
-channel hi 60.89 {vbp}
-row $axis 62.19 down [concat {*}[lmap offset $offsets {list MT $offset}]]
-channel lo 60.89 {vbp}
-channel hi 67.58 {AVDD tail}
-rect nwell [expr {$axis - 28.4}] 55.5 [expr {$axis + 28.4}] 66.38
+row $axis 56.9 up [concat {*}[lmap offset $offsets {list MT $offset}]]
+channel lo 54.9  {tail AVDD}
+channel hi 62.29 {vbp}
+row $axis 63.59 down [concat {*}[lmap offset $offsets {list MT $offset}]]
+channel lo 62.29 {vbp}
+channel hi 68.98 {AVDD tail}
+rect nwell [expr {$axis - 28.4}] 56.9 [expr {$axis + 28.4}] 67.78
 
 # --- PMOS sources, cascodes and switches ---------------------------------------
 
-row $axis 75.2 up {MSRP -23.305 MSRN -13.875 MCPP -7.375 MCPN -4.945
-                   SPP1 -2.37 SPN1 -0.79 SPN2 0.79 SPP2 2.37
+row $axis 78.0 up {MSRP -23.305 MSRN -13.875 MCPP -7.375 MCPN -4.945
+                   SPP1 -2.37 SPP2 -0.79 SPN2 0.79 SPN1 2.37
                    MCPN 4.945 MCPP 7.375 MSRN 13.875 MSRP 23.305}
-rect nwell [expr {$axis - 28.1}] 75.2 [expr {$axis + 28.1}] 78.39
-rect nwell [expr {$axis - 8.7}] 75.2 [expr {$axis + 8.7}] 81.39
-channel lo 69.7  {o1p qp up AVDD un qn o1n}
-channel hi 86.59 {vbp vbpc c1b c2b}
+rect nwell [expr {$axis - 28.1}] 78.0 [expr {$axis + 28.1}] 81.19
+rect nwell [expr {$axis - 8.7}] 78.0 [expr {$axis + 8.7}] 84.19
+channel lo 71.1  {AVDD o1p qp up AVDD un qn o1n AVDD}
+channel hi 89.39 {vbp vbpc c1b c2b}
 
 # --- NMOS cascodes, switches and park devices ----------------------------------
 
-row $axis 95.6 up {MPKFP -14.89 MPKP -13.31 MCNP -10.235 MCNN -6.805
-                   SNP1 -3.73 SNN1 -2.15 MRS 0 SNN2 2.15 SNP2 3.73
+row $axis 99.8 up {MPKFP -14.89 MPKP -13.31 MCNP -10.235 MCNN -6.805
+                   SNP1 -3.73 SNP2 -2.15 MRS 0 SNN2 2.15 SNN1 3.73
                    MCNN 6.805 MCNP 10.235 MPKN 13.31 MPKFN 14.89}
-channel lo 90.1  {o1p fp sp VSS sn fn o1n}
-channel hi 102.9 {pda vbnc c1 rstf c2}
+channel lo 92.9  {VSS o1p fp sp VSS sn fn o1n VSS}
+channel hi 107.1 {pda vbnc c1 rstf c2}
 
 # --- choppers ------------------------------------------------------------------
 
-set y 107.1
+set y 111.3
 foreach {prefix pins} $choppers {
     set y [expr {[chopper $prefix $pins $y] + 1.4}]
 }
