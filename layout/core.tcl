@@ -101,7 +101,8 @@ set straps(AVDD) {3.6 6.6}
 # metal2 trunks; a P net and its N twin stand at mirrored x
 array set trunk {
     tail  {7.4 116.6}
-    vbp   {8.1 115.9}
+    up    8.1
+    un    115.9
     o1p   8.8
     o1n   115.2
     fp    9.5
@@ -313,6 +314,8 @@ proc channel {side y0 order} {
         set name [expr {[info exists alias($net)] ? $alias($net) : $net}]
         set slot [lsearch -exact $order $name]
         if {$slot < 0} { error "$net has no track in {$order}" }
+        # a supply drop stops on the supply track nearest its row
+        if {$side eq "lo" && $name in {AVDD VSS}} { set slot [lindex [lsearch -all -exact $order $name] end] }
         set yt [expr {$y0 + $slot * 0.7}]
         rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
         via2 $x $yt
@@ -335,9 +338,9 @@ proc channel {side y0 order} {
         track $net $at($net) $ends
     }
 
-    # every supply slot is a shield track, though the drops use the first
+    # every other supply slot is a shield track
     foreach net $order index [lsearch -all -regexp $order .*] {
-        if {$net in {AVDD VSS} && $index != [lsearch -exact $order $net]} {
+        if {$net in {AVDD VSS} && !([info exists at($net)] && abs($at($net) - $y0 - $index * 0.7) < 0.01)} {
             track $net [expr {$y0 + $index * 0.7}] [ends_of $net]
         }
     }
@@ -495,7 +498,7 @@ foreach drop $drops {
 }
 set drops $rest
 channel lo 1.0  {dp tail dn}
-channel hi 33.8 {dp tail dn}
+channel hi 33.8 {tail dp dn}
 set xgp [expr {$pair_axis - 21.0}]
 set xgn [expr {$pair_axis + 21.0}]
 foreach slot {1 4} {
@@ -558,48 +561,51 @@ foreach name {MSCN MSKP MSKN MSCP MSCP MSKN MSKP MSCN} {
     set x [expr {$x + $w + 2.5}]
 }
 channel lo 3.6 {VSS vbn vcmfb}
-channel hi 36.6 {VSS dp fp VSS fn dn VSS}
+channel hi 36.6 {VSS VSS dp fp VSS fn dn VSS}
 
 # --- PMOS cascodes -------------------------------------------------------------
-# over the pair, each unit in its own n-well on its source
+# over the pair, each unit in its own n-well on its source. P and N alternate,
+# so that each unit faces its twin across the axis; a cascode's mismatch is
+# divided by its own gain and needs no common centroid.
 
-row $pair_axis 42.1 up {MPCP -12.665 MPCN -8.765 MPCP -4.865 MPCN -0.965
-                        MPCN 0.965 MPCP 4.865 MPCN 8.765 MPCP 12.665}
-channel lo 36.6  {VSS dp fp VSS fn dn VSS}
-channel hi 53.49 {VSS}
+row $pair_axis 42.8 up {MPCP -13.65 MPCN -9.75 MPCP -5.85 MPCN -1.95
+                        MPCP 1.95 MPCN 5.85 MPCP 9.75 MPCN 13.65}
+channel lo 36.6  {VSS VSS dp fp VSS fn dn VSS}
+channel hi 54.19 {VSS}
 
-# --- tail ----------------------------------------------------------------------
+# --- tail and PMOS sources ----------------------------------------------------
+# The sources stand at the ends of the two tail rows, crossed, so that they
+# are common-centroid and each faces its twin across the axis.
 
 set offsets {-23.575 -14.145 -4.715 4.715 14.145 23.575}
-row $axis 56.9 up [concat {*}[lmap offset $offsets {list MT $offset}]]
-channel lo 54.9  {tail AVDD}
-channel hi 62.29 {vbp}
-row $axis 63.59 down [concat {*}[lmap offset $offsets {list MT $offset}]]
-channel lo 62.29 {vbp}
-channel hi 68.98 {AVDD tail}
-rect nwell [expr {$axis - 28.4}] 56.9 [expr {$axis + 28.4}] 67.78
+set tail_units [concat {*}[lmap offset $offsets {list MT $offset}]]
+row $axis 59.7 up [concat {MSRP -33.575} $tail_units {MSRN 33.575}]
+channel lo 55.6  {AVDD up tail un AVDD}
+channel hi 65.09 {vbp}
+row $axis 66.39 down [concat {MSRN -33.575} $tail_units {MSRP 33.575}]
+channel lo 65.09 {vbp}
+channel hi 71.78 {AVDD up tail un AVDD}
+rect nwell [expr {$axis - 38.4}] 59.7 [expr {$axis + 38.4}] 70.58
 
-# --- PMOS sources, cascodes and switches ---------------------------------------
+# --- PMOS cascodes and switches ------------------------------------------------
 
-row $axis 78.0 up {MSRP -23.305 MSRN -13.875 MCPP -7.375 MCPN -4.945
-                   SPP1 -2.37 SPP2 -0.79 SPN2 0.79 SPN1 2.37
-                   MCPN 4.945 MCPP 7.375 MSRN 13.875 MSRP 23.305}
-rect nwell [expr {$axis - 28.1}] 78.0 [expr {$axis + 28.1}] 81.19
-rect nwell [expr {$axis - 8.7}] 78.0 [expr {$axis + 8.7}] 84.19
-channel lo 71.1  {AVDD o1p qp up AVDD un qn o1n AVDD}
-channel hi 89.39 {vbp vbpc c1b c2b}
+row $axis 82.89 up {MCPP -7.375 MCPN -4.945 SPP1 -2.37 SPP2 -0.79
+                    SPN2 0.79 SPN1 2.37 MCPP 4.945 MCPN 7.375}
+rect nwell [expr {$axis - 8.7}] 82.89 [expr {$axis + 8.7}] 89.08
+channel lo 75.99 {AVDD o1p qp up un qn o1n AVDD}
+channel hi 94.28 {vbpc c1b c2b}
 
 # --- NMOS cascodes, switches and park devices ----------------------------------
 
-row $axis 99.8 up {MPKFP -14.89 MPKP -13.31 MCNP -10.235 MCNN -6.805
+row $axis 104.0 up {MPKFP -14.89 MPKP -13.31 MCNP -10.235 MCNN -6.805
                    SNP1 -3.73 SNP2 -2.15 MRS 0 SNN2 2.15 SNN1 3.73
-                   MCNN 6.805 MCNP 10.235 MPKN 13.31 MPKFN 14.89}
-channel lo 92.9  {VSS o1p fp sp VSS sn fn o1n VSS}
-channel hi 107.1 {pda vbnc c1 rstf c2}
+                   MCNP 6.805 MCNN 10.235 MPKN 13.31 MPKFN 14.89}
+channel lo 97.1  {VSS o1p fp sp sn fn o1n VSS}
+channel hi 111.3 {pda vbnc c1 rstf c2}
 
 # --- choppers ------------------------------------------------------------------
 
-set y 111.3
+set y 116.2
 foreach {prefix pins} $choppers {
     set y [expr {[chopper $prefix $pins $y] + 1.4}]
 }

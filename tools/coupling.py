@@ -25,12 +25,18 @@ MIRRORS = [("vgp", "vgn"), ("xstage1_dp", "xstage1_dn"), ("xstage1_sp", "xstage1
     for chopper in ("in", "fb") for node in ("gate", "top", "pgate", "bottom", "stack")
     for left, right in ((1, 2), (3, 4))]
 
-# A twin pair's terms may differ by 0.1 fF or by 5% of the larger, whichever
-# is more. Each twin is held by a conducting switch or a low-impedance node
-# while the phases move, so 0.1 fF is twice the bound of the high-impedance
-# virtual grounds. The 5% covers the large terms to rails and bias lines, which
-# mirrored wiring can match only to its unit pitch.
-TWIN_ABS_FF = 0.1
+# A twin pair's terms to a phase may differ by 0.1 fF, or by 5% of the larger.
+# A phase swings 1.8 V at every edge, so 0.1 fF puts 0.18 fC more on one twin
+# than on the other, and every twin is held by a conducting switch or a
+# low-impedance node when it happens. A rail, a bias line or a signal node
+# does not swing with the clock: it reaches a twin pair only through the few
+# mV by which the twins differ when a chopper swaps them, so 0.5 fF there
+# moves less than 0.01 fC an edge. The 5% covers the large terms to rails,
+# which drops of unequal length beside the supply drops leave unequal.
+PHASES = ["ip1", "ip1b", "ip2", "ip2b", "fp1", "fp1b", "fp2", "fp2b",
+          "c1", "c1b", "c2", "c2b", "rstf", "pda"]
+TWIN_PHASE_FF = 0.1
+TWIN_OTHER_FF = 0.5
 TWIN_REL = 0.05
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -148,7 +154,8 @@ def twin_table(pairs, nets, twins=TWINS, mirrors=MIRRORS):
     return rows
 
 
-def twin_bound(from_p, from_n, absolute=TWIN_ABS_FF, relative=TWIN_REL):
+def twin_bound(net, from_p, from_n, phase=TWIN_PHASE_FF, other=TWIN_OTHER_FF, relative=TWIN_REL):
+    absolute = phase if net in (name.lower() for name in PHASES) else other
     return max(absolute, relative * max(abs(from_p), abs(from_n)))
 
 
@@ -156,10 +163,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="coupling of clocks and outputs to vgp and vgn")
     parser.add_argument("netlist")
     parser.add_argument("--limit", type=float, default=LIMIT_FF, help="largest |vgp - vgn| in fF")
-    parser.add_argument("--twin-abs", type=float, default=TWIN_ABS_FF,
-                        help="twin terms may differ by this many fF")
+    parser.add_argument("--twin-phase", type=float, default=TWIN_PHASE_FF,
+                        help="twin terms to a phase may differ by this many fF")
+    parser.add_argument("--twin-other", type=float, default=TWIN_OTHER_FF,
+                        help="twin terms to any other net may differ by this many fF")
     parser.add_argument("--twin-rel", type=float, default=TWIN_REL,
-                        help="or by this fraction of the larger term")
+                        help="or either by this fraction of the larger term")
     parser.add_argument("--all", action="store_true", help="print every twin term, not only the failing ones")
     args = parser.parse_args(argv)
 
@@ -185,25 +194,26 @@ def main(argv=None):
           f"{'from N (fF)':>11s} {'P - N (fF)':>11s}")
     twin_failed = []
     for p_net, n_net, net, from_p, from_n, difference in twins:
-        over = abs(difference) > twin_bound(from_p, from_n, args.twin_abs, args.twin_rel)
+        bound = twin_bound(net, from_p, from_n, args.twin_phase, args.twin_other, args.twin_rel)
+        over = abs(difference) > bound
         if over:
             twin_failed.append(f"{p_net}/{n_net} to {net}")
         if over or args.all:
             print(f"{p_net:11s} {n_net:11s} {net:22s} {from_p:11.4f} {from_n:11.4f} {difference:11.4f}"
                   f"{'  over' if over else ''}")
-    worst = max(twins, key=lambda row: abs(row[5]) / twin_bound(row[3], row[4], args.twin_abs, args.twin_rel))
+    worst = max(twins, key=lambda row: abs(row[5]) / twin_bound(
+        row[2], row[3], row[4], args.twin_phase, args.twin_other, args.twin_rel))
     print(f"largest against its bound: {worst[0]}/{worst[1]} to {worst[2]}, "
           f"{worst[3]:.4f} fF against {worst[4]:.4f} fF")
 
     if failed:
         print(f"coupling: difference over {args.limit} fF on {', '.join(failed)}", file=sys.stderr)
     if twin_failed:
-        print(f"coupling: twin terms over {args.twin_abs} fF and {args.twin_rel:.0%} on "
-              f"{', '.join(twin_failed)}", file=sys.stderr)
+        print(f"coupling: twin terms over their bound on {', '.join(twin_failed)}", file=sys.stderr)
     if failed or twin_failed:
         return 1
     print(f"coupling: every difference within {args.limit} fF, every twin term within "
-          f"{args.twin_abs} fF or {args.twin_rel:.0%}")
+          f"{args.twin_phase} fF to a phase, {args.twin_other} fF to another net, or {args.twin_rel:.0%}")
     return 0
 
 
