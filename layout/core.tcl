@@ -86,34 +86,21 @@ set choppers {
 # -----------------------------------------------------------------------------
 # Floor plan
 # -----------------------------------------------------------------------------
-# x of the stage-1 axis, the pair axis and the sink row's left edge; each
-# chopper is centred on the stage-1 axis, and its tiles run 3, 1 | 2, 4.
+# x of the stage-1 axis and of the pair's axis; each chopper is centred on
+# the stage-1 axis, and its tiles run 3, 1 | 2, 4.
 
 set width     124.0
 set axis      62.0
 set pair_axis 35.0
-set sink_left 59.0
 
 # supply straps on metal4, {x1 x2}, mirrored on the right edge
 set straps(VSS)  {0.0 3.0}
 set straps(AVDD) {3.6 6.6}
 
 # metal2 trunks; a P net and its N twin stand at mirrored x
-array set trunk {
-    tail  {7.4 116.6}
-    up    8.1
-    un    115.9
-    o1p   8.8
-    o1n   115.2
-    fp    9.5
-    fn    114.5
-    dp    12.0
-    dn    58.0
-}
-array set twin {
-    vgp vgn  dp dn  fp fn  sp sn  qp qn  up un  o1p o1n
-    vgn vgp  dn dp  fn fp  sn sp  qn qp  un up  o1n o1p
-}
+array set trunk {tail {7.4 116.6}  up 8.1  un 115.9  o1p 8.8  o1n 115.2  fp 9.5  fn 114.5
+                 dp 12.0  dn 58.0}
+foreach {p n} {vgp vgn  dp dn  fp fn  sp sn  qp qn  up un  o1p o1n} { set twin($p) $n; set twin($n) $p }
 
 # tracks run out to both edges, labelled on the left
 set edge_nets {c1 c1b c2 c2b rstf pda ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b}
@@ -136,24 +123,19 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# pads 0.26 x 0.36, upright or lying
+# a box of half-size hx, hy centred on x, y
+proc pad {layers x y hx {hy {}}} {
+    if {$hy eq ""} { set hy $hx }
+    foreach layer $layers { rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] }
+}
+
+# via1 pads 0.26 x 0.36, upright or lying
 proc via1 {x y {lying 0}} {
-    set dx [expr {$lying ? 0.18 : 0.13}]
-    set dy [expr {$lying ? 0.13 : 0.18}]
-    foreach layer {metal1 metal2} { rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}] }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    pad {metal1 metal2} $x $y [expr {$lying ? 0.18 : 0.13}] [expr {$lying ? 0.13 : 0.18}]
+    pad via1 $x $y 0.13
 }
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    foreach layer {metal3 metal4} { rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+proc via2 {x y} { pad metal2 $x $y 0.185; pad metal3 $x $y 0.2; pad via2 $x $y 0.14 }
+proc via3 {x y} { pad {metal3 metal4} $x $y 0.2; pad via3 $x $y 0.16 }
 
 proc label_port {net layer x y} {
     box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
@@ -198,23 +180,18 @@ proc unit {name type w l nets cx base orient {flip 0}} {
     set sd    [expr {$orient eq "up" ? "lo" : "hi"}]
     set gside [expr {$orient eq "up" ? "hi" : "lo"}]
 
-    # source, drain and body on the ring's S/D side
-    via1 [expr {$cx - $dx}] $cy
-    via1 [expr {$cx + $dx}] $cy
+    # source, drain and body on the ring's S/D side, the ring's metal1 closed
+    # at both ends where neighbours share it
     set xb [expr {$cx - $sx * ($l / 2.0 + 0.6)}]
     set yb [expr {$cy - $sign * $ring}]
-    foreach side {-1 1} {
-        rect metal1 [expr {$cx + $side * ($l / 2.0 + 0.8)}] [expr {$yb - 0.115}] \
-            [expr {$cx + $side * ($l / 2.0 + 0.5)}] [expr {$yb + 0.115}]
-    }
+    foreach x [list [expr {$cx - $dx}] [expr {$cx + $dx}]] { via1 $x $cy }
+    foreach side {-1 1} { pad metal1 [expr {$cx + $side * ($l / 2.0 + 0.65)}] $yb 0.15 0.115 }
     via1 $xb $yb
     lappend drops [list $s [expr {$cx - $dx}] $cy $sd] [list $d [expr {$cx + $dx}] $cy $sd] [list $b $xb $yb $sd]
 
     # both gate pads grown to the metal1 minimum area
     set yg [expr {$cy + $sign * $gate}]
-    foreach y [list $yg [expr {$cy - $sign * $gate}]] {
-        rect metal1 [expr {$cx - 0.18}] [expr {$y - 0.13}] [expr {$cx + 0.18}] [expr {$y + 0.13}]
-    }
+    foreach y [list $yg [expr {$cy - $sign * $gate}]] { pad metal1 $cx $y 0.18 0.13 }
 
     # a dummy ties its gate to its source on metal1
     if {$g eq $s && $g eq $d} {
@@ -240,10 +217,8 @@ proc turned_unit {name type w l nets cx base} {
     set yfoot [expr {$cy - $l / 2.0 + 0.4}]
     set xg [expr {$cx + $w / 2.0 + 0.275}]
     set xb [expr {$cx - $w / 2.0 - 0.785}]
-    via1 $cx $ytop 1
-    via1 $cx $ybot 1
-    via1 $xg $yfoot
-    via1 $xb $yfoot
+    foreach y [list $ytop $ybot] { via1 $cx $y 1 }
+    foreach x [list $xg $xb] { via1 $x $yfoot }
     lappend drops [list $d $cx $ytop hi] [list $s $cx $ybot lo] [list $g $xg $yfoot lo] [list $b $xb $yfoot lo]
 }
 
@@ -256,24 +231,28 @@ proc capacitor {name w l nets cx base flip} {
     place_cell $name cap_mim_m3_1 [list w $w l $l] $cx $cy [expr {$flip ? "sideways" : ""}]
 
     set edge [expr {$cy - $l / 2.0 - 0.2}]
-    rect metal4 [expr {$cx - 0.6}] [expr {$edge + 0.5}] [expr {$cx + 0.6}] [expr {$edge - 1.7}]
+    pad metal4 $cx [expr {$edge - 0.6}] 0.6 1.1
+    pad metal3 $cx [expr {$edge - 1.75}] 0.2 0.45
     via3 $cx [expr {$edge - 1.5}]
-    rect metal3 [expr {$cx - 0.2}] [expr {$edge - 1.3}] [expr {$cx + 0.2}] [expr {$edge - 2.2}]
     via2 $cx [expr {$edge - 2.0}]
     set xb [expr {$cx + ($flip ? -1 : 1) * ($w / 2.0 - 0.15)}]
     via2 $xb [expr {$edge + 0.5}]
     lappend drops [list $top $cx [expr {$edge - 2.0}] lo] [list $bottom $xb [expr {$edge + 0.5}] lo]
 }
 
+# next unit of a stage-1 device: name, type, W, L, nets
+proc next_unit {name} {
+    global device placed
+    lassign $device($name) type w l count nets
+    set index [incr placed($name)]
+    return [list ${name}_$index $type $w $l $nets]
+}
+
 # stage-1 row: pairs of device name and x offset from the row's axis, the
 # right half flipped so that the drops mirror those of the left
 proc row {x0 base orient units} {
-    global device placed
     foreach {name offset} $units {
-        lassign $device($name) type w l count nets
-        set index [expr {[info exists placed($name)] ? $placed($name) : 0}]
-        set placed($name) [expr {$index + 1}]
-        unit ${name}_$index $type $w $l $nets [expr {$x0 + $offset}] $base $orient [expr {$offset > 0}]
+        unit {*}[next_unit $name] [expr {$x0 + $offset}] $base $orient [expr {$offset > 0}]
     }
 }
 
@@ -325,15 +304,14 @@ proc channel {side y0 order} {
     set drops $rest
 
     foreach net [array names xs] {
-        set sorted [lsort -real $xs($net)]
         # close pads of one net are bridged, or they would break the spacing
+        set sorted [lsort -real $xs($net)]
         foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
             if {$b - $a < 0.6} { rect metal2 $a [expr {$at($net) - 0.185}] $b [expr {$at($net) + 0.185}] }
         }
         set ends [concat $xs($net) [ends_of $net]]
         if {[info exists twin($net)]} {
-            lappend ends {*}[ends_of $twin($net)]
-            if {[info exists xs($twin($net))]} { lappend ends {*}$xs($twin($net)) }
+            lappend ends {*}[ends_of $twin($net)] {*}[expr {[info exists xs($twin($net))] ? $xs($twin($net)) : {}}]
         }
         track $net $at($net) $ends
     }
@@ -350,16 +328,10 @@ proc channel {side y0 order} {
 proc draw_trunks {} {
     global trunk tracks twin
     foreach net [array names trunk] {
-        set ys {}
-        foreach item $tracks($net) { lappend ys [lindex $item 0] }
-        set span $ys
-        if {[info exists twin($net)]} {
-            foreach item $tracks($twin($net)) { lappend span [lindex $item 0] }
-        }
-        set low  [tcl::mathfunc::min {*}$span]
-        set high [tcl::mathfunc::max {*}$span]
+        set ys [lmap item $tracks($net) {lindex $item 0}]
+        set span [concat $ys [lmap item [expr {[info exists twin($net)] ? $tracks($twin($net)) : {}}] {lindex $item 0}]]
         foreach x $trunk($net) {
-            rect metal2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+            rect metal2 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$span] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$span]
             foreach y $ys { via2 $x $y }
         }
     }
@@ -397,9 +369,7 @@ proc chopper {prefix pins y0} {
     foreach {k left in out p pb mirrored} $tiles {
         foreach role {gate top pgate bottom stack} offset {0.5 1.2 1.9 2.6 {}} {
             set alias($prefix$role$k) $role
-            if {$offset ne ""} {
-                set trunk($prefix$role$k) [expr {$mirrored ? $left + $tile - $offset : $left + $offset}]
-            }
+            if {$offset ne ""} { set trunk($prefix$role$k) [expr {$mirrored ? $left + $tile - $offset : $left + $offset}] }
         }
     }
 
@@ -409,16 +379,8 @@ proc chopper {prefix pins y0} {
             set map [dict create IN $in OUT $out P $p PB $pb]
             foreach {unit_row name type w l nets x orient} $switch {
                 if {$unit_row ne $row} { continue }
-                set mapped {}
-                foreach net $nets {
-                    if {[dict exists $map $net]} {
-                        lappend mapped [dict get $map $net]
-                    } elseif {[info exists alias($prefix$net$k)]} {
-                        lappend mapped $prefix$net$k
-                    } else {
-                        lappend mapped $net
-                    }
-                }
+                set mapped [lmap net $nets {expr {[dict exists $map $net] ? [dict get $map $net] :
+                    ([info exists alias($prefix$net$k)] ? "$prefix$net$k" : $net)}}]
                 set cx [expr {$mirrored ? $left + $tile - $x : $left + $x}]
                 if {$row eq "c"} {
                     capacitor ${prefix}_$name$k $w $l $mapped $cx $base $mirrored
@@ -443,14 +405,9 @@ proc chopper {prefix pins y0} {
     set index 0
     foreach role $bridges {
         set yt [expr {$y0 + 0.6 + $index * 0.7}]
-        if {$role eq "VSS"} {
-            track VSS $yt [ends_of VSS]
-        } else {
-            set net [dict get $roles $role]
-            set xs [concat $trunk($net@L) $trunk($net@R) [ends_of $net]]
-            track $net@L $yt $xs
-            track $net@R $yt $xs
-        }
+        if {$role eq "VSS"} { track VSS $yt [ends_of VSS]; incr index; continue }
+        set net [dict get $roles $role]
+        foreach half {L R} { track $net@$half $yt [concat $trunk($net@L) $trunk($net@R) [ends_of $net]] }
         incr index
     }
     return [expr {$y0 + 54.6}]
@@ -501,44 +458,29 @@ channel lo 1.0  {dp tail dn}
 channel hi 33.8 {tail dp dn}
 set xgp [expr {$pair_axis - 21.0}]
 set xgn [expr {$pair_axis + 21.0}]
-foreach slot {1 4} {
-    set y [lindex $gates $slot]
-    rect metal3 [expr {$xgp - 0.2}] [expr {$y - 0.2}] [expr {$xgn - 1.0}] [expr {$y + 0.2}]
-    via2 $xgp $y
+foreach net {vgp vgn} slots {{1 4} {2 5}} x [list $xgp $xgn] x1 [list $xgp [expr {$xgp + 1.0}]] x2 [list [expr {$xgn - 1.0}] $xgn] {
+    foreach slot $slots {
+        set y [lindex $gates $slot]
+        rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+        via2 $x $y
+    }
+    rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y
+    label_port $net metal2 $x 0.2
 }
-foreach slot {2 5} {
-    set y [lindex $gates $slot]
-    rect metal3 [expr {$xgp + 1.0}] [expr {$y - 0.2}] [expr {$xgn + 0.2}] [expr {$y + 0.2}]
-    via2 $xgn $y
-}
-rect metal2 [expr {$xgp - 0.15}] 0 [expr {$xgp + 0.15}] [lindex $gates 4]
-rect metal2 [expr {$xgn - 0.15}] 0 [expr {$xgn + 0.15}] [lindex $gates 5]
-label_port vgp metal2 $xgp 0.2
-label_port vgn metal2 $xgn 0.2
 foreach slot {0 3 6} { track VSS [lindex $gates $slot] [ends_of VSS] }
 
 # p+ ring on the centre line 22.0 and 32.73 / 3.45 from the pair, tied to the
 # VSS shield tracks on both sides
-set ring {-22.0 3.45 22.0 32.73}
-lassign $ring rx1 ry1 rx2 ry2
-set rx1 [expr {$pair_axis + $rx1}]
-set rx2 [expr {$pair_axis + $rx2}]
-foreach {x1 y1 x2 y2} [list $rx1 $ry1 $rx2 $ry1  $rx1 $ry2 $rx2 $ry2  $rx1 $ry1 $rx1 $ry2  $rx2 $ry1 $rx2 $ry2] {
-    foreach layer {psd li metal1} {
-        rect $layer [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
-    }
-}
-foreach layer {psc viali} {
-    rect $layer [expr {$rx1 + 0.35}] [expr {$ry1 - 0.17}] [expr {$rx2 - 0.35}] [expr {$ry1 + 0.17}]
-    rect $layer [expr {$rx1 + 0.35}] [expr {$ry2 - 0.17}] [expr {$rx2 - 0.35}] [expr {$ry2 + 0.17}]
-    rect $layer [expr {$rx1 - 0.17}] [expr {$ry1 + 0.65}] [expr {$rx1 + 0.17}] [expr {$ry2 - 0.65}]
-    rect $layer [expr {$rx2 - 0.17}] [expr {$ry1 + 0.65}] [expr {$rx2 + 0.17}] [expr {$ry2 - 0.65}]
+set rx1 [expr {$pair_axis - 22.0}]
+set rx2 [expr {$pair_axis + 22.0}]
+lassign {3.45 32.73} ry1 ry2
+foreach {x1 y1 x2 y2 cx cy} [list $rx1 $ry1 $rx2 $ry1 -0.35 0.17  $rx1 $ry2 $rx2 $ry2 -0.35 0.17 \
+                                  $rx1 $ry1 $rx1 $ry2 0.17 -0.65  $rx2 $ry1 $rx2 $ry2 0.17 -0.65] {
+    foreach layer {psd li metal1} { rect $layer [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}] }
+    foreach layer {psc viali} { rect $layer [expr {$x1 - $cx}] [expr {$y1 - $cy}] [expr {$x2 + $cx}] [expr {$y2 + $cy}] }
 }
 foreach slot {0 3 6} {
-    foreach x [list $rx1 $rx2] {
-        via1 $x [lindex $gates $slot]
-        via2 $x [lindex $gates $slot]
-    }
+    foreach x [list $rx1 $rx2] { via1 $x [lindex $gates $slot]; via2 $x [lindex $gates $slot] }
 }
 
 # VSS plate
@@ -552,13 +494,8 @@ foreach slot {0 3 6} {
 # so that the two sinks and the two split sinks share one centroid. The
 # drains rise to the cascode channel above the pair.
 
-set x [expr {$sink_left}]
-foreach name {MSCN MSKP MSKN MSCP MSCP MSKN MSKP MSCN} {
-    lassign $device($name) type w l count nets
-    set index [expr {[info exists placed($name)] ? $placed($name) : 0}]
-    set placed($name) [expr {$index + 1}]
-    turned_unit ${name}_$index $type $w $l $nets [expr {$x + ($w + 2.1) / 2.0}] 6.3
-    set x [expr {$x + $w + 2.5}]
+foreach name {MSCN MSKP MSKN MSCP MSCP MSKN MSKP MSCN} x {61.3 68.175 76.925 83.8 88.8 95.675 104.425 111.3} {
+    turned_unit {*}[next_unit $name] $x 6.3
 }
 channel lo 3.6 {VSS vbn vcmfb}
 channel hi 36.6 {VSS VSS dp fp VSS fn dn VSS}
@@ -629,23 +566,17 @@ foreach net {VSS AVDD} {
 foreach net $ports {
     if {[info exists straps($net)] || $net in {vgp vgn}} { continue }
     set name [expr {[info exists tracks($net@L)] ? "$net@L" : $net}]
-    if {$net in $edge_nets} {
-        foreach item $tracks($name) {
-            lassign $item y x
-            if {$x < 0.3} { label_port $net metal3 0.3 $y; break }
-        }
-    } elseif {[info exists trunk($name)]} {
-        label_port $net metal2 [lindex $trunk($name) 0] [lindex $tracks($name) 0 0]
+    set item [lindex $tracks($name) [expr {max(0, [lsearch -index 1 -real -exact $tracks($name) 0.2])}]]
+    if {[info exists trunk($name)] && $net ni $edge_nets} {
+        label_port $net metal2 [lindex $trunk($name) 0] [lindex $item 0]
     } else {
-        lassign [lindex $tracks($name) 0] y x
-        label_port $net metal3 $x $y
+        label_port $net metal3 [expr {max([lindex $item 1], 0.3)}] [lindex $item 0]
     }
 }
 
 if {[llength $drops] > 0} { error "drops left without a track: $drops" }
 foreach name [array names device] {
-    set count [lindex $device($name) 3]
-    if {$placed($name) != $count} { error "$name has $count units but $placed($name) are drawn" }
+    if {$placed($name) != [lindex $device($name) 3]} { error "$name has [lindex $device($name) 3] units, $placed($name) drawn" }
 }
 
 # -----------------------------------------------------------------------------
