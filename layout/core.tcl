@@ -4,7 +4,7 @@
 # Run from build/layout by the Makefile, which gives Magic its own HOME.
 
 # -----------------------------------------------------------------------------
-# Stage-1 devices
+# Devices
 # -----------------------------------------------------------------------------
 # name  {type  unit W  L  units  {d g s b}}. The units of a device are drawn
 # as separate fingers, which merge back in parallel in the extracted netlist.
@@ -41,9 +41,6 @@ array set device {
     MPKFN {nfet_01v8  0.42  0.15  1   {fn pda VSS VSS}}
 }
 
-# -----------------------------------------------------------------------------
-# Chopper switch
-# -----------------------------------------------------------------------------
 # One switch of chopper_tg, a line a device: {row name type W L {d g s b} x
 # orientation}, with x from the tile's trunk margin. IN, OUT, P and PB are the
 # switch's ports, and gate, top, pgate, bottom and stack its own nodes. Room
@@ -99,7 +96,7 @@ set straps(AVDD) {3.6 6.6}
 
 # metal2 trunks; a P net and its N twin stand at mirrored x
 array set trunk {tail {7.4 116.6}  up 8.1  un 115.9  o1p 8.8  o1n 115.2  fp 9.5  fn 114.5
-                 dp 12.0  dn 58.0}
+                 dp 12.0  dn 58.0  vgp 14.0  vgn 56.0}
 foreach {p n} {vgp vgn  dp dn  fp fn  sp sn  qp qn  up un  o1p o1n} { set twin($p) $n; set twin($n) $p }
 
 # tracks run out to both edges, labelled on the left
@@ -154,9 +151,6 @@ proc place_cell {name type params cx cy {turn {}}} {
     select clear
 }
 
-# -----------------------------------------------------------------------------
-# Device units
-# -----------------------------------------------------------------------------
 # Offsets of the kit's single-finger generator: S/D stripes at L/2 + 0.145
 # from the centre, gate pads at W/2 + 0.275 (NMOS) or 0.32 (PMOS), the ring
 # side at W/2 + 0.785 or 0.83. A unit stands on its row's well edge at base.
@@ -425,52 +419,31 @@ set drops {}
 
 # --- input pair --------------------------------------------------------------
 # ABBA in two rows with a dummy at each end, common-centroid in both
-# directions. Both rows stand in one n-well on tail, joined across the gate
-# channel, with a p+ ring to VSS around it. The gates of both rows drop into
-# one channel between them, shielded by VSS tracks, and the vgp tracks are
-# strapped on the left and the vgn tracks on the right, down to the pins on
-# the bottom edge. A VSS plate on metal4 covers the pair and both straps.
+# directions, in one n-well on tail with a p+ ring to VSS around it. The
+# gates of both rows drop into one channel between them, shielded by VSS
+# tracks. The vgp tracks are strapped on the left and the vgn tracks on the
+# right, down to the pins on the bottom edge, and a VSS plate on metal4
+# covers the pair and both straps.
 
 set pitch 2.93
 set lower {MD M1N M1P M1P M1N M1N M1P M1P M1N M1N M1P M1P M1N MD}
 set upper {MD M1P M1N M1N M1P M1P M1N M1N M1P M1P M1N M1N M1P MD}
-foreach names [list $lower $upper] base {4.7 21.29} orient {up down} {
-    set units {}
-    foreach name $names index {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {
-        lappend units $name [expr {($index - 6.5) * $pitch}]
-    }
-    row $pair_axis $base $orient $units
-}
+set slots {0 1 2 3 4 5 6 7 8 9 10 11 12 13}
+row $pair_axis 4.7 up [concat {*}[lmap name $lower index $slots {list $name [expr {($index - 6.5) * $pitch}]}]]
+channel lo 1.0   {dp tail dn}
+channel hi 16.09 {VSS vgp vgn}
+row $pair_axis 21.29 down [concat {*}[lmap name $upper index $slots {list $name [expr {($index - 6.5) * $pitch}]}]]
+channel lo 18.19 {VSS vgp vgn VSS}
+channel hi 33.8  {tail dp dn}
 rect nwell [expr {$pair_axis - 20.6}] 14.0 [expr {$pair_axis + 20.6}] 22.2
-
-# gate channel, from 16.09 at 0.7 um
-set gates {16.09 16.79 17.49 18.19 18.89 19.59 20.29}
-set rest {}
-foreach drop $drops {
-    lassign $drop net x y side
-    if {$net ni {vgp vgn}} { lappend rest $drop; continue }
-    set slot [expr {($net eq "vgp" ? 1 : 2) + ($y < 16.0 ? 0 : 3)}]
-    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [lindex $gates $slot]
-    via2 $x [lindex $gates $slot]
-}
-set drops $rest
-channel lo 1.0  {dp tail dn}
-channel hi 33.8 {tail dp dn}
-set xgp [expr {$pair_axis - 21.0}]
-set xgn [expr {$pair_axis + 21.0}]
-foreach net {vgp vgn} slots {{1 4} {2 5}} x [list $xgp $xgn] x1 [list $xgp [expr {$xgp + 1.0}]] x2 [list [expr {$xgn - 1.0}] $xgn] {
-    foreach slot $slots {
-        set y [lindex $gates $slot]
-        rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
-        via2 $x $y
-    }
-    rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y
+foreach net {vgp vgn} {
+    set x $trunk($net)
+    rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 17.0
     label_port $net metal2 $x 0.2
 }
-foreach slot {0 3 6} { track VSS [lindex $gates $slot] [ends_of VSS] }
 
-# p+ ring on the centre line 22.0 and 32.73 / 3.45 from the pair, tied to the
-# VSS shield tracks on both sides
+# p+ ring 22 um either side of the pair's axis, tied to the VSS shield tracks
+# of the gate channel on both sides, then the VSS plate
 set rx1 [expr {$pair_axis - 22.0}]
 set rx2 [expr {$pair_axis + 22.0}]
 lassign {3.45 32.73} ry1 ry2
@@ -479,14 +452,10 @@ foreach {x1 y1 x2 y2 cx cy} [list $rx1 $ry1 $rx2 $ry1 -0.35 0.17  $rx1 $ry2 $rx2
     foreach layer {psd li metal1} { rect $layer [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}] }
     foreach layer {psc viali} { rect $layer [expr {$x1 - $cx}] [expr {$y1 - $cy}] [expr {$x2 + $cx}] [expr {$y2 + $cy}] }
 }
-foreach slot {0 3 6} {
-    foreach x [list $rx1 $rx2] { via1 $x [lindex $gates $slot]; via2 $x [lindex $gates $slot] }
-}
-
-# VSS plate
 rect metal4 [expr {$pair_axis - 22.2}] 0 [expr {$pair_axis + 22.2}] 36.0
-foreach slot {0 3 6} {
-    foreach x {-15 -5 5 15} { via3 [expr {$pair_axis + $x}] [lindex $gates $slot] }
+foreach y {16.09 18.19 20.29} {
+    foreach x [list $rx1 $rx2] { via1 $x $y; via2 $x $y }
+    foreach x {-15 -5 5 15} { via3 [expr {$pair_axis + $x}] $y }
 }
 
 # --- sinks ---------------------------------------------------------------------
@@ -578,10 +547,6 @@ if {[llength $drops] > 0} { error "drops left without a track: $drops" }
 foreach name [array names device] {
     if {$placed($name) != [lindex $device($name) 3]} { error "$name has [lindex $device($name) 3] units, $placed($name) drawn" }
 }
-
-# -----------------------------------------------------------------------------
-# Output
-# -----------------------------------------------------------------------------
 
 select top cell
 puts "core: [box values] um"
