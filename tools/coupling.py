@@ -201,10 +201,11 @@ def main(argv=None):
         if over or args.all:
             print(f"{p_net:11s} {n_net:11s} {net:22s} {from_p:11.4f} {from_n:11.4f} {difference:11.4f}"
                   f"{'  over' if over else ''}")
-    worst = max(twins, key=lambda row: abs(row[5]) / twin_bound(
-        row[2], row[3], row[4], args.twin_phase, args.twin_other, args.twin_rel))
-    print(f"largest against its bound: {worst[0]}/{worst[1]} to {worst[2]}, "
-          f"{worst[3]:.4f} fF against {worst[4]:.4f} fF")
+    if twins:
+        worst = max(twins, key=lambda row: abs(row[5]) / twin_bound(
+            row[2], row[3], row[4], args.twin_phase, args.twin_other, args.twin_rel))
+        print(f"largest against its bound: {worst[0]}/{worst[1]} to {worst[2]}, "
+              f"{worst[3]:.4f} fF against {worst[4]:.4f} fF")
 
     if failed:
         print(f"coupling: difference over {args.limit} fF on {', '.join(failed)}", file=sys.stderr)

@@ -15,6 +15,18 @@ X11 c2b VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X12 rstf VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X13 FBP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X14 FBN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X20 xstage1_fp VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X21 xstage1_fn VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X22 xstage1_up VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X23 xstage1_un VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X24 xstage1_qp VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X25 xstage1_qn VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X26 o1p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X27 o1n VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X28 cip VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X29 cin VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X30 cfp VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X31 cfn VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X90 vgp VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X91 vgn VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Cw0 ip1 vgp 0.50f
