@@ -134,7 +134,7 @@ C {sky130_fd_pr/nfet_01v8.sym} XE 800 0 0 {name=MGCK L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} XH 770 0 1 {name=lK39 lab=gateK}
+C {lab_pin.sym} XH 770 0 1 {name=lK39 lab=cascodeK}
 C {lab_pin.sym} XX 800 0 0 {name=lK40 lab=AVDD}
 C {lab_pin.sym} XH 830 0 1 {name=lK41 lab=stackK}
 C {lab_pin.sym} XH 800 0 1 {name=lK42 lab=VSS}
@@ -148,6 +148,15 @@ C {lab_pin.sym} XW 800 0 0 {name=lK44 lab=PB}
 C {lab_pin.sym} XG 830 0 1 {name=lK45 lab=VSS}
 C {lab_pin.sym} XG 800 0 1 {name=lK46 lab=VSS}
 T {C_MGD} XS 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} XA 1200 0 0 {name=MGUK L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} XB 1170 0 1 {name=lK47 lab=gateK}
+C {lab_pin.sym} XZ 1200 0 0 {name=lK48 lab=topK}
+C {lab_pin.sym} XB 1230 0 1 {name=lK49 lab=cascodeK}
+C {lab_pin.sym} XB 1200 0 1 {name=lK50 lab=VSS}
+T {C_MGU} XT 1250 0 0 0.2 0.2 {}
 """
 
 COMMENTS = {
@@ -161,8 +170,9 @@ COMMENTS = {
     "C_MPE": "minimum: starts MTR1",
     "C_MPU": "minimum hvt: parks MTR1 off",
     "C_MBD": "minimum: empties bottom plate",
-    "C_MGC": "minimum: cascode keeps MGD1\nbelow AVDD",
+    "C_MGC": "minimum: lower cascode, keeps\nMGD1 below AVDD",
     "C_MGD": "L=0.5: low gate leakage\nwhile held on",
+    "C_MGU": "upper cascode, gate on the top\nplate: MGC1 sees at most the input",
 }
 
 OFFSETS = {"XA": 0, "XB": 20, "XZ": -20, "XT": -60,

@@ -121,12 +121,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MGC1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 770 0 1 {name=l139 lab=gate1}
+C {lab_pin.sym} 820 770 0 1 {name=l139 lab=cascode1}
 C {lab_pin.sym} 780 800 0 0 {name=l140 lab=AVDD}
 C {lab_pin.sym} 820 830 0 1 {name=l141 lab=stack1}
 C {lab_pin.sym} 820 800 0 1 {name=l142 lab=VSS}
-T {minimum: cascode keeps MGD1
-below AVDD} 740 850 0 0 0.2 0.2 {}
+T {minimum: lower cascode, keeps
+MGD1 below AVDD} 740 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MGD1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -137,6 +137,16 @@ C {lab_pin.sym} 1220 830 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 1220 800 0 1 {name=l146 lab=VSS}
 T {L=0.5: low gate leakage
 while held on} 1140 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MGU1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l147 lab=gate1}
+C {lab_pin.sym} -20 1200 0 0 {name=l148 lab=top1}
+C {lab_pin.sym} 20 1230 0 1 {name=l149 lab=cascode1}
+C {lab_pin.sym} 20 1200 0 1 {name=l150 lab=VSS}
+T {upper cascode, gate on the top
+plate: MGC1 sees at most the input} -60 1250 0 0 0.2 0.2 {}
 T {switch 2: b to yb, phase 1} 1800 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -227,7 +237,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2600 800 0 0 {name=MGC2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 770 0 1 {name=l239 lab=gate2}
+C {lab_pin.sym} 2620 770 0 1 {name=l239 lab=cascode2}
 C {lab_pin.sym} 2580 800 0 0 {name=l240 lab=AVDD}
 C {lab_pin.sym} 2620 830 0 1 {name=l241 lab=stack2}
 C {lab_pin.sym} 2620 800 0 1 {name=l242 lab=VSS}
@@ -241,6 +251,15 @@ C {lab_pin.sym} 2980 800 0 0 {name=l244 lab=p1b}
 C {lab_pin.sym} 3020 830 0 1 {name=l245 lab=VSS}
 C {lab_pin.sym} 3020 800 0 1 {name=l246 lab=VSS}
 T {as MGD1, matched} 2940 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MGU2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l247 lab=gate2}
+C {lab_pin.sym} 1780 1200 0 0 {name=l248 lab=top2}
+C {lab_pin.sym} 1820 1230 0 1 {name=l249 lab=cascode2}
+C {lab_pin.sym} 1820 1200 0 1 {name=l250 lab=VSS}
+T {as MGU1, matched} 1740 1250 0 0 0.2 0.2 {}
 T {switch 3: a to yb, phase 2} 3600 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MN3 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -331,7 +350,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4400 800 0 0 {name=MGC3 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 770 0 1 {name=l339 lab=gate3}
+C {lab_pin.sym} 4420 770 0 1 {name=l339 lab=cascode3}
 C {lab_pin.sym} 4380 800 0 0 {name=l340 lab=AVDD}
 C {lab_pin.sym} 4420 830 0 1 {name=l341 lab=stack3}
 C {lab_pin.sym} 4420 800 0 1 {name=l342 lab=VSS}
@@ -345,6 +364,15 @@ C {lab_pin.sym} 4780 800 0 0 {name=l344 lab=p2b}
 C {lab_pin.sym} 4820 830 0 1 {name=l345 lab=VSS}
 C {lab_pin.sym} 4820 800 0 1 {name=l346 lab=VSS}
 T {as MGD1, matched} 4740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=MGU3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1170 0 1 {name=l347 lab=gate3}
+C {lab_pin.sym} 3580 1200 0 0 {name=l348 lab=top3}
+C {lab_pin.sym} 3620 1230 0 1 {name=l349 lab=cascode3}
+C {lab_pin.sym} 3620 1200 0 1 {name=l350 lab=VSS}
+T {as MGU1, matched} 3540 1250 0 0 0.2 0.2 {}
 T {switch 4: b to ya, phase 2} 5400 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5400 0 0 0 {name=MN4 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -435,7 +463,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 6200 800 0 0 {name=MGC4 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6220 770 0 1 {name=l439 lab=gate4}
+C {lab_pin.sym} 6220 770 0 1 {name=l439 lab=cascode4}
 C {lab_pin.sym} 6180 800 0 0 {name=l440 lab=AVDD}
 C {lab_pin.sym} 6220 830 0 1 {name=l441 lab=stack4}
 C {lab_pin.sym} 6220 800 0 1 {name=l442 lab=VSS}
@@ -449,3 +477,12 @@ C {lab_pin.sym} 6580 800 0 0 {name=l444 lab=p2b}
 C {lab_pin.sym} 6620 830 0 1 {name=l445 lab=VSS}
 C {lab_pin.sym} 6620 800 0 1 {name=l446 lab=VSS}
 T {as MGD1, matched} 6540 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 1200 0 0 {name=MGU4 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 1170 0 1 {name=l447 lab=gate4}
+C {lab_pin.sym} 5380 1200 0 0 {name=l448 lab=top4}
+C {lab_pin.sym} 5420 1230 0 1 {name=l449 lab=cascode4}
+C {lab_pin.sym} 5420 1200 0 1 {name=l450 lab=VSS}
+T {as MGU1, matched} 5340 1250 0 0 0.2 0.2 {}

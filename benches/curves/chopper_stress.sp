@@ -1,6 +1,6 @@
-chopper_stress: drain-source voltage of the bootstrap cascodes, clocked
+chopper_stress: terminal voltages of one chopper_tg switch, clocked
 * =============================================================================
-* chopper_stress.sp  MGC stress of chopper_tg at a fixed input level
+* chopper_stress.sp  device stress of chopper_tg at a fixed input level
 * =============================================================================
 * Both inputs sit at level x AVDD, and ya and yb drive 6.4 pF into a held
 * virtual ground. The phases run at 50 kHz with 100 ns of non-overlap and
@@ -35,26 +35,17 @@ cyb  yb vg 6.4p
 xdut AVDD VSS a b ya yb p1 p1b p2 p2b chopper_tg
 
 .options method=gear
-.save v(xdut.gate1) v(xdut.stack1) v(xdut.gate2) v(xdut.stack2)
-+ v(xdut.gate3) v(xdut.stack3) v(xdut.gate4) v(xdut.stack4)
+.save v(AVDD) v(VSS) v(a) v(ya) v(p1) v(p1b)
++ v(xdut.gate1) v(xdut.top1) v(xdut.bottom1) v(xdut.pgate1) v(xdut.stack1) v(xdut.cascode1)
 .tran 5n 80u
 
+* Switch 1 conducts in phase 1 and is off in phase 2. tools/stress.py takes
+* every pair of its devices' terminals from this record and the netlist.
 .control
+set wr_singlescale
+set wr_vecnames
 run
-let vds1 = v(xdut.gate1) - v(xdut.stack1)
-let vds2 = v(xdut.gate2) - v(xdut.stack2)
-let vds3 = v(xdut.gate3) - v(xdut.stack3)
-let vds4 = v(xdut.gate4) - v(xdut.stack4)
-
-* third and fourth periods, settled and at the edges
-meas tran peak1 max vds1 from=40u to=80u
-meas tran peak2 max vds2 from=40u to=80u
-meas tran peak3 max vds3 from=40u to=80u
-meas tran peak4 max vds4 from=40u to=80u
-meas tran settled1 find vds1 at=49.9u
-meas tran settled3 find vds3 at=59.9u
-let mgc_peak = max(max(peak1, peak2), max(peak3, peak4))
-let mgc_settled = max(settled1, settled3)
-print mgc_peak mgc_settled
+wrdata chopper_stress.txt v(AVDD) v(VSS) v(a) v(ya) v(p1) v(p1b)
++ v(xdut.gate1) v(xdut.top1) v(xdut.bottom1) v(xdut.pgate1) v(xdut.stack1) v(xdut.cascode1)
 .endc
 .end
