@@ -43,17 +43,19 @@ array set device {
 
 # One switch of chopper_tg, a line a device: {row name type W L {d g s b} x
 # orientation}, with x from the tile's trunk margin. IN, OUT, P and PB are the
-# switch's ports, and gate, top, pgate, bottom and stack its own nodes. Room
-# is left at the end of the NMOS row, from x = 17.2 to 19.9.
+# switch's ports, and gate, top, pgate, bottom, stack and cascode its own
+# nodes, each of which needs a track in the channel lists below. Room is left
+# at the end of the NMOS row, from x = 18.7 to 19.9.
 
 set switch {
-    n  MGC  nfet_01v8      0.42  0.15  {gate AVDD stack VSS}    4.675   down
+    n  MGC  nfet_01v8      0.42  0.15  {cascode AVDD stack VSS} 4.675   down
     n  MN   nfet_01v8      2     0.15  {OUT gate IN VSS}        6.825   up
     n  MBI  nfet_01v8      0.84  0.15  {bottom gate IN VSS}     8.975   up
     n  MPG  nfet_01v8      0.42  0.15  {pgate gate bottom VSS}  11.125  up
     n  MPE  nfet_01v8      0.42  0.15  {pgate P bottom VSS}     12.705  up
     n  MBD  nfet_01v8      0.42  0.15  {bottom PB VSS VSS}      14.285  up
     n  MGD  nfet_01v8      0.42  0.5   {stack PB VSS VSS}       16.04   down
+    n  MGU  nfet_01v8      0.42  0.15  {gate top cascode VSS}   17.795  down
     p  MCH  pfet_01v8_hvt  0.42  1     {AVDD gate top top}      5.1     down
     p  MTR  pfet_01v8_hvt  0.84  0.15  {top pgate gate top}     7.675   up
     p  MPU  pfet_01v8_hvt  0.42  0.15  {AVDD P pgate AVDD}      11.225  up
@@ -68,9 +70,9 @@ set tile_wells {{6.5 6.7} {12.2 12.4}}
 # chopper rows: row, base and its channels {side first-track order}, from
 # the chopper's foot and named for the left half; the bridges lie lowest
 set chopper_rows {
-    n  14.5  {lo 7.6 {VSS AVDD bottom pgate A YA YB P1B P2B}  hi 19.8 {gate stack VSS P1 P2 P1B P2B}}
-    p  30.9  {lo 25.4 {top gate pgate AVDD A YA YB}  hi 36.3 {pgate top AVDD P1 P2 P1B P2B}}
-    c  43.9  {lo 41.9 {top bottom}}
+    n  15.2  {lo 7.6 {VSS AVDD top bottom pgate A YA YB P1B P2B}  hi 20.5 {gate cascode stack VSS P1 P2 P1B P2B}}
+    p  32.3  {lo 26.8 {top gate pgate AVDD A YA YB}  hi 37.7 {pgate top AVDD P1 P2 P1B P2B}}
+    c  45.3  {lo 43.3 {top bottom}}
 }
 set bridges {VSS YA VSS YB VSS P1 P1B P2 P2B}
 
@@ -361,7 +363,7 @@ proc chopper {prefix pins y0} {
         2 [expr {$axis + 5.4}]             $b $yb@R $p1@R $p1b@R 1 \
         4 [expr {$axis + 5.4 + $tile}]     $b $ya@R $p2@R $p2b@R 1]
     foreach {k left in out p pb mirrored} $tiles {
-        foreach role {gate top pgate bottom stack} offset {0.5 1.2 1.9 2.6 {}} {
+        foreach role {gate top pgate bottom stack cascode} offset {0.5 1.2 1.9 2.6 {} {}} {
             set alias($prefix$role$k) $role
             if {$offset ne ""} { set trunk($prefix$role$k) [expr {$mirrored ? $left + $tile - $offset : $left + $offset}] }
         }
@@ -404,7 +406,7 @@ proc chopper {prefix pins y0} {
         foreach half {L R} { track $net@$half $yt [concat $trunk($net@L) $trunk($net@R) [ends_of $net]] }
         incr index
     }
-    return [expr {$y0 + 54.6}]
+    return [expr {$y0 + 56.0}]
 }
 
 # -----------------------------------------------------------------------------
