@@ -1,13 +1,11 @@
 # =============================================================================
 # core.tcl  Magic layout of the choppers and stage 1
 # =============================================================================
-# Run from build/layout by the Makefile, which gives Magic its own HOME.
 
 # -----------------------------------------------------------------------------
 # Devices
 # -----------------------------------------------------------------------------
-# name  {type  unit W  L  units  {d g s b}}. The units of a device are drawn
-# as separate fingers, which merge back in parallel in the extracted netlist.
+# name  {type  unit W  L  units  {d g s b}}; units merge back in parallel
 
 array set device {
     MT    {pfet_01v8  2     8     12  {tail vbp AVDD AVDD}}
@@ -16,8 +14,8 @@ array set device {
     MD    {pfet_01v8  8     1.5   4   {tail tail tail tail}}
     MPCP  {pfet_01v8  8     0.5   4   {fp VSS dp dp}}
     MPCN  {pfet_01v8  8     0.5   4   {fn VSS dn dn}}
-    MSKP  {nfet_01v8  6.25  20    2   {fp vbn VSS VSS}}
-    MSKN  {nfet_01v8  6.25  20    2   {fn vbn VSS VSS}}
+    MSKP  {nfet_01v8  2.5   20    5   {fp vbn VSS VSS}}
+    MSKN  {nfet_01v8  2.5   20    5   {fn vbn VSS VSS}}
     MSCP  {nfet_01v8  2.5   20    2   {fp vcmfb VSS VSS}}
     MSCN  {nfet_01v8  2.5   20    2   {fn vcmfb VSS VSS}}
     SNP1  {nfet_01v8  2     0.15  1   {fp c1 sp VSS}}
@@ -32,8 +30,8 @@ array set device {
     SPN1  {pfet_01v8  4     0.15  1   {qn c1b un AVDD}}
     SPP2  {pfet_01v8  4     0.15  1   {qn c2b up AVDD}}
     SPN2  {pfet_01v8  4     0.15  1   {qp c2b un AVDD}}
-    MSRP  {pfet_01v8  1     8     2   {up vbp AVDD AVDD}}
-    MSRN  {pfet_01v8  1     8     2   {un vbp AVDD AVDD}}
+    MSRP  {pfet_01v8  2     8     1   {up vbp AVDD AVDD}}
+    MSRN  {pfet_01v8  2     8     1   {un vbp AVDD AVDD}}
     MPKP  {nfet_01v8  0.42  0.15  1   {o1p pda VSS VSS}}
     MPKN  {nfet_01v8  0.42  0.15  1   {o1n pda VSS VSS}}
     MRS   {nfet_01v8  1     0.15  1   {o1p rstf o1n VSS}}
@@ -64,11 +62,11 @@ set switch {
 }
 set tile 20.5
 
-# n-well joins of MCH to MTR and of MPU to MP, whose rings stand 0.4 apart
+# n-well joins of MCH to MTR and of MPU to MP
 set tile_wells {{6.5 6.7} {12.2 12.4}}
 
-# chopper rows: row, base and its channels {side first-track order}, from
-# the chopper's foot and named for the left half; the bridges lie lowest
+# row, base, channels {side first-track order}, from the chopper's foot and
+# named for the left half; the bridges lie lowest
 set chopper_rows {
     n  15.2  {lo 7.6 {VSS AVDD top bottom pgate A YA YB P1B P2B}  hi 20.5 {gate cascode stack VSS P1 P2 P1B P2B}}
     p  32.3  {lo 26.8 {top gate pgate AVDD A YA YB}  hi 37.7 {pgate top AVDD P1 P2 P1B P2B}}
@@ -85,11 +83,10 @@ set choppers {
 # -----------------------------------------------------------------------------
 # Floor plan
 # -----------------------------------------------------------------------------
-# x of the stage-1 axis and of the pair's axis; each chopper is centred on
-# the stage-1 axis, and its tiles run 3, 1 | 2, 4.
+# stage-1 axis, also each chopper's, and the pair's axis
 
-set width     124.0
-set axis      62.0
+set width     139.0
+set axis      69.5
 set pair_axis 35.0
 
 # supply straps on metal4, {x1 x2}, mirrored on the right edge
@@ -97,7 +94,7 @@ set straps(VSS)  {0.0 3.0}
 set straps(AVDD) {3.6 6.6}
 
 # metal2 trunks; a P net and its N twin stand at mirrored x
-array set trunk {tail {7.4 116.6}  up 8.1  un 115.9  o1p 8.8  o1n 115.2  fp 9.5  fn 114.5
+array set trunk {tail {7.4 131.6}  up 8.1  un 130.9  o1p 8.8  o1n 130.2  fp 9.5  fn 129.5
                  dp 12.0  dn 58.0  vgp 14.0  vgn 56.0}
 foreach {p n} {vgp vgn  dp dn  fp fn  sp sn  qp qn  up un  o1p o1n} { set twin($p) $n; set twin($n) $p }
 
@@ -112,9 +109,7 @@ set ports {AVDD VSS INP INN cip cin FBP FBN cfp cfn vgp vgn o1p o1n vbp vbpc
 # Painting
 # -----------------------------------------------------------------------------
 
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
+proc grid {value} { format %.3f [expr {round($value / 0.005) * 0.005}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
@@ -122,13 +117,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a box of half-size hx, hy centred on x, y
 proc pad {layers x y hx {hy {}}} {
     if {$hy eq ""} { set hy $hx }
     foreach layer $layers { rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] }
 }
 
-# via1 pads 0.26 x 0.36, upright or lying
 proc via1 {x y {lying 0}} {
     pad {metal1 metal2} $x $y [expr {$lying ? 0.18 : 0.13}] [expr {$lying ? 0.13 : 0.18}]
     pad via1 $x $y 0.13
@@ -142,7 +135,6 @@ proc label_port {net layer x y} {
     port make
 }
 
-# kit cell NAME centred on x, y, turned first where asked
 proc place_cell {name type params cx cy {turn {}}} {
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
@@ -155,10 +147,9 @@ proc place_cell {name type params cx cy {turn {}}} {
 
 # Offsets of the kit's single-finger generator: S/D stripes at L/2 + 0.145
 # from the centre, gate pads at W/2 + 0.275 (NMOS) or 0.32 (PMOS), the ring
-# side at W/2 + 0.785 or 0.83. A unit stands on its row's well edge at base.
-# Up puts the gate above and the S/D and body drops below, down the reverse.
-# A flipped unit has its source on the right, for the mirrored tiles. Each
-# drop is {net x y side}, side lo or hi.
+# side at W/2 + 0.785 or 0.83. Up puts the gate above and the S/D and body
+# drops below; a flipped unit has its source on the right. A drop is {net x
+# y side}, side lo or hi.
 
 proc unit {name type w l nets cx base orient {flip 0}} {
     global drops
@@ -172,12 +163,9 @@ proc unit {name type w l nets cx base orient {flip 0}} {
     set dx    [expr {$sx * ($l / 2.0 + 0.145)}]
     set gate  [expr {$w / 2.0 + ($p ? 0.32 : 0.275)}]
     set ring  [expr {$w / 2.0 + ($p ? 0.83 : 0.785)}]
-    set sign  [expr {$orient eq "up" ? 1 : -1}]
-    set sd    [expr {$orient eq "up" ? "lo" : "hi"}]
-    set gside [expr {$orient eq "up" ? "hi" : "lo"}]
+    lassign [expr {$orient eq "up" ? {1 lo hi} : {-1 hi lo}}] sign sd gside
 
-    # source, drain and body on the ring's S/D side, the ring's metal1 closed
-    # at both ends where neighbours share it
+    # source, drain and body, the ring's metal1 closed at both ends
     set xb [expr {$cx - $sx * ($l / 2.0 + 0.6)}]
     set yb [expr {$cy - $sign * $ring}]
     foreach x [list [expr {$cx - $dx}] [expr {$cx + $dx}]] { via1 $x $cy }
@@ -200,9 +188,7 @@ proc unit {name type w l nets cx base orient {flip 0}} {
     }
 }
 
-# A sink unit turned a quarter, so that its L runs upward: the drain stripe
-# on top, the source stripe below, the gate strip on the right and the ring
-# strip on the left, both tapped near the foot.
+# sink turned a quarter: drain on top, gate strip right, ring strip left
 proc turned_unit {name type w l nets cx base} {
     global drops
     lassign $nets d g s b
@@ -218,8 +204,7 @@ proc turned_unit {name type w l nets cx base} {
     lappend drops [list $d $cx $ytop hi] [list $s $cx $ybot lo] [list $g $xg $yfoot lo] [list $b $xb $yfoot lo]
 }
 
-# Boost capacitor, its top plate brought down to metal2 below the plate and
-# its bottom plate tapped beside it; flip mirrors it for the right half.
+# boost capacitor, its top plate brought down below it
 proc capacitor {name w l nets cx base flip} {
     global drops
     lassign $nets top bottom
@@ -236,7 +221,6 @@ proc capacitor {name w l nets cx base flip} {
     lappend drops [list $top $cx [expr {$edge - 2.0}] lo] [list $bottom $xb [expr {$edge + 0.5}] lo]
 }
 
-# next unit of a stage-1 device: name, type, W, L, nets
 proc next_unit {name} {
     global device placed
     lassign $device($name) type w l count nets
@@ -244,8 +228,7 @@ proc next_unit {name} {
     return [list ${name}_$index $type $w $l $nets]
 }
 
-# stage-1 row: pairs of device name and x offset from the row's axis, the
-# right half flipped so that the drops mirror those of the left
+# stage-1 row of {name offset}, the right half flipped
 proc row {x0 base orient units} {
     foreach {name offset} $units {
         unit {*}[next_unit $name] [expr {$x0 + $offset}] $base $orient [expr {$offset > 0}]
@@ -255,21 +238,15 @@ proc row {x0 base orient units} {
 # -----------------------------------------------------------------------------
 # Tracks and trunks
 # -----------------------------------------------------------------------------
-# A channel takes the drops of one side of the rows just drawn and brings
-# each onto the track of its net, listed from the bottom at a 0.7 um pitch.
-# A track runs over its drops, out to its trunks, to the supply straps for
-# AVDD and VSS, and to both edges for an edge net. A P net's track also
-# covers the span of its N twin, so that the two run the same length.
+# A channel brings the drops of one side onto tracks listed from the bottom
+# at 0.7 um. A track runs over its drops to its trunks, the straps or both
+# edges, and a twin's track covers its twin's span, so both run one length.
 
 proc ends_of {net} {
     global trunk straps width edge_nets
-    set ends {}
-    if {[info exists trunk($net)]} { lappend ends {*}$trunk($net) }
-    if {[info exists straps($net)]} {
-        set x [expr {[lindex $straps($net) 0] + 0.4}]
-        lappend ends $x [expr {$width - $x}]
-    }
-    if {[lsearch -exact $edge_nets $net] >= 0} { lappend ends 0.2 [expr {$width - 0.2}] }
+    set ends [expr {[info exists trunk($net)] ? $trunk($net) : {}}]
+    if {[info exists straps($net)]} { set x [expr {[lindex $straps($net) 0] + 0.4}]; lappend ends $x [expr {$width - $x}] }
+    if {$net in $edge_nets} { lappend ends 0.2 [expr {$width - 0.2}] }
     return $ends
 }
 
@@ -306,14 +283,13 @@ proc channel {side y0 order} {
             if {$b - $a < 0.6} { rect metal2 $a [expr {$at($net) - 0.185}] $b [expr {$at($net) + 0.185}] }
         }
         set ends [concat $xs($net) [ends_of $net]]
-        if {[info exists twin($net)]} {
-            lappend ends {*}[ends_of $twin($net)] {*}[expr {[info exists xs($twin($net))] ? $xs($twin($net)) : {}}]
-        }
+        if {[info exists twin($net)]} { lappend ends {*}[ends_of $twin($net)] }
+        if {[info exists twin($net)] && [info exists xs($twin($net))]} { lappend ends {*}$xs($twin($net)) }
         track $net $at($net) $ends
     }
 
     # every other supply slot is a shield track
-    foreach net $order index [lsearch -all -regexp $order .*] {
+    foreach net $order index [lsearch -all $order *] {
         if {$net in {AVDD VSS} && !([info exists at($net)] && abs($at($net) - $y0 - $index * 0.7) < 0.01)} {
             track $net [expr {$y0 + $index * 0.7}] [ends_of $net]
         }
@@ -336,11 +312,9 @@ proc draw_trunks {} {
 # -----------------------------------------------------------------------------
 # Chopper
 # -----------------------------------------------------------------------------
-# Tiles 2 and 4 are mirror images of 1 and 3 about the chopper's axis. The
-# ports' trunks stand on the axis, a and ya on the left mirroring b and yb on
-# the right, and a net used on both sides (the four phases, ya and yb) is
-# drawn as two halves joined on a bridge track below the tiles. The tiles of
-# one half share tracks: a right-half net takes the track of its mirror.
+# Tiles 2 and 4 mirror 1 and 3 about the axis, where the ports' trunks
+# stand. A net of both halves (phases, ya, yb) is two halves joined on a
+# bridge; a right-half net takes the track of its mirror.
 
 proc chopper {prefix pins y0} {
     global switch tile tile_wells chopper_rows bridges axis trunk alias
@@ -352,8 +326,7 @@ proc chopper {prefix pins y0} {
                                      $ya@L $yb@R 4 $yb@L $ya@R 5 $a $b 6] {
         set trunk($left)  [expr {$axis - 0.5 - $index * 0.7}]
         set trunk($right) [expr {$axis + 0.5 + $index * 0.7}]
-        set alias($left)  [lindex [split $left @] 0]
-        set alias($right) $alias($left)
+        set alias($left)  [set alias($right) [lindex [split $left @] 0]]
     }
 
     # tiles: number, left edge, in, out, p, pb, mirrored
@@ -378,17 +351,12 @@ proc chopper {prefix pins y0} {
                 set mapped [lmap net $nets {expr {[dict exists $map $net] ? [dict get $map $net] :
                     ([info exists alias($prefix$net$k)] ? "$prefix$net$k" : $net)}}]
                 set cx [expr {$mirrored ? $left + $tile - $x : $left + $x}]
-                if {$row eq "c"} {
-                    capacitor ${prefix}_$name$k $w $l $mapped $cx $base $mirrored
-                } else {
-                    unit ${prefix}_$name$k $type $w $l $mapped $cx $base $orient $mirrored
-                }
+                if {$row eq "c"} { capacitor ${prefix}_$name$k $w $l $mapped $cx $base $mirrored; continue }
+                unit ${prefix}_$name$k $type $w $l $mapped $cx $base $orient $mirrored
             }
-            if {$row eq "p"} {
-                foreach join $tile_wells {
-                    set xs [lmap x $join {expr {$mirrored ? $left + $tile - $x : $left + $x}}]
-                    rect nwell {*}[lindex $xs 0] $base [lindex $xs 1] [expr {$base + 2.61}]
-                }
+            foreach join [expr {$row eq "p" ? $tile_wells : {}}] {
+                set xs [lmap x $join {expr {$mirrored ? $left + $tile - $x : $left + $x}}]
+                rect nwell [lindex $xs 0] $base [lindex $xs 1] [expr {$base + 2.61}]
             }
         }
         foreach {side first order} $channels {
@@ -398,13 +366,11 @@ proc chopper {prefix pins y0} {
     }
 
     # bridges, each over both trunks of its net
-    set index 0
-    foreach role $bridges {
+    foreach role $bridges index [lsearch -all $bridges *] {
         set yt [expr {$y0 + 0.6 + $index * 0.7}]
-        if {$role eq "VSS"} { track VSS $yt [ends_of VSS]; incr index; continue }
+        if {$role eq "VSS"} { track VSS $yt [ends_of VSS]; continue }
         set net [dict get $roles $role]
         foreach half {L R} { track $net@$half $yt [concat $trunk($net@L) $trunk($net@R) [ends_of $net]] }
-        incr index
     }
     return [expr {$y0 + 56.0}]
 }
@@ -420,21 +386,14 @@ load core
 set drops {}
 
 # --- input pair --------------------------------------------------------------
-# ABBA in two rows with a dummy at each end, common-centroid in both
-# directions, in one n-well on tail with a p+ ring to VSS around it. The
-# gates of both rows drop into one channel between them, shielded by VSS
-# tracks. The vgp tracks are strapped on the left and the vgn tracks on the
-# right, down to the pins on the bottom edge, and a VSS plate on metal4
-# covers the pair and both straps.
+# ABBA in two rows with end dummies, in one n-well, gates into one shielded
+# channel between the rows, virtual-ground straps down to the bottom edge
 
-set pitch 2.93
-set lower {MD M1N M1P M1P M1N M1N M1P M1P M1N M1N M1P M1P M1N MD}
-set upper {MD M1P M1N M1N M1P M1P M1N M1N M1P M1P M1N M1N M1P MD}
-set slots {0 1 2 3 4 5 6 7 8 9 10 11 12 13}
-row $pair_axis 4.7 up [concat {*}[lmap name $lower index $slots {list $name [expr {($index - 6.5) * $pitch}]}]]
+set offsets {-19.045 -16.115 -13.185 -10.255 -7.325 -4.395 -1.465 1.465 4.395 7.325 10.255 13.185 16.115 19.045}
+row $pair_axis 4.7 up [concat {*}[lmap name {MD M1N M1P M1P M1N M1N M1P M1P M1N M1N M1P M1P M1N MD} x $offsets {list $name $x}]]
 channel lo 1.0   {dp tail dn}
 channel hi 16.09 {VSS vgp vgn}
-row $pair_axis 21.29 down [concat {*}[lmap name $upper index $slots {list $name [expr {($index - 6.5) * $pitch}]}]]
+row $pair_axis 21.29 down [concat {*}[lmap name {MD M1P M1N M1N M1P M1P M1N M1N M1P M1P M1N M1N M1P MD} x $offsets {list $name $x}]]
 channel lo 18.19 {VSS vgp vgn VSS}
 channel hi 33.8  {tail dp dn}
 rect nwell [expr {$pair_axis - 20.6}] 14.0 [expr {$pair_axis + 20.6}] 22.2
@@ -444,8 +403,7 @@ foreach net {vgp vgn} {
     label_port $net metal2 $x 0.2
 }
 
-# p+ ring 22 um either side of the pair's axis, tied to the VSS shield tracks
-# of the gate channel on both sides, then the VSS plate
+# p+ ring tied to the gate channel's VSS tracks, VSS plate on metal4
 set rx1 [expr {$pair_axis - 22.0}]
 set rx2 [expr {$pair_axis + 22.0}]
 lassign {3.45 32.73} ry1 ry2
@@ -461,20 +419,20 @@ foreach y {16.09 18.19 20.29} {
 }
 
 # --- sinks ---------------------------------------------------------------------
-# One row of turned units beside the pair, N P N P mirrored about its centre,
-# so that the two sinks and the two split sinks share one centroid. The
-# drains rise to the cascode channel above the pair.
+# Turned units beside the pair, of the bias replica's 2.5 um finger. The
+# split sinks are common-centroid, and the five sink units a side interleave
+# so that their centroids lie 0.2 of a pitch apart and each mirrors its twin.
 
-foreach name {MSCN MSKP MSKN MSCP MSCP MSKN MSKP MSCN} x {61.3 68.175 76.925 83.8 88.8 95.675 104.425 111.3} {
-    turned_unit {*}[next_unit $name] $x 6.3
+set sinks {MSCP MSCN MSKP MSKN MSKN MSKP MSKP MSKN MSKN MSKP MSKP MSKN MSCN MSCP}
+foreach name $sinks index [lsearch -all $sinks *] {
+    turned_unit {*}[next_unit $name] [expr {61.3 + 5.0 * $index}] 6.3
 }
 channel lo 3.6 {VSS vbn vcmfb}
 channel hi 36.6 {VSS VSS dp fp VSS fn dn VSS}
 
 # --- PMOS cascodes -------------------------------------------------------------
-# over the pair, each unit in its own n-well on its source. P and N alternate,
-# so that each unit faces its twin across the axis; a cascode's mismatch is
-# divided by its own gain and needs no common centroid.
+# P and N alternate, each facing its twin across the axis. A cascode's
+# mismatch is divided by its own gain, so it needs no common centroid.
 
 row $pair_axis 42.8 up {MPCP -13.65 MPCN -9.75 MPCP -5.85 MPCN -1.95
                         MPCP 1.95 MPCN 5.85 MPCP 9.75 MPCN 13.65}
@@ -482,15 +440,13 @@ channel lo 36.6  {VSS VSS dp fp VSS fn dn VSS}
 channel hi 54.19 {VSS}
 
 # --- tail and PMOS sources ----------------------------------------------------
-# The sources stand at the ends of the two tail rows, crossed, so that they
-# are common-centroid and each faces its twin across the axis.
+# The sources are units of the tail's own 2 um finger, side by side in the
+# middle of the lower tail row, each the mirror of the other.
 
-set offsets {-23.575 -14.145 -4.715 4.715 14.145 23.575}
-set tail_units [concat {*}[lmap offset $offsets {list MT $offset}]]
-row $axis 59.7 up [concat {MSRP -33.575} $tail_units {MSRN 33.575}]
+row $axis 59.7 up {MT -33.005 MT -23.575 MT -14.145 MSRP -4.715 MSRN 4.715 MT 14.145 MT 23.575 MT 33.005}
 channel lo 55.6  {AVDD up tail un AVDD}
 channel hi 65.09 {vbp}
-row $axis 66.39 down [concat {MSRN -33.575} $tail_units {MSRP 33.575}]
+row $axis 66.39 down {MT -23.575 MT -14.145 MT -4.715 MT 4.715 MT 14.145 MT 23.575}
 channel lo 65.09 {vbp}
 channel hi 71.78 {AVDD up tail un AVDD}
 rect nwell [expr {$axis - 38.4}] 59.7 [expr {$axis + 38.4}] 70.58
@@ -526,9 +482,7 @@ foreach net {VSS AVDD} {
     lassign $straps($net) x1 x2
     foreach left [list $x1 [expr {$width - $x2}]] {
         rect metal4 $left 0 [expr {$left + $x2 - $x1}] $height
-        foreach item $tracks($net) {
-            foreach dx {0.6 1.5 2.4} { via3 [expr {$left + $dx}] [lindex $item 0] }
-        }
+        foreach item $tracks($net) { foreach dx {0.6 1.5 2.4} { via3 [expr {$left + $dx}] [lindex $item 0] } }
     }
     label_port $net metal4 [expr {($x1 + $x2) / 2.0}] [expr {$height / 2.0}]
 }
@@ -546,8 +500,8 @@ foreach net $ports {
 }
 
 if {[llength $drops] > 0} { error "drops left without a track: $drops" }
-foreach name [array names device] {
-    if {$placed($name) != [lindex $device($name) 3]} { error "$name has [lindex $device($name) 3] units, $placed($name) drawn" }
+foreach {name spec} [array get device] {
+    if {$placed($name) != [lindex $spec 3]} { error "$name has [lindex $spec 3] units, $placed($name) drawn" }
 }
 
 select top cell

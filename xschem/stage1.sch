@@ -66,13 +66,13 @@ C {lab_pin.sym} -180 -110 0 1 {name=l95 lab=fn}
 C {lab_pin.sym} -180 -140 0 1 {name=l96 lab=dn}
 
 T {Sinks} 0 -540 0 0 0.3 0.3 {}
-T {5 units of vbn for 5 uA, 250 um2: the fold of 7 uA (pair 6, branch 1) less the 2 uA of a balanced CMFB. Two fingers, so that the drawn sinks are common-centroid} 60 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MSKP L=20 W=12.5 nf=2}
+T {5 units of vbn for 5 uA, 250 um2: the fold of 7 uA (pair 6, branch 1) less the 2 uA of a balanced CMFB} 60 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MSKP L=20 W=12.5 nf=5}
 C {lab_pin.sym} 20 -510 0 1 {name=l13 lab=fp}
 C {lab_pin.sym} -20 -480 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 20 -450 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -480 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=MSKN L=20 W=12.5 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=MSKN L=20 W=12.5 nf=5}
 C {lab_pin.sym} 420 -510 0 1 {name=l17 lab=fn}
 C {lab_pin.sym} 380 -480 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 420 -450 0 1 {name=l19 lab=VSS}
@@ -162,13 +162,13 @@ C {lab_pin.sym} 1420 -190 0 1 {name=l75 lab=qp}
 C {lab_pin.sym} 1420 -220 0 1 {name=l76 lab=AVDD}
 
 T {PMOS sources} 800 -120 0 0 0.3 0.3 {}
-T {1 unit of vbp for the 1 uA branch, gm/Id near 5.5 so their noise stays small. Two fingers, so that the drawn sources are common-centroid} 860 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=MSRP L=8 W=2 nf=2}
+T {1 unit of vbp for the 1 uA branch, gm/Id near 5.5 so their noise stays small} 860 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=MSRP L=8 W=2 nf=1}
 C {lab_pin.sym} 820 -70 0 1 {name=l77 lab=AVDD}
 C {lab_pin.sym} 780 -40 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 820 -10 0 1 {name=l79 lab=up}
 C {lab_pin.sym} 820 -40 0 1 {name=l80 lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=MSRN L=8 W=2 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=MSRN L=8 W=2 nf=1}
 C {lab_pin.sym} 1020 -70 0 1 {name=l81 lab=AVDD}
 C {lab_pin.sym} 980 -40 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 1020 -10 0 1 {name=l83 lab=un}
