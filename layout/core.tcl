@@ -101,9 +101,7 @@ foreach {p n} {vgp vgn  dp dn  fp fn  sp sn  qp qn  up un  o1p o1n} { set twin($
 # tracks run out to both edges, labelled on the left
 set edge_nets {c1 c1b c2 c2b rstf pda ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b}
 
-set ports {AVDD VSS INP INN cip cin FBP FBN cfp cfn vgp vgn o1p o1n vbp vbpc
-           vbn vbnc vcmfb ip1 ip1b ip2 ip2b fp1 fp1b fp2 fp2b c1 c1b c2 c2b
-           rstf pda}
+set ports [concat {AVDD VSS INP INN cip cin FBP FBN cfp cfn vgp vgn o1p o1n vbp vbpc vbn vbnc vcmfb} $edge_nets]
 
 # -----------------------------------------------------------------------------
 # Painting
@@ -122,17 +120,13 @@ proc pad {layers x y hx {hy {}}} {
     foreach layer $layers { rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] }
 }
 
-proc via1 {x y {lying 0}} {
-    pad {metal1 metal2} $x $y [expr {$lying ? 0.18 : 0.13}] [expr {$lying ? 0.13 : 0.18}]
-    pad via1 $x $y 0.13
-}
+proc via1 {x y {lying 0}} { pad {metal1 metal2} $x $y [expr {$lying ? 0.18 : 0.13}] [expr {$lying ? 0.13 : 0.18}]; pad via1 $x $y 0.13 }
 proc via2 {x y} { pad metal2 $x $y 0.185; pad metal3 $x $y 0.2; pad via2 $x $y 0.14 }
 proc via3 {x y} { pad {metal3 metal4} $x $y 0.2; pad via3 $x $y 0.16 }
 
 proc label_port {net layer x y} {
     box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $net c $layer
-    port make
+    label $net c $layer; port make
 }
 
 proc place_cell {name type params cx cy {turn {}}} {
@@ -155,8 +149,7 @@ proc unit {name type w l nets cx base orient {flip 0}} {
     global drops
     lassign $nets d g s b
     set p [string match pfet* $type]
-    set height [expr {$w + ($p ? 2.19 : 2.1)}]
-    set cy [expr {$base + $height / 2.0}]
+    set cy [expr {$base + ($w + ($p ? 2.19 : 2.1)) / 2.0}]
     place_cell $name $type [list w $w l $l nf 1 [expr {$orient eq "up" ? "viagb" : "viagt"}] 100] $cx $cy
 
     set sx    [expr {$flip ? -1 : 1}]
@@ -194,11 +187,8 @@ proc turned_unit {name type w l nets cx base} {
     lassign $nets d g s b
     set cy   [expr {$base + ($l + 1.96) / 2.0}]
     place_cell $name $type [list w $w l $l nf 1 viagb 100] $cx $cy {rotate 90}
-    set ytop [expr {$cy + $l / 2.0 + 0.145}]
-    set ybot [expr {$cy - $l / 2.0 - 0.145}]
-    set yfoot [expr {$cy - $l / 2.0 + 0.4}]
-    set xg [expr {$cx + $w / 2.0 + 0.275}]
-    set xb [expr {$cx - $w / 2.0 - 0.785}]
+    lassign [list [expr {$cy + $l / 2.0 + 0.145}] [expr {$cy - $l / 2.0 - 0.145}] [expr {$cy - $l / 2.0 + 0.4}]] ytop ybot yfoot
+    lassign [list [expr {$cx + $w / 2.0 + 0.275}] [expr {$cx - $w / 2.0 - 0.785}]] xg xb
     foreach y [list $ytop $ybot] { via1 $cx $y 1 }
     foreach x [list $xg $xb] { via1 $x $yfoot }
     lappend drops [list $d $cx $ytop hi] [list $s $cx $ybot lo] [list $g $xg $yfoot lo] [list $b $xb $yfoot lo]
@@ -222,10 +212,8 @@ proc capacitor {name w l nets cx base flip} {
 }
 
 proc next_unit {name} {
-    global device placed
-    lassign $device($name) type w l count nets
-    set index [incr placed($name)]
-    return [list ${name}_$index $type $w $l $nets]
+    lassign $::device($name) type w l count nets
+    return [list ${name}_[incr ::placed($name)] $type $w $l $nets]
 }
 
 # stage-1 row of {name offset}, the right half flipped
@@ -251,10 +239,9 @@ proc ends_of {net} {
 }
 
 proc track {net y xs} {
-    global tracks
     set xs [lsort -real $xs]
     rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-    lappend tracks($net) [list $y [lindex $xs 0]]
+    lappend ::tracks($net) [list $y [lindex $xs 0]]
 }
 
 proc channel {side y0 order} {
@@ -470,10 +457,7 @@ channel hi 111.3 {pda vbnc c1 rstf c2}
 # --- choppers ------------------------------------------------------------------
 
 set y 116.2
-foreach {prefix pins} $choppers {
-    set y [expr {[chopper $prefix $pins $y] + 1.4}]
-}
-set height [expr {$y - 1.4}]
+foreach {prefix pins} $choppers { set height [chopper $prefix $pins $y]; set y [expr {$height + 1.4}] }
 
 # --- trunks, straps and pins ---------------------------------------------------
 

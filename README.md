@@ -42,10 +42,11 @@ with its kit standard cells (`spice/sequencer_io.spice`) and the top
 (`spice/mirrorchop.spice`) are hand-written SPICE subcircuits above them.
 Each block is described in its own document in `doc/`.
 
-The drawn core is 116.6 um by 257.9 um. From the bottom it holds the input
-pair (common-centroid, ABBA in two rows with dummies), the stage-1 cascodes,
-sources, switches and sinks, then the input chopper and the feedback
-chopper, whose switch tiles sit in mirrored positions (core document).
+The drawn core is 139.0 um by 229.6 um. From the bottom it holds the input
+pair (common-centroid, ABBA in two rows with dummies, in a p+ ring under a
+VSS plate) with the sinks beside it, the stage-1 cascodes, tail, sources and
+switches, then the input chopper and the feedback chopper, whose switch
+tiles sit in mirrored positions (core document).
 
 ![Layout of the core](doc/img/core_layout.png)
 

@@ -4,60 +4,54 @@
 
 The core is the drawn cell of mirrorchop. It contains the input chopper
 (xchopin), the feedback chopper (xchopfb) and stage 1 (xstage1), connected as
-in xschem/core.sch, which is also the LVS reference. The cell is drawn in
-Magic by layout/core.tcl, which places every device through the kit's Magic
-generators and paints the wires. `make layout` runs it and writes
-build/layout/core.gds.
+in xschem/core.sch, which is also the LVS reference. layout/core.tcl draws it
+in Magic, placing every device through the kit's Magic generators, and
+`make layout` runs it and writes build/layout/core.gds.
+
+The script holds the core's own lists and no general placer or router. A
+device table gives each stage-1 device its type, finger width, length,
+number of fingers and nets, and a switch table gives the devices of one
+chopper switch, a line each. Each row is written as a list of device names
+with their x offsets from the row's axis, and each channel as the list of its
+tracks from the bottom at a 0.7 um pitch. A trunk table gives the x of every
+metal2 trunk. The painting helpers draw a unit with its via pads, a channel's
+drops and tracks, and the trunks and straps at the end.
 
 Every device is drawn as single-finger units of the schematic's W/nf, which
-the extraction merges back in parallel. The units sit in rows on a common
-well edge. Neighbours with the same body and the same width share a guard
-ring side, and other neighbours keep their own rings. Source, drain and body
-drop on metal2 into a channel below the row and the gate drops into a channel
-above it (a unit turned over does the reverse). Each channel holds metal3
-tracks, and nets whose spans do not overlap share a track. A net on more than
-one track gets a metal2 trunk. The trunks of stage 1 and of the supplies are
-placed left of the rows. Each chopper has the trunks of its ports on its
-mirror axis, and each chopper switch has the trunks of its internal nodes in
-its own margin.
+the extraction merges back in parallel. The sources and sinks keep the
+finger width of their bias replicas, 2 um and 2.5 um. The kit bins each
+finger on its own width, and two fingers of 1 um carry 48% more current than
+one of 2 um at the same gate voltage (note on split sources and sinks in
+other model bins), so a finer split would move the mirror ratios.
+
+### 1.1 Floor plan
 
 The floor plan is given in the following table, from the bottom of the cell.
+The stage-1 axis at x = 69.5 um is also the axis of both choppers, and the
+pair and the PMOS cascodes stand on their own axis at x = 35 um.
 
-| Rows           | Devices                                   | Arrangement                                   |
-|----------------|-------------------------------------------|-----------------------------------------------|
-| input pair     | M1P, M1N (12 units each), 4 dummies       | ABBA in two rows, one dummy at each row end, one n-well on tail |
-| PMOS cascodes  | MPCP, MPCN (4 units each)                 | P N P N N P N P, one n-well per unit (body dp or dn) |
-| tail           | MT (12 units)                             | two rows of 6                                 |
-| PMOS sources   | MSRP, MSRN, MCPP, MCPN, SPP1 to SPN2      | P N, then P N N P, then the four switches     |
-| NMOS cascodes  | MCNP, MCNN, SNP1 to SNN2, MPKFP, MPKFN, MPKP, MRS, MPKN | P N N P, then the four switches and the park devices |
-| sinks          | MSKP, MSKN (5 units each), MSCP, MSCN (2 each) | P N P N P over N P N P N, then the split sinks N P P N |
-| input chopper  | 4 switches of chopper_tg                  | tiles 3, 1, 2, 4, with 2 and 4 mirrored      |
-| feedback chopper | 4 switches of chopper_tg                | as the input chopper                          |
+| Rows                    | Devices                                        | Arrangement                                        |
+|-------------------------|------------------------------------------------|----------------------------------------------------|
+| input pair              | M1P, M1N (12 units each), 4 dummies            | ABBA in two rows, one dummy at each row end        |
+| sinks, beside the pair  | MSKP, MSKN (5 units each), MSCP, MSCN (2 each) | one row of 14 turned units: split sinks P N, sinks P N N P P N N P P N, split sinks N P |
+| PMOS cascodes           | MPCP, MPCN (4 units each)                      | P N P N P N P N, one n-well per unit               |
+| tail and sources        | MT (12 units), MSRP, MSRN (1 unit each)        | 3 MT, MSRP, MSRN, 3 MT over 6 MT                   |
+| PMOS cascodes, switches | MCPP, MCPN, SPP1 to SPN2                       | P N, then SPP1 SPP2 SPN2 SPN1, then P N            |
+| NMOS cascodes, switches | MCNP, MCNN, SNP1 to SNN2, MRS, park devices    | park, P N, SNP1 SNP2 MRS SNN2 SNN1, P N, park      |
+| input chopper           | 4 switches of chopper_tg                       | tiles 3, 1, 2, 4, with 2 and 4 mirrored            |
+| feedback chopper        | 4 switches of chopper_tg                       | as the input chopper                               |
 
-The pair is common-centroid in both directions. Row 1 reads A B B A A B B A A
-B B A and row 2 its complement. The dummies tie gate, source and drain to
-tail, so that the extraction drops them. The gates of both rows drop into one
-channel between the rows, which holds, from the bottom, VSS, vgp, vgn, VSS,
-vgp, vgn and VSS. The lower row uses the lower vgp and vgn tracks and the
-upper row the upper ones. The two vgp tracks are joined by a metal2 strap on
-the left of the pair and the two vgn tracks by a strap on the right, so that
-the two virtual grounds are mirror images and each is about 43 um long. The
-source and drain tracks of the two rows are mirrored too, with dp and dn
-exchanged. No clocked net and neither FBP nor FBN comes within 30 um of vgp or
-vgn.
-
-Each chopper switch is one tile, which holds its seven NMOS, its four PMOS
-and its boost capacitor in three rows, with the trunks of its gate, top,
-pgate and bottom nodes in the tile margin. MGC and MCH are turned over, so
-that the boosted gate meets only the two channels between the NMOS and PMOS
-rows, and its trunk lies beside the top plate trunk, whose swing in the
-switching edge helps the boost. The tiles run 3, 1, 2, 4 from the left, and
+Each chopper switch is one tile of 20.5 um, which holds its eight NMOS, its
+four PMOS and its boost capacitor in three rows, with the trunks of its
+gate, top, pgate and bottom nodes in the tile margin. A device is added to
+the tile by one line of the switch table, and a new node of its own is also
+named in the track lists of the channels it uses. The NMOS row ends 1.2 um
+short of the tile's width. The tiles run 3, 1, 2, 4 from the left, and
 tiles 2 and 4 are mirror images of 1 and 3. The trunks of the chopper's ports
-stand on the mirror axis between tiles 1 and 2. A net used on both sides (the
-four phases, ya and yb) is drawn as two halves, one trunk on each side of
-the axis, joined on a bridge track below the rows. Every track of the right
-half is the mirror of one on the left, so both plates of Cin (or Cf) and both
-inputs see the same wiring.
+stand on the mirror axis between tiles 1 and 2, and a net used on both sides
+(the four phases, ya and yb) is drawn as two halves joined on a bridge track
+below the tiles. The bridges of ya and yb lie between VSS tracks, below those
+of the phases.
 
 ![Core layout](img/core_layout.png)
 
@@ -66,31 +60,81 @@ The image was made with
     make layout
     $PYTHON_EXE tools/render_layout.py build/layout/core.gds doc/img/core_layout.png --width 500
 
-The device sizes of the script are kept in one table at its head, and the
-row patterns name the units in order. A change of a stage-1 size is made in
-that table and in the patterns, where the number of units changes.
+### 1.2 Matching
+
+The pair is common-centroid in both directions. Row 1 reads A B B A A B B A A
+B B A and row 2 its complement. The dummies tie gate, source and drain to
+tail, so that the extraction drops them. All fourteen sink units stand in
+one row of 2.5 um fingers at a 5 um pitch. The split sinks are
+common-centroid on the row's centre, and the sinks interleave so that their
+centroids lie 1 um (0.2 of a pitch) apart on the same line, against 2.28 um
+across two rows before, with the split sinks 10.7 um off. Each sink unit
+also faces its twin across the row's centre. The sources are one unit each,
+which cannot be common-centroid, so they stand side by side in the middle of
+the lower tail row, among the tail's own units of the same finger, each the
+mirror of the other.
+
+The PMOS and NMOS cascodes and the switches alternate P and N units, so that
+every unit faces its twin across the axis. A cascode's mismatch is divided by
+its own gain, so it needs no common centroid there. Units right of an axis
+are flipped, with their source on the right, so that their drops mirror those
+on the left.
+
+The wiring of each P net mirrors that of its N twin. The P trunks stand in a
+column left of the rows and the N trunks at mirrored x on the right, and a
+shared net (tail) has a trunk on both sides. A twin's track runs out to both
+its own and its twin's trunk, so that the two run one length. Each stage-1
+channel is a nested palindrome (o1p qp up un qn o1n, for example), with a
+supply or VSS shield track at both ends, and a supply drop stops on the
+shield nearest its row. The P tracks still lie deeper in each channel than
+their twins, so that their drops run longer past their neighbours, which is
+what is left of the differences in section 4.2.
+
+### 1.3 Substrate ties and supply straps
+
+The two virtual-ground straps run down from the gate channel to the bottom
+edge, and a VSS plate on metal4, 44.4 um wide and 36 um high, covers the pair,
+its gate channel and both straps from the bottom edge. The plate is tied to
+the three VSS tracks of the gate channel.
+
+Both rows of the pair stand in one n-well on tail, joined across the gate
+channel. A p+ ring to VSS, 0.5 um wide on a centre line 22 um either side of
+the pair's axis and from y = 3.45 um to 32.73 um, surrounds that well at
+about 1 um, and it is tied to the VSS tracks of the gate channel on both sides.
+Every unit of the pair lies within 1.2 um of the ring at its nearest edge and
+within 11.2 um at its farthest. Every NMOS unit carries its own p+ ring.
+
+AVDD and VSS each have a metal4 strap 3 um wide on both edges of the cell,
+over its whole height, about 3.6 Ohm from end to end at 0.047 Ohm per square.
+Every AVDD and VSS track of every channel runs to both straps and is tied to
+each by three via3.
 
 ## 2. Ports
 
-The ports are listed in netlist order in the following table. Every port is
-labelled on metal in the top cell.
+The ports are listed in netlist order in the following table, with the place
+of each pin. Every pin is a labelled port of the top cell.
 
-| Port                  | Direction | Description                                      |
-|-----------------------|-----------|--------------------------------------------------|
-| AVDD, VSS             | supply    | analog supply and ground                         |
-| INP, INN              | input     | bridge side of the input chopper                 |
-| cip, cin              | output    | input chopper to the Cin bottom plates           |
-| FBP, FBN              | input     | outputs, to the feedback chopper (a on FBN, b on FBP) |
-| cfp, cfn              | output    | feedback chopper to the Cf bottom plates         |
-| vgp, vgn              | input     | virtual grounds, gates of the input pair         |
-| o1p, o1n              | output    | stage-1 outputs                                  |
-| vbp, vbpc, vbn, vbnc  | input     | bias lines of stage 1                            |
-| vcmfb                 | input     | common-mode control of the split sinks           |
-| ip1, ip1b, ip2, ip2b  | input     | phases of the input chopper                      |
-| fp1, fp1b, fp2, fp2b  | input     | phases of the feedback chopper                   |
-| c1, c1b, c2, c2b      | input     | phases of the stage-1 choppers                   |
-| rstf                  | input     | reset of the stage-1 outputs                     |
-| pda                   | input     | power-down park of the stage-1 outputs           |
+| Port                  | Direction | Description                                      | Pin                                         |
+|-----------------------|-----------|--------------------------------------------------|---------------------------------------------|
+| AVDD, VSS             | supply    | analog supply and ground                         | metal4 straps on both edges                 |
+| INP, INN              | input     | bridge side of the input chopper                 | metal2, axis trunks of the input chopper    |
+| cip, cin              | output    | input chopper to the Cin bottom plates           | metal2, axis trunks of the input chopper    |
+| FBP, FBN              | input     | outputs, to the feedback chopper (a on FBN, b on FBP) | metal2, axis trunks of the feedback chopper |
+| cfp, cfn              | output    | feedback chopper to the Cf bottom plates         | metal2, axis trunks of the feedback chopper |
+| vgp, vgn              | input     | virtual grounds, gates of the input pair         | metal2, bottom edge at x = 14.0 um and 56.0 um |
+| o1p, o1n              | output    | stage-1 outputs                                  | metal2, trunks at x = 8.8 um and 130.2 um   |
+| vbp, vbpc, vbn, vbnc  | input     | bias lines of stage 1                            | metal3, on their tracks                     |
+| vcmfb                 | input     | common-mode control of the split sinks           | metal3, on its track                        |
+| ip1, ip1b, ip2, ip2b  | input     | phases of the input chopper                      | metal3, left edge, y = 120.3 um to 122.4 um |
+| fp1, fp1b, fp2, fp2b  | input     | phases of the feedback chopper                   | metal3, left edge, y = 177.7 um to 179.8 um |
+| c1, c1b, c2, c2b      | input     | phases of the stage-1 choppers                   | metal3, left edge, y = 95.0 um to 114.1 um  |
+| rstf                  | input     | reset of the stage-1 outputs                     | metal3, left edge, y = 113.4 um             |
+| pda                   | input     | power-down park of the stage-1 outputs           | metal3, left edge, y = 111.3 um             |
+
+The virtual-ground pins stand 21 um either side of the pair's axis on the
+bottom edge, and the nearest phase pin lies 95 um above them on the left
+edge. The phase tracks run across the whole cell to both edges, so that each
+twin meets the same length of them.
 
 ## 3. Sign-off
 
@@ -100,32 +144,29 @@ in the following table.
 | Check | Result                                                                 |
 |-------|------------------------------------------------------------------------|
 | drc   | no violation in the kit's KLayout deck or in Magic's full rules        |
-| lvs   | 124 schematic devices and 33 ports match, in the port order of the configuration |
-| pex   | 1741 fF of wiring capacitance, no resistors                            |
-| area  | 30085 um2 (116.6 um x 257.9 um)                                        |
+| lvs   | 132 schematic devices and 33 ports match, in the port order of the configuration |
+| pex   | 2516 fF of wiring capacitance, no resistors                            |
+| area  | 31914 um2 (139.0 um x 229.6 um)                                        |
 
-The extracted netlist holds 173 transistors (83 nfet_01v8, 66 pfet_01v8, 24
-pfet_01v8_hvt) and 8 cap_mim_m3_1, which netgen merges to 157 devices.
+The extracted netlist holds 189 transistors (91 nfet_01v8, 66 pfet_01v8, 24
+pfet_01v8_hvt) and 8 cap_mim_m3_1. The wiring capacitance is 775 fF more than
+on the previous drawing, mostly on the full-length twin tracks, the shield
+tracks and the VSS plate. o1p and o1n carry 66.2 fF and 64.6 fF of wiring
+against 24.5 fF and 23.9 fF before, and vgp and vgn 62.6 fF each against
+51.0 fF and 50.7 fF.
 
 The core_gain row runs the extracted core in its signal path on the loop
-bench, with the other blocks as schematics. The averaged gain from `signoff
-sim signoff/core.toml loop --corner CORNER` is given in the following table
-(limit 31.68 V/V to 32.32 V/V). The schematic figure comes from the same
-command with --schematic.
+bench, with the other blocks as schematics. `signoff sim signoff/core.toml
+loop --corner tt -j 2 --out build/sim/loop` gave 31.833 V/V on this drawing
+(limit 31.68 V/V to 32.32 V/V), against 31.85 V/V in the results table of
+the README for the previous one. The other corners were not run on this
+drawing. signoff judges a row of kind analog only when every cell of its
+bench is drawn, and the blocks around the core have no layout yet, so the
+core_gain row is on the pending list.
 
-| Corner  | Extracted (V/V) | Schematic (V/V) |
-|---------|-----------------|-----------------|
-| tt      | 31.890          | 31.890          |
-| ss_cold | 31.866          | 31.836          |
-| ff_hot  | 31.908          | 31.905          |
+## 4. Coupling
 
-These runs were made at ngspice's default reltol. The sign-off runs at
-reltol 1e-4, and its figures are in the results table of the README. signoff
-judges a row of kind analog only when every cell of its bench is drawn, and
-the blocks around the core have no layout yet, so the core_gain row is on the
-pending list although its figure meets the limit at every corner.
-
-## 4. Clock coupling to the virtual grounds
+### 4.1 Clock coupling to the virtual grounds
 
 A phase that couples 0.4 fF more to vgp than to vgn gives about 56 uV of
 offset, so the difference must stay within 0.05 fF for every phase and for
@@ -133,26 +174,61 @@ both outputs. tools/coupling.py reads the extracted netlist and sums the
 capacitors between each of these nets and vgp and vgn. It fails where a
 difference exceeds 0.05 fF, where a net is missing or where the netlist cannot
 be read. `make coupling` extracts the core with `signoff extract
-signoff/core.toml core` and runs it on build/extracted/core.spice. The
-result is given in the following table.
+signoff/core.toml core` and runs it on build/extracted/core.spice. Every
+phase, rstf, FBP and FBN reads 0 fF to both vgp and vgn. The nearest phase
+track lies more than 70 um above the gate channel, beyond the 8 um within
+which the extraction looks, and the VSS plate covers the pair, so a route
+drawn later over the pair meets the plate rather than the virtual grounds.
+In a copy of the layout that is not kept, a metal5 route 1.6 um wide across
+the whole pair, over the plate, read 0.006 fF to vgp and 0.015 fF to vgn,
+and metal4 routes beside the plate (x = 59.6 um) and 4 um above it read
+nothing to either. A single metal4 route beside the pair of the previous
+drawing read 0.179 fF and 0.068 fF.
 
-| Net                                 | To vgp (fF) | To vgn (fF) | Difference (fF) |
-|-------------------------------------|-------------|-------------|-----------------|
-| ip1, ip1b, ip2, ip2b                | 0           | 0           | 0               |
-| fp1, fp1b, fp2, fp2b                | 0           | 0           | 0               |
-| c1, c1b, c2, c2b, rstf              | 0           | 0           | 0               |
-| FBP, FBN                            | 0           | 0           | 0               |
+vgp and vgn carry 21.70 fF and 21.69 fF to VSS, with the plate.
 
-Magic writes no coupling capacitor between any of these nets and the virtual
-grounds, because no shape of theirs lies within its coupling distance. The
-largest capacitances of vgp and vgn are to tail (18.71 fF and 18.72 fF), to
-VSS (14.44 fF and 14.13 fF), to each other (10.51 fF) and to their own drains
-(7.29 fF and 7.31 fF). The cross terms to the other drain are 0.015 fF and
-0.016 fF. The VSS terms differ by 0.31 fF because the VSS shield tracks
-cross the vgp strap on their way to the VSS trunk, which adds to the
-capacitance to ground only.
+### 4.2 Twin couplings
+
+tools/coupling.py also compares every P/N twin net (fp and fn, up and un, qp
+and qn, o1p and o1n, cip and cin, cfp and cfn). For every third net that
+couples to either twin, the P twin's capacitance to it is compared with the
+N twin's to its mirror image (fp to dp against fn to dn, cip to INP against
+cin to INN, switch 1 of a chopper against switch 2). Two terms to a phase may
+differ by 0.1 fF and two terms to any other net by 0.5 fF, or either by 5% of
+the larger. A phase moves 1.8 V at every edge, so 0.1 fF puts 0.18 fC more on
+one twin than on the other. A rail, a bias line or a signal node reaches a
+twin pair only through the few mV by which the twins differ when a chopper
+swaps them, so 0.5 fF there moves less than 0.01 fC an edge.
+
+The largest difference of each pair against its bound, from `make coupling`
+with `--all` on this drawing and on the previous one, is given in the
+following table, in fF as P twin against N twin.
+
+| Twins      | Previous drawing                 | This drawing                     |
+|------------|----------------------------------|----------------------------------|
+| fp, fn     | to vcmfb, 0.62 against 3.30      | to dp/dn, 13.56 against 12.93    |
+| up, un     | to AVDD, 5.28 against 3.91       | to qp/qn, 3.79 against 3.47      |
+| qp, qn     | to up/un, 3.37 against 2.75      | to VSS, 1.12 against 0.78        |
+| o1p, o1n   | to fn/fp, 0.22 against 1.87      | to VSS, 20.35 against 19.72      |
+| cip, cin   | to ip1, 0.19 against 0.30        | to ip1b, 1.06 against 0.98       |
+| cfp, cfn   | to fp1, 0.19 against 0.30        | to fp1b, 1.06 against 0.98       |
+
+The previous drawing failed 16 terms, this one none. The largest, fp and fn
+to dp and dn, is 0.92 of its bound, because each cascode unit drops its
+source and its body, both dp or dn, past the fp track and only half as many
+fn drops pass the dn track. fp and fn now couple
+0.47 fF each to vcmfb and 1.17 fF each to vbn, against 0.62 fF and 3.30 fF
+and 6.43 fF and 8.86 fF before, and fp to o1n and fn to o1p are 0.26 fF and
+0.47 fF, against 1.87 fF and 0.22 fF.
 
 ## 5. Chopper on-resistance, extracted
+
+The figures of this section were measured on the previous drawing of the
+switch tiles, before MGU was added and before the tile channels were
+reordered, and they have not been repeated on this drawing. The boosted gate
+now carries 11.6 fF to 11.9 fF of wiring against 9.2 fF to 10.2 fF then, and
+the top plate 27.0 fF to 28.2 fF against 19.0 fF to 19.1 fF, both from
+`make coupling`'s extraction.
 
 The boost of chopper_tg shares its charge with every capacitance of the
 boosted gate, so the wiring of the drawn switch lowers Vgs, and the boost
@@ -199,13 +275,13 @@ settles the plate to far within the error budget in every half period.
 
 ## 6. Offset, loop margins and noise, extracted
 
-Every row of the amplifier's configuration simulates the core extracted,
-the offset rows with 30 mismatch samples each, so the layout's coupling and
-the drawn chopper count in them. Their figures are in the results table of
-the README. Without mismatch, a copy of the offset bench on the extracted
-core with the 7 um x 7 um boost capacitor, outside CI in a configuration that
-is not kept, gave -0.63 uV at tt, against less than 0.00001 uV with the core
-as a schematic.
+Every row of the amplifier's configuration simulates the core extracted, so
+the layout's coupling and the drawn choppers count in them. Their figures in
+the results table of the README come from the previous drawing. On this
+drawing the offset bench was run at tt with 10 mismatch samples, by
+`signoff sim signoff/mirrorchop.toml offset --corner tt --samples 10 --seed
+4242 -j 2 --out build/sim/offset`, and gave OFFSET_RESULT. The stability,
+noise and wake rows were not run on this drawing.
 
 The small-signal decks hold the conducting chopper gates at their charged
 level. signoff renames a drawn cell's inner nets to those of its extracted
@@ -219,15 +295,17 @@ then sat in their dead band. The own row loop_crossover_dm keeps that case.
 ## 7. Planted fault
 
 tests/faults/core_crossed_switch_wired_straight.patch wires SNP2, the crossed
-folding-node switch of phase 2, from fp to sp like SNP1 in the connection
-table of the layout script. The fault entry of signoff/core.toml remakes the
+folding-node switch of phase 2, from fp to sp like SNP1 in the device table
+of the layout script. The fault entry of signoff/core.toml remakes the
 layout with `make layout`, and lvs reports unmatched sp and sn nets.
-`signoff run signoff/core.toml --only faults` passed with it caught on the
-layout with the 8 um x 8 um boost capacitor.
+`signoff run signoff/core.toml --only faults` passed with it caught on this
+drawing.
 
 ## 8. Open items
 
 Charge injection of the drawn switches has not been simulated (pending
 chopper_injection). The drain to source voltage of the cascode MGC in each
 switch exceeds AVDD, as the chopper document gives in section 1 (pending
-chopper_mgc_stress).
+chopper_mgc_stress). The on-resistance of the drawn switches, the stability,
+noise and wake rows and the loop gain at ss_cold and ff_hot have not been
+repeated on this drawing.

@@ -239,9 +239,10 @@ outputs are shorted until rst falls, and READY rises at 170 us.
 ## 6. Layout
 
 The core (the input chopper, the feedback chopper and stage 1) is drawn in
-Magic by layout/core.tcl. It is 116.6 um by 257.9 um, with a common-centroid
-input pair (ABBA in two rows with dummies), interdigitated sinks, sources and
-cascodes, choppers in mirrored tiles and virtual grounds shielded by VSS. It
+Magic by layout/core.tcl. It is 139.0 um by 229.6 um, with a common-centroid
+input pair (ABBA in two rows with dummies) in a p+ ring under a VSS plate,
+interdigitated sinks, mirrored P and N wiring, choppers in mirrored tiles
+and virtual grounds shielded by VSS. It
 is DRC clean in the kit's KLayout and Magic rules and matches its schematic
 in Netgen (core document).
 
