@@ -114,17 +114,49 @@ y = 700
 out.append(row_title(y, "Non-overlapping phases"))
 out.append(nor2(6, 0, y, "clk_gb", "ph2_dly", "ph1", "series PMOS 2x"))
 out.append(nor2(7, 2 * P, y, "clk_g", "ph1_dly", "ph2", "series PMOS 2x"))
+NONOVERLAP_L = 3
+
+
+def delay_stage(g0, x, y, node, cap_name):
+    """Four inverters and a delay load from node to node_dly."""
+    parts = [inv(g0, x, y, node, f"{node}_x", "minimum")]
+    x += P
+    parts.append(inv(g0 + 1, x, y, f"{node}_x", f"{node}_slow",
+                     f"L={NONOVERLAP_L} NMOS sets the non-overlap",
+                     ln=NONOVERLAP_L, wp=0.42, lp=2))
+    x += P
+    parts.append(cap(cap_name, x, y, f"{node}_slow", "delay load"))
+    x += P - 150
+    parts.append(inv(g0 + 2, x, y, f"{node}_slow", f"{node}_y",
+                     "L=1: less crowbar on slow edge", ln=1, lp=1))
+    x += P
+    parts.append(inv(g0 + 3, x, y, f"{node}_y", f"{node}_dly", "minimum"))
+    x += P
+    return parts, x
+
+
 x = 4 * P
-for phase in (1, 2):
-    g0 = 8 if phase == 1 else 12
-    node = f"ph{phase}"
-    out.append(inv(g0, x, y, node, f"{node}_x", "minimum")); x += P
-    out.append(inv(g0 + 1, x, y, f"{node}_x", f"{node}_slow",
-                   "L=10 NMOS sets the non-overlap", ln=10, wp=0.42, lp=2)); x += P
-    out.append(cap(f"CD{phase}", x, y, f"{node}_slow", "delay load")); x += P - 150
-    out.append(inv(g0 + 2, x, y, f"{node}_slow", f"{node}_y",
-                   "L=1: less crowbar on slow edge", ln=1, lp=1)); x += P
-    out.append(inv(g0 + 3, x, y, f"{node}_y", f"{node}_dly", "minimum")); x += P
+for phase, g0 in ((1, 8), (2, 12)):
+    parts, x = delay_stage(g0, x, y, f"ph{phase}", f"CD{phase}")
+    out.extend(parts)
+
+# row 1b: phases of the feedback chopper
+# The feedback chopper breaks only once the input chopper has made on the new
+# phase (ipN high), so that the plates of Cin and Cf never float together.
+# Gating ipN with phN keeps the pair's inputs from both going high in reset,
+# where ip1 and ip2 are both on.
+y = 7000
+out.append(row_title(y, "Feedback chopper phases, after the input chopper makes"))
+out.append(nand2(79, 0, y, "ph1", "ip1", "made1_b", "minimum, series NMOS 2x"))
+out.append(inv(80, 2 * P, y, "made1_b", "made1", "minimum"))
+out.append(nand2(81, 3 * P, y, "ph2", "ip2", "made2_b", "minimum, series NMOS 2x"))
+out.append(inv(82, 5 * P, y, "made2_b", "made2", "minimum"))
+out.append(nor2(83, 6 * P, y, "made2", "fph2_dly", "fph1", "series PMOS 2x"))
+out.append(nor2(84, 8 * P, y, "made1", "fph1_dly", "fph2", "series PMOS 2x"))
+x = 10 * P
+for phase, g0 in ((1, 85), (2, 89)):
+    parts, x = delay_stage(g0, x, y, f"fph{phase}", f"CD{phase + 3}")
+    out.extend(parts)
 
 # row 2: overlapping internal phases
 y = 1400
@@ -161,8 +193,10 @@ out.append(nand2(31, 0, y, "en", "ph1", "run1_b", "minimum, series NMOS 2x"))
 out.append(nand2(32, 2 * P, y, "en", "ph2", "run2_b", "minimum, series NMOS 2x"))
 out.append(nand2(33, 4 * P, y, "rst_hold_b", "run1_b", "ip1_int", "minimum, series NMOS 2x"))
 out.append(nand2(34, 6 * P, y, "rst_hold_b", "run2_b", "ip2_int", "minimum, series NMOS 2x"))
-out.append(nor2(35, 8 * P, y, "rstf_dly", "run1_b", "fp1_int", "series PMOS 2x"))
-out.append(nor2(36, 10 * P, y, "rstf_dly", "run2_b", "fp2_int", "series PMOS 2x"))
+out.append(nand2(93, 8 * P, y, "en", "fph1", "frun1_b", "minimum, series NMOS 2x"))
+out.append(nand2(94, 10 * P, y, "en", "fph2", "frun2_b", "minimum, series NMOS 2x"))
+out.append(nor2(35, 12 * P, y, "rstf_dly", "frun1_b", "fp1_int", "series PMOS 2x"))
+out.append(nor2(36, 14 * P, y, "rstf_dly", "frun2_b", "fp2_int", "series PMOS 2x"))
 
 # rows 5 to 8: ordered drivers of the bootstrapped choppers
 # The complement px_b must fall before px rises and rise only after px has

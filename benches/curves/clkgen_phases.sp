@@ -164,6 +164,9 @@ meas tran nonoverlap_ip_12 trig v(ip1) val=$half_level fall=1 from=10.9u targ v(
 meas tran nonoverlap_ip_21 trig v(ip2) val=$half_level fall=1 from=20.9u targ v(ip1) val=$half_level rise=1 from=20.9u
 meas tran nonoverlap_fp_12 trig v(fp1) val=$half_level fall=1 from=10.9u targ v(fp2) val=$half_level rise=1 from=10.9u
 meas tran nonoverlap_fp_21 trig v(fp2) val=$half_level fall=1 from=20.9u targ v(fp1) val=$half_level rise=1 from=20.9u
+* The feedback chopper must break only after the input chopper has made.
+meas tran made_to_break_12 trig v(ip2) val=$half_level rise=1 from=10.9u targ v(fp1) val=$half_level fall=1 from=10.9u
+meas tran made_to_break_21 trig v(ip1) val=$half_level rise=1 from=20.9u targ v(fp2) val=$half_level fall=1 from=20.9u
 meas tran overlap_c_21 trig v(c2) val=$half_level rise=1 from=10.9u targ v(c1) val=$half_level fall=1 from=10.9u
 meas tran overlap_c_12 trig v(c1) val=$half_level rise=1 from=20.9u targ v(c2) val=$half_level fall=1 from=20.9u
 
@@ -174,6 +177,7 @@ meas tran gap_ip1_off trig v(ip1) val=$half_level fall=1 from=10.9u targ v(ip1b)
 
 print delay_rstv delay_rstf rstv_to_rstf rstf_to_fp1 delay_ip2_off
 print nonoverlap_ip_12 nonoverlap_ip_21 nonoverlap_fp_12 nonoverlap_fp_21
+print made_to_break_12 made_to_break_21
 print overlap_c_21 overlap_c_12 skew_ip1 skew_c1 gap_ip1_off
 
 * -----------------------------------------------------------------------------
