@@ -37,6 +37,10 @@ array set device {
     MRS   {nfet_01v8  1     0.15  1   {o1p rstf o1n VSS}}
     MPKFP {nfet_01v8  0.42  0.15  1   {fp pda VSS VSS}}
     MPKFN {nfet_01v8  0.42  0.15  1   {fn pda VSS VSS}}
+    MPKUP {nfet_01v8  0.42  0.5   1   {up pda VSS VSS}}
+    MPKUN {nfet_01v8  0.42  0.5   1   {un pda VSS VSS}}
+    MPKQP {nfet_01v8  0.42  0.5   1   {qp pda VSS VSS}}
+    MPKQN {nfet_01v8  0.42  0.5   1   {qn pda VSS VSS}}
 }
 
 # One switch of chopper_tg, a line a device: {row name type W L {d g s b} x
@@ -95,7 +99,7 @@ set straps(AVDD) {3.6 6.6}
 
 # metal2 trunks; a P net and its N twin stand at mirrored x
 array set trunk {tail {7.4 131.6}  up 8.1  un 130.9  o1p 8.8  o1n 130.2  fp 9.5  fn 129.5
-                 dp 12.0  dn 58.0  vgp 14.0  vgn 56.0}
+                 qp 10.2  qn 128.8  dp 12.0  dn 58.0  vgp 14.0  vgn 56.0}
 foreach {p n} {vgp vgn  dp dn  fp fn  sp sn  qp qn  up un  o1p o1n} { set twin($p) $n; set twin($n) $p }
 
 # tracks run out to both edges, labelled on the left
@@ -447,16 +451,18 @@ channel lo 75.99 {AVDD o1p qp up un qn o1n AVDD}
 channel hi 94.28 {vbpc c1b c2b}
 
 # --- NMOS cascodes, switches and park devices ----------------------------------
+# The parks of up, un, qp and qn stand outermost, with their tracks outside
+# those of the folding nodes.
 
-row $axis 104.0 up {MPKFP -14.89 MPKP -13.31 MCNP -10.235 MCNN -6.805
+row $axis 106.8 up {MPKUP -18.7 MPKQP -16.8 MPKFP -14.89 MPKP -13.31 MCNP -10.235 MCNN -6.805
                    SNP1 -3.73 SNP2 -2.15 MRS 0 SNN2 2.15 SNN1 3.73
-                   MCNP 6.805 MCNN 10.235 MPKN 13.31 MPKFN 14.89}
-channel lo 97.1  {VSS o1p fp sp sn fn o1n VSS}
-channel hi 111.3 {pda vbnc c1 rstf c2}
+                   MCNP 6.805 MCNN 10.235 MPKN 13.31 MPKFN 14.89 MPKQN 16.8 MPKUN 18.7}
+channel lo 97.1  {VSS up qp VSS o1p fp sp sn fn o1n VSS qn un VSS}
+channel hi 114.1 {pda vbnc c1 rstf c2}
 
 # --- choppers ------------------------------------------------------------------
 
-set y 116.2
+set y 119.0
 foreach {prefix pins} $choppers { set height [chopper $prefix $pins $y]; set y [expr {$height + 1.4}] }
 
 # --- trunks, straps and pins ---------------------------------------------------

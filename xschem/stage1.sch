@@ -204,3 +204,37 @@ C {lab_pin.sym} 620 -90 0 1 {name=l109 lab=fn}
 C {lab_pin.sym} 580 -60 0 0 {name=l110 lab=pda}
 C {lab_pin.sym} 620 -30 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 620 -60 0 1 {name=l112 lab=VSS}
+T {park the PMOS source and cascode nodes at VSS in power-down, which vbp and
+vbpc rising would otherwise lift above AVDD; L=0.5 for leakage} 760 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=MPKUP L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -90 0 1 {name=lMPKUP_D lab=up}
+C {lab_pin.sym} 780 -60 0 0 {name=lMPKUP_G lab=pda}
+C {lab_pin.sym} 820 -30 0 1 {name=lMPKUP_S lab=VSS}
+C {lab_pin.sym} 820 -60 0 1 {name=lMPKUP_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -60 0 0 {name=MPKUN L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -90 0 1 {name=lMPKUN_D lab=un}
+C {lab_pin.sym} 980 -60 0 0 {name=lMPKUN_G lab=pda}
+C {lab_pin.sym} 1020 -30 0 1 {name=lMPKUN_S lab=VSS}
+C {lab_pin.sym} 1020 -60 0 1 {name=lMPKUN_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -60 0 0 {name=MPKQP L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -90 0 1 {name=lMPKQP_D lab=qp}
+C {lab_pin.sym} 1180 -60 0 0 {name=lMPKQP_G lab=pda}
+C {lab_pin.sym} 1220 -30 0 1 {name=lMPKQP_S lab=VSS}
+C {lab_pin.sym} 1220 -60 0 1 {name=lMPKQP_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -60 0 0 {name=MPKQN L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -90 0 1 {name=lMPKQN_D lab=qn}
+C {lab_pin.sym} 1380 -60 0 0 {name=lMPKQN_G lab=pda}
+C {lab_pin.sym} 1420 -30 0 1 {name=lMPKQN_S lab=VSS}
+C {lab_pin.sym} 1420 -60 0 1 {name=lMPKQN_B lab=VSS}
