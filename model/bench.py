@@ -13,8 +13,8 @@ import numpy as np
 from model import blocks, equations, netlist
 from model.parameters import BRIDGE, CLOCK, STEP
 from tools import injection
-from tools.measure import (MeasureError, closed_loop_gain, column, print_figures, read_table,
-                           whole_periods)
+from tools.measure import (MeasureError, closed_loop_gain, column, crossing, print_figures,
+                           read_table, whole_periods)
 
 # windows of the injection deck: two whole periods from 50 us, 20 us after the
 # release, and the gm step in the period from 110 us
@@ -112,6 +112,29 @@ def stepped_netlist(folder, netlist_text, header_text):
     return path, sigmas
 
 
+def make_delay(time, inputs, feedbacks, level, start):
+    """Mean time from each rising crossing of an input-chopper phase after
+    start to the next rising crossing of the feedback phase of the same
+    name, both at level."""
+    delays = []
+    for phase, feedback in zip(inputs, feedbacks):
+        above = phase > level
+        rises = np.nonzero(~above[:-1] & above[1:])[0]
+        for index in rises:
+            if time[index] < start:
+                continue
+            made = crossing(time, phase, level, rising=True, after=time[index])
+            try:
+                delays.append(crossing(time, feedback, level, rising=True, after=made) - made)
+            except MeasureError:
+                continue
+    if not delays:
+        raise blocks.BlockError("no feedback-chopper make after an input-chopper make")
+    if max(delays) > 0.25 / CLOCK["f_chop"]:
+        raise blocks.BlockError(f"a feedback make {max(delays):g} s after the input make")
+    return float(np.mean(delays))
+
+
 def injection_terms(folder, periods, gm=None):
     """Offset of the input chopper and of the stage-1 switches (V, at the
     input) from injection.txt, and the gm that refers the latter. Without gm
@@ -153,6 +176,11 @@ def injection_spreads(folder, header, stepped, sigmas):
         blocks.run_deck("injection", folder, header, stepped, run="injection_nominal")
         nominal = injection_terms(folder, INJECTION_WINDOWS.periods)
         short = injection_terms(folder, 1, nominal[2])
+        table = read_table(os.path.join(folder, "injection.txt"))
+        level = float(np.max(column(table, "v(ip1)"))) / 2
+        delay = make_delay(column(table, "time"), [column(table, f"v(ip{k})") for k in (1, 2)],
+                           [column(table, f"v(fp{k})") for k in (1, 2)], level,
+                           injection.seconds(INJECTION_WINDOWS.start))
         terms = {"input_chopper": [], "stage1_switches": []}
         for run, (parameter, devices) in INJECTION_STEPS.items():
             blocks.run_deck("injection", folder, header, stepped, run=f"injection_{run}",
@@ -166,7 +194,8 @@ def injection_spreads(folder, header, stepped, sigmas):
     except injection.MeasureError as error:
         raise blocks.BlockError(f"injection: {error}")
     return {"input_chopper": (nominal[0], spread(terms["input_chopper"])),
-            "stage1_switches": (nominal[1], spread(terms["stage1_switches"]))}
+            "stage1_switches": (nominal[1], spread(terms["stage1_switches"])),
+            "make_delay": delay}
 
 
 def ota_sensitivities(folder, header, stepped, sigmas):
@@ -276,7 +305,7 @@ def model_figures(caps, loop, ron, cm, noise, offsets, spreads):
     c_p = c_f / loop["beta"] - c_in - c_f
     f_chop = CLOCK["f_chop"]
     gain = equations.closed_loop_gain(c_in, c_f, c_p, loop["a0"], f_chop,
-                                      BRIDGE["r_source"], ron)
+                                      BRIDGE["r_source"], ron, spreads["make_delay"])
 
     # offset and ripple
     v_os = offsets["modulated"]
@@ -307,6 +336,8 @@ def model_figures(caps, loop, ron, cm, noise, offsets, spreads):
         "ratio_vv": c_in / c_f,
         "sampling_pct": 100 * equations.sampling_term(f_chop, BRIDGE["r_source"], ron, c_in),
         "loop_pct": 100 * (1 - equations.loop_gain_error(loop["a0"], loop["beta"])),
+        "make_delay_ns": spreads["make_delay"] * 1e9,
+        "feedback_delay_pct": 100 * equations.feedback_delay_term(f_chop, spreads["make_delay"]),
         "cp_ff": c_p * 1e15,
         "a0_db": 20 * math.log10(loop["a0"]),
         "gbw_mhz": loop["gbw"] / 1e6,

@@ -34,11 +34,21 @@ def sampling_term(f_chop, r_source, r_on, c_in):
     return 4.0 * f_chop * (r_source / 2.0 + r_on) * c_in
 
 
-def closed_loop_gain(c_in, c_f, c_p, a0, f_chop, r_source, r_on):
+def feedback_delay_term(f_chop, delay):
+    """Fraction gained while the feedback chopper makes `delay` after the
+    input chopper: for that time the input has flipped and the feedback has
+    not, so the loop drives the output outward by about 2 Vin (Cin/Cf)
+    2 pi fu delay, and the closed loop returns it within 1 / (2 pi fu).
+    Twice a period this adds 4 fch delay of the output."""
+    return 4.0 * f_chop * delay
+
+
+def closed_loop_gain(c_in, c_f, c_p, a0, f_chop, r_source, r_on, delay=0.0):
     """Chop-period-averaged gain for a DC input."""
     beta = feedback_factor(c_in, c_f, c_p)
     return (c_in / c_f * loop_gain_error(a0, beta)
-            * (1.0 - sampling_term(f_chop, r_source, r_on, c_in)))
+            * (1.0 - sampling_term(f_chop, r_source, r_on, c_in))
+            * (1.0 + feedback_delay_term(f_chop, delay)))
 
 
 # -----------------------------------------------------------------------------

@@ -349,3 +349,29 @@ def test_deck_parameter_or_line_that_the_deck_lacks_fails(tmp_path):
     with pytest.raises(blocks.BlockError):
         blocks.run_deck("injection", str(tmp_path), "header.spice", "cells.spice",
                         replace={"tran 1n 1u": "tran 1n 2u"})
+
+
+def test_feedback_delay_term_raises_gain():
+    assert equations.feedback_delay_term(F_CHOP, 10e-9) == pytest.approx(2e-3)
+    plain = equations.closed_loop_gain(C_IN, C_F, C_P, math.inf, F_CHOP, 0.0, 0.0)
+    later = equations.closed_loop_gain(C_IN, C_F, C_P, math.inf, F_CHOP, 0.0, 0.0, 10e-9)
+    assert later / plain == pytest.approx(1.002)
+
+
+def square(time, start, width, period=20e-6, level=1.8):
+    return np.where(((time - start) % period) < width, level, 0.0)
+
+
+def test_make_delay_of_both_phases():
+    time = np.arange(0, 100e-6, 0.5e-9)
+    inputs = [square(time, 10e-6, 9.99e-6), square(time, 20e-6, 9.99e-6)]
+    feedbacks = [square(time, 10.012e-6, 9.97e-6), square(time, 20.008e-6, 9.97e-6)]
+    delay = bench.make_delay(time, inputs, feedbacks, 0.9, 40e-6)
+    assert delay == pytest.approx(10e-9, abs=0.6e-9)
+
+
+def test_make_delay_without_a_feedback_make_fails():
+    time = np.arange(0, 100e-6, 0.5e-9)
+    inputs = [square(time, 10e-6, 9.99e-6)]
+    with pytest.raises(blocks.BlockError):
+        bench.make_delay(time, inputs, [np.zeros_like(time)], 0.9, 40e-6)

@@ -76,7 +76,9 @@ cw_rstfb rstfb 0 30f
 set wr_singlescale
 set wr_vecnames
 save v(cip) v(cin) v(cfp) v(cfn) v(c1) v(c2) i(vsensep) i(vsensen) i(vo1p) i(vo1n)
++ v(ip1) v(ip2) v(fp1) v(fp2)
 tran 20n 130u
 wrdata injection.txt v(cip) v(cin) v(cfp) v(cfn) v(c1) v(c2) i(vsensep) i(vsensen) i(vo1p) i(vo1n)
++ v(ip1) v(ip2) v(fp1) v(fp2)
 .endc
 .end
