@@ -33,7 +33,7 @@ T {Bodies: every NMOS at VSS and MP at AVDD, so no deep n-well is
 needed. MCH and MTR share an n-well on the top plate, because the top
 plate rises to the input plus AVDD.} 0 -380 0 0 0.25 0.25 {}
 T {The gate node floats at the input plus 0.93 AVDD while the phase is
-high. A switch held on through reset droops by about 30 mV in 100 us
+high. A switch held on through reset droops by about 40 mV in 100 us
 at ff_hot. After a long hold it keeps at least a plain gate drive, and
 it is fully boosted again from its next off phase.} 0 -290 0 0 0.25 0.25 {}
 """

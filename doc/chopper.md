@@ -24,36 +24,91 @@ The four switches are identical, so the sheet is typed out by
 tools/chopper_tg_sch.py from the first switch, which is written there as a
 template with the reasons for its sizes.
 
-The gate rises to the input plus about AVDD, yet every device except the
-cascode MGC keeps its drain, gate and source within AVDD + 0.15 V of each
-other. MGC has AVDD on its gate and the boosted gate on its drain, and its
-source follows only to AVDD less a threshold, so its drain to source voltage
-exceeds AVDD when the input is high. On the ramp of section 4 it reaches
-1.49 V over the feedback range and 1.92 V with the input at AVDD at ff_hot.
-The clocked bench benches/curves/chopper_stress.sp (both inputs at a fixed
-fraction of AVDD behind 2.5 kOhm, 6.4 pF plates, 50 kHz phases with 100 ns of
-non-overlap) gives the drain to source voltage of MGC in the following
-table, as the largest over the corners tt, ss_cold, ff_hot and the crossings
-ff_cold, ff_low, ff_cold_low and ss_hot. It was run with `signoff sim
-benches/curves/chopper.toml chopper_stress --corner
-tt,ss_cold,ff_hot,ff_cold,ff_low,ff_cold_low,ss_hot --at
-level=0.5,0.56,0.88,1.0` and once more with `--at level=0.72`.
+The gate is discharged in the off phase through three NMOS in series: MGU,
+whose gate is the top plate of CB, MGC, whose gate is AVDD, and MGD, driven by
+the phase complement. In the on phase the top plate and the gate sit together
+at the input plus 0.93 AVDD. MGU conducts until its source is one threshold
+below the gate (about 0.9 V with the body effect of a source near 3 V), and
+MGC holds its own source at AVDD less a threshold. MGC therefore takes the
+input less the difference of the two thresholds and MGU its own threshold, so
+neither sees more than the supply. In the off phase the top plate is back at
+AVDD, and the stack pulls the gate below 0.3 V within 1.2 ns of the falling
+phase at every corner, as fast as the single cascode that it replaces. That
+cascode, with AVDD on its gate and the boosted gate on its drain, reached
+2.15 V settled and 2.53 V at the turn-on edge with the input at AVDD
+(ff_cold).
 
-| Input level (of AVDD) | Case                                   | Settled, largest | Turn-on peak, largest |
-|-----------------------|----------------------------------------|------------------|-----------------------|
-| 0.50                  | input chopper, mid-rail                | 1.31 V (ss_cold) | 1.62 V (ff_cold)      |
-| 0.56                  | input chopper, top of its range        | 1.40 V (ss_cold) | 1.73 V (ff_cold)      |
-| 0.72                  | feedback chopper, output at +15 mV in  | 1.67 V (ff_cold) | 2.04 V (ff_cold)      |
-| 0.88                  | feedback chopper, 7/11 AVDD + 0.4 V    | 1.97 V (ff_cold) | 2.34 V (ff_cold)      |
-| 1.00                  | input at AVDD                          | 2.15 V (ff_cold) | 2.53 V (ff_cold)      |
+The voltages across the devices were measured with the clocked bench
+benches/curves/chopper_stress.sp. Both inputs sit at a fixed fraction of AVDD
+behind 2.5 kOhm, ya and yb drive 6.4 pF, and the phases run at 50 kHz with
+100 ns of non-overlap and 2 ns edges through 100 Ohm. The bench records every
+node of switch 1, and tools/stress.py reads that record and the netlist of
+the run. For each 1.8 V MOSFET of the switch it prints the largest magnitude
+of each terminal pair over the third and fourth periods (peak) and at the
+ends of the two phases of the third period (settled). The pairs to the body
+are left out where the body is on the drain or the source. The input levels
+0.39 and 0.88 of AVDD are the ends of the feedback range (7/11 AVDD +- 0.4 V
+at 1.62 V), 0.56 is the top of the input range, and 1.0 is an input at AVDD.
+The runs were made with
 
-Over the input range and the outputs' linear range MGC settles below the
-supply, and only the turn-on edge of the feedback chopper reaches 2.04 V for
-a few nanoseconds at ff_cold (1.98 V supply).
+    signoff sim benches/curves/chopper.toml chopper_stress --corner tt,ss_cold,ff_hot,ff_cold,ff_low,ff_cold_low,ss_hot,ss_cold_rclow,ff_hot_rchigh --at level=0,0.39,0.5,0.56,0.72,0.88,1.0
 
-The drain junction of MGC to the substrate sees the whole boosted gate, up to 3.8 V at ff_hot_rchigh, which is well inside the junction
-breakdown. MCH and MTR sit in an n-well of their own on the top
-plate, because the top plate rises to the input plus AVDD.
+and the figures were read from the post.log file of each run. The drain to
+source voltage of the two cascodes is given in the following table, as the
+largest over the corners and crossings, with the corner where it occurs.
+
+| Input level (of AVDD) | Case                                  | MGC settled            | MGC peak               | MGU peak               |
+|-----------------------|---------------------------------------|------------------------|------------------------|------------------------|
+| 0.39                  | feedback chopper, 7/11 AVDD - 0.4 V   | 0.57 V (ff_hot_rchigh) | 0.64 V (ff_cold)       | 1.03 V (ss_cold)       |
+| 0.50                  | input chopper, mid-rail               | 0.76 V (ff_hot_rchigh) | 1.01 V (ff_cold)       | 1.04 V (ss_cold)       |
+| 0.56                  | input chopper, top of its range       | 0.87 V (ff_hot_rchigh) | 0.93 V (ff_hot_rchigh) | 1.05 V (ss_cold)       |
+| 0.72                  | feedback chopper, output at +15 mV in | 1.15 V (ff_hot_rchigh) | 1.28 V (tt)            | 1.06 V (ss_cold)       |
+| 0.88                  | feedback chopper, 7/11 AVDD + 0.4 V   | 1.42 V (ff_hot_rchigh) | 1.51 V (ff_cold)       | 1.10 V (ss_cold)       |
+| 1.00                  | input at AVDD                         | 1.64 V (ff_cold)       | 1.74 V (ff_hot_rchigh) | 1.08 V (ss_cold_rclow) |
+
+Every device of the switch is given in the next table with the largest
+magnitude of its gate to source, gate to drain and drain to source voltages,
+settled and peak, and the largest voltage to its body, over all the levels,
+corners and crossings above. Each figure names its pair, and a peak also its
+corner and input level.
+
+| Device | Settled, gs, gd or ds | Peak, gs, gd or ds                | To the body, peak               |
+|--------|-----------------------|-----------------------------------|---------------------------------|
+| MN     | 1.98 V (gs)           | 1.996 V (gs, ff_hot_rchigh, 1.0)  | 3.79 V (gb, ff_hot_rchigh, 1.0) |
+| MP     | 1.98 V (gs)           | 1.993 V (gs, ff_cold, 0)          | 1.99 V (sb, ff_cold, 0)         |
+| MCH    | 1.98 V (gs)           | 2.037 V (gd, ff_hot_rchigh, 0.56) | body on the drain               |
+| MTR    | 1.98 V (gd)           | 2.037 V (ds, ff_hot_rchigh, 0.56) | body on the source              |
+| MBI    | 1.98 V (gs)           | 1.996 V (gs, ff_hot_rchigh, 1.0)  | 3.79 V (gb, ff_hot_rchigh, 1.0) |
+| MPG    | 1.98 V (gd)           | 2.003 V (gd, ff_hot, 0)           | 3.79 V (gb, ff_hot_rchigh, 1.0) |
+| MPE    | 1.98 V (gs)           | 1.999 V (ds, ff_hot_rchigh, 0.5)  | 1.99 V (db, ff_cold, 0.88)      |
+| MPU    | 1.98 V (gs)           | 2.008 V (ds, ff_cold, 0.5)        | body on the source              |
+| MBD    | 1.98 V (gs)           | 1.981 V (gd, ff_hot_rchigh, 0.72) | body on the source              |
+| MGU    | 1.98 V (gs)           | 2.038 V (gs, ff_hot_rchigh, 0.56) | 3.79 V (db, ff_hot_rchigh, 1.0) |
+| MGC    | 1.98 V (gs)           | 1.997 V (gd, ff_hot, 0)           | 3.42 V (db, ff_hot_rchigh, 1.0) |
+| MGD    | 1.98 V (gs)           | 1.992 V (gd, ff_hot, 0)           | body on the source              |
+
+Settled, no gate, drain or source pair exceeds the supply, so every one stays
+within 1.98 V. The switching edges carry some pairs past the supply by up to
+59 mV for less than a nanosecond. The largest is at the turn-on edge, where
+MPE empties pgate onto the bottom plate before MBI ties that plate to the
+input, and the top plate rises above AVDD with it while the gate is still at
+VSS (MCH, MTR and MGU). The other edge excursions are those of pgate, the
+bottom plate and the gate a few tens of millivolts below VSS. After the
+turn-off the top plate returns to AVDD through MCH from about 10 mV above it.
+A wider MBD was tried against the turn-on excursion and is described in the
+design notes (chopper edge excursions).
+
+The pairs to the body exceed the supply only on the boosted nodes. The gates
+of MN, MBI and MPG and the gate and drain of MGU follow the input plus
+0.93 AVDD against a body at VSS, and the drain of MGC a threshold less, up to 2.96 V over the input range,
+3.56 V over the feedback range and 3.79 V with the input at AVDD (all at
+ff_hot_rchigh). While such a gate is above threshold its channel is inverted
+and the oxide carries the gate to source voltage of the table, and the drain
+and source junctions to VSS are reverse biased, well inside their breakdown.
+Holding these pairs within 1.98 V as well would need the NMOS bodies on
+isolated p-wells that follow the input, which the cell avoids (section 5).
+MCH and MTR sit in an n-well of their own on the top plate, because the top
+plate rises to the input plus AVDD.
 
 ## 2. Ports
 
@@ -90,7 +145,8 @@ switches are identical copies.
 | MPG, MPE | nfet_01v8  | 0.42 x 0.15 | drive the gate of MTR                                   |
 | MPU    | pfet_01v8_hvt | 0.42 x 0.15 | parks MTR off, hvt for leakage                          |
 | MBD    | nfet_01v8     | 0.42 x 0.15 | empties the bottom plate in the off phase               |
-| MGC    | nfet_01v8     | 0.42 x 0.15 | cascode, keeps MGD below AVDD                           |
+| MGU    | nfet_01v8     | 0.42 x 0.15 | upper cascode, gate on the top plate, so that MGC sees at most the input |
+| MGC    | nfet_01v8     | 0.42 x 0.15 | lower cascode, keeps MGD below AVDD                     |
 | MGD    | nfet_01v8     | 0.42 x 0.5  | discharges the gate, long to cut leakage in a hold      |
 
 ## 4. On-resistance
@@ -105,15 +161,15 @@ the rails are given in the following table (kOhm).
 
 | Corner        | Mid-rail | Input range max | Feedback range max | 0 V to AVDD max |
 |---------------|----------|-----------------|--------------------|-----------------|
-| tt            | 0.538    | 0.540           | 0.538              | 0.540           |
-| ss_cold       | 0.555    | 0.561           | 0.566              | 0.566           |
-| ff_hot        | 0.487    | 0.499           | 0.483              | 0.515           |
-| ss_hot        | 0.768    | 0.768           | 0.768              | 0.768           |
-| ff_cold       | 0.370    | 0.371           | 0.368              | 0.371           |
-| ff_low        | 0.605    | 0.613           | 0.607              | 0.615           |
-| ss_cold_rclow | 0.567    | 0.575           | 0.580              | 0.580           |
-| ff_hot_rchigh | 0.476    | 0.488           | 0.472              | 0.503           |
-| ff_cold_low   | 0.447    | 0.449           | 0.449              | 0.449           |
+| tt            | 0.530    | 0.532           | 0.532              | 0.532           |
+| ss_cold       | 0.558    | 0.565           | 0.570              | 0.570           |
+| ff_hot        | 0.488    | 0.501           | 0.504              | 0.516           |
+| ss_hot        | 0.773    | 0.773           | 0.773              | 0.773           |
+| ff_cold       | 0.383    | 0.384           | 0.384              | 0.384           |
+| ff_low        | 0.608    | 0.617           | 0.618              | 0.618           |
+| ss_cold_rclow | 0.571    | 0.580           | 0.585              | 0.585           |
+| ff_hot_rchigh | 0.477    | 0.489           | 0.493              | 0.504           |
+| ff_cold_low   | 0.449    | 0.452           | 0.452              | 0.452           |
 
 The limit is 1 kOhm for both choppers at every corner. ff_cold_low is ff at
 -40 C and 1.62 V, and the other crossings are those of the block curves.
@@ -127,19 +183,19 @@ The figures and the curves were made from the project root with
 
     signoff sim benches/curves/chopper.toml chopper_ron --corner tt,ss_cold,ff_hot,ss_hot,ff_cold,ff_low,ss_cold_rclow,ff_hot_rchigh,ff_cold_low
 
-and the ranges were read from the curve, which each run writes to
-build/signoff/chopper.sim.chopper_ron/spec/chopper_ron/CORNER/chopper_ron.csv
-(columns time, v(a), ron_boot, ron_rails, ron_tied), not kept in the
-repository. The plot was made from the tt, ss_cold and ff_hot files by
+and the ranges were read from the curve after the start of the ramp, which
+each run writes to spec/chopper_ron/CORNER/chopper_ron.csv in its output
+folder (columns time, v(a), ron_boot, ron_rails, ron_tied), not kept in the
+repository. The source of MGU follows the gate up the ramp and takes its
+charge from the boost capacitor. Against the single cascode this raised Ron
+by up to 3.5% (ff_cold) and lowered it by 1.5% at tt. The plot was made from the tt, ss_cold and ff_hot files by
 
     python3 tools/plot_chopper_ron.py tt=TT.csv ss_cold=SS.csv ff_hot=FF.csv -o doc/img/chopper_ron.png
 
-The ramp turns the switch on once, at 0 V. A clocked copy of the deck that is
-not kept (50 kHz phases, 100 ns non-overlap, both inputs at a fixed level)
-checked that the boost also builds up when a switch turns on at any level.
-At 0, 0.5, 0.64, 0.86 and 1.0 of AVDD, at the end of phase 1 and phase 2 of
-the third period, Vgs of the conducting switches was 1.48 V to 1.84 V at
-every corner and crossing above, and Ron agreed with the ramp within 3%.
+The ramp turns the switch on once, at 0 V. The clocked stress bench of
+section 1 checks that the boost also builds up when a switch turns on at any
+level. At the end of phase 1 of its third period Vgs of switch 1 was 1.47 V
+to 1.84 V at every level, corner and crossing of that section.
 
 ## 5. Choice of switch and bodies
 
@@ -160,8 +216,10 @@ in the core document, section 5.
 ## 6. Hold and power-down
 
 In reset all four gates of the input chopper are held on, and the boosted gate
-then floats. It droops by 14 mV at ss_cold, 18 mV at tt and 27 mV at ff_hot
-over the 100 us ramp of the bench. Over a long power-down the droop ends near
+then floats. It droops by 21 mV at ss_cold, 27 mV at tt and 37 mV at ff_hot
+over the 100 us ramp of the bench. That is 7 mV to 10 mV more than with the
+single cascode, because the source of MGU follows the gate up the ramp and
+its charge comes from the boost capacitor. Over a long power-down the droop ends near
 a plain gate drive, because MCH and MTR keep the gate close to AVDD. A 20 ms
 hold at AVDD/2 was run once in a copy of the Ron deck that is not kept, with
 the earlier 7 um x 7 um boost capacitor, and the results are given in the
@@ -208,8 +266,8 @@ section 4), giving 4.2 to 5.1 uV of input offset at abs(mean) + 3 sigma, and
 Ron with mismatch (same document, section 6) has a sigma of 8.7 to 9.7 Ohm.
 The PMOS width was not tuned for injection.
 
-The drain to source voltage of MGC exceeds the supply at the turn-on edge of
-the feedback chopper and, settled, once an input rises above 0.88 of AVDD
-(section 1). The kit on this machine gives no drain to source rating for the
-1.8 V devices, so the stress has not been judged against one, and a second
-cascode or a longer MGC has not been tried.
+The edge excursions of up to 59 mV beyond the supply and the voltages from
+the boosted nodes to the bodies at VSS (section 1) have not been judged
+against a rating, because the kit on this machine gives none for the 1.8 V
+devices. The drawn switch tiles of the core do not hold MGU yet, so the
+extracted figures of the core document predate the two-cascode stack.
