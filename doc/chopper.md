@@ -27,16 +27,16 @@ template with the reasons for its sizes.
 The gate is discharged in the off phase through three NMOS in series: MGU,
 whose gate is the top plate of CB, MGC, whose gate is AVDD, and MGD, driven by
 the phase complement. In the on phase the top plate and the gate sit together
-at the input plus 0.93 AVDD. MGU conducts until its source is one threshold
-below the gate (about 0.9 V with the body effect of a source near 3 V), and
-MGC holds its own source at AVDD less a threshold. MGC therefore takes the
-input less the difference of the two thresholds and MGU its own threshold, so
+at the input plus 0.93 AVDD. MGU conducts until its source is about one
+threshold below the gate (0.28 V to 0.69 V at the end of the phase), and MGC
+holds its own source at AVDD less a threshold. MGC therefore takes the input
+less the difference of the two thresholds and MGU its own threshold, so
 neither sees more than the supply. In the off phase the top plate is back at
-AVDD, and the stack pulls the gate below 0.3 V within 1.2 ns of the falling
-phase at every corner, as fast as the single cascode that it replaces. That
-cascode, with AVDD on its gate and the boosted gate on its drain, reached
-2.15 V settled and 2.53 V at the turn-on edge with the input at AVDD
-(ff_cold).
+AVDD, and the stack pulls the gate below 0.3 V within 1.19 ns of the falling
+phase at every level, corner and crossing of the stress runs below, against
+1.05 ns with the single cascode that it replaces. That cascode, with AVDD on
+its gate and the boosted gate on its drain, reached 2.15 V settled and 2.53 V
+at the turn-on edge with the input at AVDD (ff_cold).
 
 The voltages across the devices were measured with the clocked bench
 benches/curves/chopper_stress.sp. Both inputs sit at a fixed fraction of AVDD
@@ -100,9 +100,9 @@ design notes (chopper edge excursions).
 
 The pairs to the body exceed the supply only on the boosted nodes. The gates
 of MN, MBI and MPG and the gate and drain of MGU follow the input plus
-0.93 AVDD against a body at VSS, and the drain of MGC a threshold less, up to 2.96 V over the input range,
-3.56 V over the feedback range and 3.79 V with the input at AVDD (all at
-ff_hot_rchigh). While such a gate is above threshold its channel is inverted
+0.93 AVDD against a body at VSS, up to 2.96 V over the input range, 3.56 V
+over the feedback range and 3.79 V with the input at AVDD (all at
+ff_hot_rchigh). The drain of MGC sits a threshold lower. While such a gate is above threshold its channel is inverted
 and the oxide carries the gate to source voltage of the table, and the drain
 and source junctions to VSS are reverse biased, well inside their breakdown.
 Holding these pairs within 1.98 V as well would need the NMOS bodies on

@@ -228,6 +228,7 @@ layout with the 8 um x 8 um boost capacitor.
 ## 8. Open items
 
 Charge injection of the drawn switches has not been simulated (pending
-chopper_injection). The drain to source voltage of the cascode MGC in each
-switch exceeds AVDD, as the chopper document gives in section 1 (pending
-chopper_mgc_stress).
+chopper_injection). The chopper schematic discharges the boosted gate
+through two cascodes, MGU and MGC (chopper document, section 1), and the
+switch tiles do not hold MGU yet, so LVS of the core does not match the
+schematic until they do.
