@@ -304,8 +304,6 @@ drawing.
 ## 8. Open items
 
 Charge injection of the drawn switches has not been simulated (pending
-chopper_injection). The drain to source voltage of the cascode MGC in each
-switch exceeds AVDD, as the chopper document gives in section 1 (pending
-chopper_mgc_stress). The on-resistance of the drawn switches, the stability,
+chopper_injection). The on-resistance of the drawn switches, the stability,
 noise and wake rows and the loop gain at ss_cold and ff_hot have not been
 repeated on this drawing.
