@@ -7,11 +7,12 @@
 
 OFFSET_SEED    ?= 4242
 OFFSET_CORNERS ?= tt,ss_cold,ff_hot,ss_hot
+OFFSET_JOBS    ?= 8
 
 .PHONY: offset_seeds offset_split
 
 offset_seeds: all venv
-	signoff sim benches/curves/offset.toml offset --corner $(OFFSET_CORNERS) \
+	signoff sim benches/curves/offset.toml offset --corner $(OFFSET_CORNERS) -j $(OFFSET_JOBS) \
 	  --samples 30 --seed $(OFFSET_SEED) --at clock_high=10.014u,9.986u \
 	  --out build/offset_seeds/$(OFFSET_SEED)
 

@@ -7,7 +7,8 @@ They use the schematics of every block, the core included, and the fixed
 seeds that signoff gives each sample, and they were run from the repository
 root. Sections 2, 3 and 5 run the whole circuit, section 4 runs the
 choppers with the clock generator, the bias and stage 1, and section 6 runs
-chopper_tg alone.
+chopper_tg alone. Section 7 runs the analog part with the core extracted, on
+a seed set of the project's own.
 
 ## 2. Wake-up with mismatch at ss_cold
 
@@ -265,3 +266,53 @@ of its CMRR.
 | tt      | 515 Ohm    | 548 Ohm       | 9.0 Ohm |
 | ss_cold | 535 Ohm    | 583 Ohm       | 9.7 Ohm |
 | ff_hot  | 466 Ohm    | 502 Ohm       | 8.7 Ohm |
+
+## 7. Offset on a seed set of the project's own
+
+The offset rows of CI draw signoff's own seeds. The runs of this section use
+`--seed 4242`, whose samples have the seeds 42420001 to 42420030 and which CI
+does not draw, through the configuration benches/curves/offset.toml. That
+configuration holds the offset bench of sign-off, the same deck with a 25 kHz
+clock, and a copy that records the plates and virtual grounds, all with the
+core extracted.
+
+### 7.1 Before the repairs
+
+With the clkgen and core of the earlier drawing, the 30 samples at ss_cold
+gave a mean of -0.7 uV and a sigma of 17.2 uV, so abs(mean) + 3 sigma was
+52.3 uV, with two samples beyond 50 uV
+(`signoff sim signoff/mirrorchop.toml offset --corner ss_cold --samples 30
+--seed 4242`).
+
+The first ten samples were split into terms by three more runs of the same
+draws: the other duty edge (`--at clock_high=9.986u`), a 25 kHz clock (bench
+offset_slow_clock) and a 10 Ohm bridge (`--at rarm=5`), read by
+tools/offset_split.py (`make offset_split` runs all four). Charge left by
+the chop edges scales with the clock frequency, the duty residue and the
+baseband mismatch of the cascodes and stage 2 do not, and only the part that
+the bridge's arm resistance returns falls with a 10 Ohm bridge. The sigmas
+over the ten samples were as follows.
+
+| Run or term                                  | Sigma (uV) |
+|----------------------------------------------|------------|
+| offset bench, 50.07% duty, 5 kOhm bridge     | 14.9       |
+| the same draws with a 10 Ohm bridge          | 7.5        |
+| the same draws at 25 kHz                     | 9.2        |
+| duty residue, half the change between edges  | 2.1        |
+| bridge term, the change to a 10 Ohm bridge   | 15.9       |
+
+The bridge term alone was larger than the whole offset because it was
+correlated against the baseband term of the same draws (-4.99 and 25.00 uV
+in sample 42420008, 18.87 and -19.67 uV in sample 42420006). The duty
+residue was the smallest term, within the 5 uV of the offset budget.
+
+The deck benches/curves/offset_edges.sp recorded the plates and virtual
+grounds of the first three samples. In sample 42420003 (-26.1 uV) the plates
+and virtual grounds floated together for 45 ns at each phase-1 to phase-2
+edge, fell by 70 mV in common mode and opened a differential of 4.2 mV on
+the plates. The demodulated area of the plate difference around the edges,
+-2.8e-10 V s and +2.0e-10 V s to +2.5e-10 V s at the two kinds of edge, is
+the sample's offset when averaged over the 20 us period. With a 10 Ohm
+bridge the same sample gave -1.1 uV. The floating island is D1 of the design
+review, which clkgen now avoids (clkgen document, section 1).
+
