@@ -155,14 +155,19 @@ def kit_vth_mismatch(header_text):
     return {model.lower(): float(value) for model, value in found}
 
 
-def global_models(header_text):
-    """Text of the kit's global model parameters that the header includes."""
+def included(header_text, name):
+    """Text of the kit file NAME that the header includes."""
     for line in header_text.splitlines():
-        match = re.match(r"\.include\s+(\S*models_global\.spice)", line.strip())
+        match = re.match(rf"\.include\s+(\S*{re.escape(name)})", line.strip())
         if match:
             with open(match.group(1)) as handle:
                 return handle.read()
-    raise BlockError("the header includes no global model parameters")
+    raise BlockError(f"the header includes no {name}")
+
+
+def global_models(header_text):
+    """Text of the kit's global model parameters that the header includes."""
+    return included(header_text, "models_global.spice")
 
 
 # -----------------------------------------------------------------------------
@@ -247,9 +252,4 @@ def kit_threshold_scale(header_text, model, width, length):
 
 def fet_models(header_text):
     """Text of the kit's transistor models that the header includes."""
-    for line in header_text.splitlines():
-        match = re.match(r"\.include\s+(\S*models_fet\.spice)", line.strip())
-        if match:
-            with open(match.group(1)) as handle:
-                return handle.read()
-    raise BlockError("the header includes no transistor models")
+    return included(header_text, "models_fet.spice")

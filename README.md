@@ -42,7 +42,7 @@ with its kit standard cells (`spice/sequencer_io.spice`) and the top
 (`spice/mirrorchop.spice`) are hand-written SPICE subcircuits above them.
 Each block is described in its own document in `doc/`.
 
-The drawn core is 139.0 um by 229.6 um. From the bottom it holds the input
+The drawn core is 139.0 um by 232.4 um. From the bottom it holds the input
 pair (common-centroid, ABBA in two rows with dummies, in a p+ ring under a
 VSS plate) with the sinks beside it, the stage-1 cascodes, tail, sources and
 switches, then the input chopper and the feedback chopper, whose switch
@@ -131,7 +131,9 @@ only (benches/lib). Every unmet row and every part not built yet
 is listed with its reason in `signoff/pending`, which `make check` prints.
 
 Some runs outside CI bear on the review findings, all with the core
-extracted. With the bridge replaced by a 10 Ohm source (`signoff sim
+extracted. They were made on the design of commit cd7f0b0, before the clock
+generator was reordered and the core redrawn, and have not been repeated.
+With the bridge replaced by a 10 Ohm source (`signoff sim
 signoff/mirrorchop.toml gain --corner tt --at rarm=5,2.5k`) the gain is
 31.951 V/V, against 31.850 V/V with the 5 kOhm bridge. The difference of
 0.32% is the bridge sampling term 4 fch (Rs/2) Cin, which predicts 0.32%.

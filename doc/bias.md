@@ -65,6 +65,16 @@ With bias_en low, MSW opens R1, MD0 opens the vcmo divider, vbp and vbpc are
 pulled to AVDD, and vbnr, vbn, vbnc and vcmo are pulled to VSS. No static path is
 left. The measured park current is about 0.13 nA at ff_hot.
 
+The parks of vbnr and vbnc pull the gates of MN2A-D, MNC and MC2 down, and
+their gate capacitance carried the nodes that those devices leave floating
+below VSS: rtop rested at -0.28 V, with a swing to -0.475 V at the entry.
+MK6, MK7 and MK8 (W=0.42 L=0.5 on pda) park rtop, nref and cn at VSS. The
+start-up sense node sup swung from -0.55 V to +1.80 V at enable, because the
+channel of the long pull-up MS3 forms and moves with vbnr. CSU, a 55 fF MIM
+capacitor, holds it within 0.33 V below VSS for under 90 ns and within 50 mV
+above AVDD. The bias_startup row with these devices is in the results table
+of the README. The whole power-down record is in the OTA document, section 7.
+
 ## 4. Results
 
 The levels below were taken from a transient after a 10 us supply ramp, with

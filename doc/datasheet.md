@@ -225,8 +225,12 @@ average rolls the spectrum off toward 25 kHz.
 ![Input noise spectrum](img/noise_spectrum.png)
 
 The CMRR from the model at tt, from the same run (model_cmrr.txt), is shown
-below. It falls with frequency because every term is a common-mode current
-or a chop residue, both proportional to frequency.
+below with each of its terms. At low frequency it levels off at the floor
+that the unmodulated terms set: the part of the held loop's own common-mode
+reading that both phases share, and the cascode and stage-2 mismatch reached
+through the pair's tail. Above that the common-mode currents through the
+bridge and switch imbalances and the chop residues, all proportional to
+frequency, take over (model document, section 2.5).
 
 ![CMRR against frequency](img/cmrr.png)
 
@@ -269,7 +273,7 @@ averaged gain by 4 fch (Rs/2 + Ron) Cin, about 0.38% at tt for Rs = 5 kOhm
 differential. The model carries this term (section 3.2), and a lower bridge
 resistance raises the gain toward 32 (31.951 V/V with a 10 Ohm source at
 tt). An imbalance of the two output resistances turns the input common-mode
-current into a differential input, which sets the CMRR at 50 Hz (section
+current into a differential input, one of the terms of the CMRR (section
 3.2, assumed 25 Ohm).
 
 ### 7.2 Clock duty tolerance

@@ -19,7 +19,7 @@ specification's 1%, and the stretch row cmrr_50hz reads its CMRR.
 
 The averaged gain for a DC input is
 
-    G = (Cin / Cf) x 1 / (1 + 1 / (A0 beta)) x (1 - 4 fch (Rs/2 + Ron) Cin)
+    G = (Cin / Cf) x 1 / (1 + 1 / (A0 beta)) x (1 - 4 fch (Rs/2 + Ron) Cin) x (1 + 4 fch td)
 
 with beta = Cf / (Cin + Cf + Cp). Cin and Cf are the sums of the MIM units
 that the netlist's capacitor bank holds on each side, each unit
@@ -29,7 +29,13 @@ virtual ground, taken from the feedback factor that the AC run measures. The
 last factor is the bridge sampling term: after each flip the input plates
 recharge through the source and the switch, and the chop-period average loses
 that transient's area. Rs is the bridge's differential source resistance
-(5 kOhm) and Ron the input chopper's on-resistance.
+(5 kOhm) and Ron the input chopper's on-resistance. The last factor comes
+from the order of the choppers: the feedback chopper makes td after the
+input chopper, and for that time the input has flipped and the feedback has
+not, so the loop drives the output outward and returns it within one
+closed-loop time constant. Twice a period this adds 4 fch td of the output.
+td is measured in the injection run from each make of an input-chopper phase
+to the make of its feedback phase.
 
 ### 2.2 Offset
 
@@ -37,7 +43,7 @@ The offset is abs(mean) + 3 sigma of independent terms:
 
 | Term                         | Equation                                               |
 |------------------------------|--------------------------------------------------------|
-| chopper charge injection     | mean and sigma from the injection runs (recorded runs document, section 4) |
+| chopper charge injection     | mean from the injection run, sigma from its gate-step runs (section 3) |
 | cascode mismatch             | sigma(Vt) of the cascode units times the conductance of the devices that feed their sources, over gm of one input side |
 | stage-2 mismatch             | sigma of the stage-2 input offset over the stage-1 gain A1 |
 | clock duty residue           | 2 (D - 0.5) Vos, with D - 0.5 = 0.07%                   |
@@ -84,20 +90,34 @@ with every mismatch at 3 sigma, and the terms add in amplitude:
 | bridge source imbalance       | 2 pi f Ccm dRs, dRs = 25 Ohm (1% of 2.5 kOhm)                 |
 | chopper switch mismatch       | 2 pi f Ccm sigma(Ron), the baseband half of the two phases    |
 | input-capacitor mismatch      | (dC/C) (Ccm / Cin) x r(f), dC/C from the kit's MIM matching   |
-| OTA common mode               | (vo1cm / A1) (d_ahead r(f) + d_behind)                       |
+| drawn asymmetry               | (abs(d1 + d2) / 2 + abs(d1 - d2) / 2 x r(f)) / G              |
+| pair mismatch                 | the same with d1 and d2 taken as their change for a one-sigma threshold step of one input side |
+| OTA common mode               | abs(vgcm) gt / (2 gm) (m_ahead r(f) + m_behind)               |
 
 Ccm is the common-mode capacitance that an input pin drives, measured by the
 AC run. An error that arises behind the input chopper and ahead of the
 demodulation leaves the output at fch and is removed by the period average to
-its residue r(f) = 4 sin^2(w T/4) / (w T), about pi f T / 2. d_ahead and
-d_behind are the relative current mismatches of the modulated devices and of
-the cascodes and stage 2 (3 sigma of their offsets times gm/Id of the pair).
+its residue r(f) = 4 sin^2(w T/4) / (w T), about pi f T / 2. d1 and d2 are the
+differential output per volt of common mode that the held loop itself
+measures in phase 1 and phase 2, and G the closed-loop gain. What both phases
+share is not modulated and passes at baseband, and it sets the floor of the
+curve at low frequency. What changes sign with the phase is an asymmetry at
+the virtual grounds (about 0.3 fF in the drawn core, against Cin), and only
+its residue is left. The pair term repeats that reading with the input pair's
+threshold moved by its sigma, because the pair's gate capacitance is the
+largest random capacitance at a virtual ground. In the OTA term vgcm is the
+common mode at the pair's gates, gt the tail's output conductance and gm the
+transconductance of one side, so that gt/(2 gm) is the common-mode current of
+the pair against its differential current. m_ahead and m_behind are the
+relative current mismatches of the modulated devices and of the cascodes and
+stage 2 (3 sigma of their offsets times gm/Id of the pair). The common-mode
+dependence of the choppers' injection is not modelled.
 
 ## 3. Block runs
 
-The bench runs four decks in its signoff folder, each with the extracted
+The bench runs five decks in its signoff folder, each with the extracted
 core and the schematics of the other blocks, as given in the following
-table. The first three are in model/decks. The gain run is the core
+table. The first four are in model/decks. The gain run is the core
 configuration's loop bench, benches/loop.sp, written out with the header and
 netlist that signoff gives the model at that corner.
 
@@ -106,15 +126,30 @@ netlist that signoff gives the model at that corner.
 | ota_ac.sp          | signal path, choppers held, loop broken at the feedback chopper | A(f), beta, A1, Ccm, Ron     |
 | operating_point.sp | the same circuit, operating point                     | gm, gds, Id of every stage-1 and stage-2 device |
 | noise.sp           | signal path with the bridge, choppers held            | noise of every device, 50 Hz to 5 MHz |
+| injection.sp       | core with clkgen, bias and vgbias, virtual grounds and stage-1 outputs held, bridge on the input chopper | injection offsets of the input chopper and stage-1 switches, td |
 | benches/loop.sp    | analog part, reset released from the bench, +-5 mV    | the transistor gain                  |
 
 A0 and GBW come from a one-pole fit of the low band of A(f),
 1/|A|^2 = 1/A0^2 + f^2/GBW^2. Ron is the voltage step across the input
 chopper for a 1 uA step out of each plate. The held-gate sources reach the
 chopper gates by the extracted core's flattened names, as signoff does for its
-own decks. The sigma of Ron and the injection figures need mismatch samples,
-which a single block run cannot give, so they are typed into
-model/parameters.py from the recorded runs document.
+own decks.
+
+A command bench gets no mismatch draw, so each spread is a sensitivity times
+the kit's threshold sigma. The bench writes a copy of the netlist in which
+one device of each kind has its gate behind a voltage source of its own
+parameter (model/netlist.py), and runs ota_ac.sp and injection.sp again with
+one of them at 10 mV. The devices are, in switch 1 of the input chopper, MN
+and MP and the three bootstrap devices whose thresholds move the charge that
+each edge leaves on the plate (MBD, MGD and MPU), the stage-1 switches SNP1
+and SPP1, and every finger of M1P. A spread is the root sum of squares of the
+changes per volt times each device's sigma, sw_mm_vth0 / sqrt(W L) times the
+geometry factor of the kit's delvto expression (1.83 for a 2 x 0.15 um
+nfet_01v8, 4.15 for 0.42 x 0.15 um), over the four switches of a chopper. The
+stepped injection runs stop after the first measured period and refer the
+stage-1 figure with the gm of the run without steps. The pair step is one
+sigma of M1P, and its change of the common-mode reading is the pair term of
+section 2.5.
 
 ## 4. Results
 
@@ -157,15 +192,19 @@ The noise, ripple and CMRR figures are in the datasheet, sections 3.2 and
 tests/test_model.py checks the equations and the readers with known
 answers: an ideal OTA gives exactly Cin/Cf, a zero source resistance removes
 the sampling term and a 5 kOhm one takes 0.32% at 6.4 pF, a doubled Cf halves
-the gain, a flicker corner far below fch leaves the white level while the
-same source behind the demodulation raises it sixfold, and a missing or
-garbled block output fails.
+the gain, a 10 ns make delay adds 0.2%, a flicker corner far below fch leaves
+the white level while the same source behind the demodulation raises it
+sixfold, the drawn-asymmetry term keeps a shared reading whole and leaves the
+residue of an alternating one, the gate steps reach one switch and every
+pair finger, the kit's geometry factor is read from a delvto expression, and
+a missing or garbled block output, deck parameter or kit file fails.
 
 ## 6. Limitations
 
 The noise is an estimate from .noise with the choppers held, because ngspice
 has no periodic noise analysis, and the chopping is applied to it by the
 equations of section 2.4. The offset terms that need mismatch come from the
-kit's matching coefficients and the operating point, not from mismatch
-samples of the block runs. The CMRR depends on an assumed bridge imbalance of
-25 Ohm.
+kit's matching coefficients times sensitivities of nominal runs, not from
+mismatch samples, and cover only the devices named in section 3. The CMRR
+depends on an assumed bridge imbalance of 25 Ohm, and leaves out the
+common-mode dependence of the choppers' injection.

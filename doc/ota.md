@@ -232,21 +232,59 @@ not been traced.
 
 ## 7. Power-down
 
-In power-down every current source is off through the bias lines. Stage 1
-parks the stage-2 gates and the folding nodes fp and fn at VSS, stage 2
-parks the outputs at VSS, and cmfb_dda parks vcmfb at VSS and its diode
-gates x and y at AVDD. The powerdown bench prints each of the nodes that
-had floated in the first cut against its rail, together with the supply
-current (`signoff sim signoff/mirrorchop.toml powerdown --corner
-ff_hot,tt`).
+In power-down every current source is off through the bias lines, and every
+node that those parks would leave floating has a park of its own on pda or
+pdab. Stage 1 parks the stage-2 gates, the folding nodes fp and fn, the PMOS
+source nodes up and un and the PMOS cascode sources qp and qn at VSS, stage 2
+parks the outputs at VSS, and cmfb_dda parks vcmfb and the sources of its two
+pairs at VSS and its diode gates x and y at AVDD. The bias cell parks the
+resistor top rtop, the reference node nref and the cascode resistor node cn
+at VSS, and a 55 fF MIM capacitor holds the start-up sense node sup against
+the charge of its pull-up's channel at enable. Without these, up, un, qp and
+qn rested 0.15 V to 0.18 V above a 1.62 V supply and 0.07 V to 0.09 V above
+1.98 V, rtop rested at -0.28 V and the pair sources at -0.13 V, because the
+bias parks moved them through the gate capacitance of the devices around
+them.
 
-| Figure              | tt        | ff_hot    | Unit |
-|---------------------|-----------|-----------|------|
-| powerdown.avdd_na   | 0.218     | 1.971     | nA   |
-| powerdown.fp_mv     | 2.0e-6    | 4.2e-6    | mV   |
-| powerdown.fn_mv     | 2.0e-6    | 4.2e-6    | mV   |
-| powerdown.x_mv      | 4.2e-5    | 1.8e-4    | mV   |
-| powerdown.y_mv      | 4.2e-5    | 1.8e-4    | mV   |
+The powerdown bench starts in power-down with the clock running, releases PD
+at 70.1 us, enters power-down again at 250.1 us while the loop chops, and
+releases it at 290.1 us. It measures the supply current in the first
+power-down, the second wake-up as the wake bench does, and the level of 45
+nodes of the OTA, the bias and vgbias against both rails, at rest over the
+last 20 us of the second power-down and over the whole record from 20 us.
+The chopper's boosted nodes sit above AVDD by design and are judged terminal
+by terminal in the chopper document. The rows powerdown_second_wake,
+powerdown_rest_vss and powerdown_rest_avdd hold the second wake-up within
+250 us and every node at rest within 20 mV of its rails. The results of
+`signoff sim signoff/mirrorchop.toml powerdown --corner
+tt,ss_cold,ff_hot,ff_hot_rchigh` are given in the following table.
+
+| Figure                         | tt       | ss_cold  | ff_hot   | ff_hot_rchigh | Unit |
+|--------------------------------|----------|----------|----------|---------------|------|
+| powerdown.avdd_na              | 0.435    | 0.319    | 3.583    | 3.583         | nA   |
+| powerdown.settle_us            | 142.7    | 144.2    | 141.5    | 144.4         | us   |
+| powerdown.rest_low_mv          | -0.004   | -0.005   | -0.006   | -0.006        | mV   |
+| powerdown.rest_headroom_mv     | 0.00002  | 0.00002  | 0.00004  | 0.00004       | mV   |
+| powerdown.lowest_mv            | -256.8   | -206.7   | -326.4   | -360.5        | mV   |
+| powerdown.headroom_mv          | -131.5   | -91.3    | -167.3   | -166.9        | mV   |
+
+The edges of PD still carry some nodes past a rail for a short time, as
+given in the following table, as the largest excursion over the four corners
+and its duration beyond 50 mV. No junction is forward biased by more than
+0.33 V, and only for tens of nanoseconds. zp and zn join the nulling
+resistor and the Miller capacitor and have no junction.
+
+| Node            | Excursion                | When                    | Largest, duration          |
+|-----------------|--------------------------|-------------------------|----------------------------|
+| stage2 zp, zn   | below VSS                | entry, outputs parked   | 361 mV, 228 ns (ff_hot_rchigh) |
+| bias sup        | below VSS                | enable                  | 326 mV, 58 ns (ff_hot)     |
+| bias rtop, rbot | below VSS                | entry                   | 204 mV, 11 ns              |
+| vbpc            | above AVDD               | enable                  | 167 mV, 0.85 us (ff_hot)   |
+| stage1 up, un   | below VSS                | enable                  | 127 mV, 84 ns (ff_hot)     |
+| cmfb x          | above AVDD               | enable                  | 124 mV, 0.78 us (ff_hot)   |
+| stage1 fp, fn, sp, sn | below VSS          | entry                   | 74 mV, 7 ns                |
+| bias cn, nref   | below VSS                | entry                   | 78 mV, 1 ns                |
+| vbnc            | below VSS                | enable                  | 67 mV, 66 ns               |
 
 ## 8. Offset
 
