@@ -37,7 +37,9 @@ xdut AVDD VSS a b ya yb p1 p1b p2 p2b chopper_tg
 .options method=gear
 .save v(AVDD) v(VSS) v(a) v(ya) v(p1) v(p1b)
 + v(xdut.gate1) v(xdut.top1) v(xdut.bottom1) v(xdut.pgate1) v(xdut.stack1) v(xdut.cascode1)
-.tran 5n 80u
+* The stack under the gate falls within a few hundred picoseconds of the
+* turn-off edge, and a 5 ns step read MGC's peak up to 0.24 V low there.
+.tran 5n 80u 0 0.1n
 
 * Switch 1 conducts in phase 1 and is off in phase 2. tools/stress.py takes
 * every pair of its devices' terminals from this record and the netlist.

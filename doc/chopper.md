@@ -42,66 +42,84 @@ The voltages across the devices were measured with the clocked bench
 benches/curves/chopper_stress.sp. Both inputs sit at a fixed fraction of AVDD
 behind 2.5 kOhm, ya and yb drive 6.4 pF, and the phases run at 50 kHz with
 100 ns of non-overlap and 2 ns edges through 100 Ohm. The bench records every
-node of switch 1, and tools/stress.py reads that record and the netlist of
-the run. For each 1.8 V MOSFET of the switch it prints the largest magnitude
-of each terminal pair over the third and fourth periods (peak) and at the
-ends of the two phases of the third period (settled). The pairs to the body
-are left out where the body is on the drain or the source. The input levels
-0.39 and 0.88 of AVDD are the ends of the feedback range (7/11 AVDD +- 0.4 V
-at 1.62 V), 0.56 is the top of the input range, and 1.0 is an input at AVDD.
-The runs were made with
+node of switch 1 with a maximum step of 0.1 ns, and tools/stress.py reads
+that record and the netlist of the run. For each 1.8 V MOSFET of the switch
+it prints the largest magnitude of each terminal pair over the third and
+fourth periods (peak) and at the ends of the two phases of the third period
+(settled). The pairs to the body are left out where the body is on the drain
+or the source. The input levels 0.39 and 0.88 of AVDD are the ends of the
+feedback range (7/11 AVDD +- 0.4 V at 1.62 V), 0.56 is the top of the input
+range, and 1.0 is an input at AVDD.
+
+Every corner and crossing was first run with the maximum step of the deck at
+5 ns, by
 
     signoff sim benches/curves/chopper.toml chopper_stress --corner tt,ss_cold,ff_hot,ff_cold,ff_low,ff_cold_low,ss_hot,ss_cold_rclow,ff_hot_rchigh --at level=0,0.39,0.5,0.56,0.72,0.88,1.0
 
-and the figures were read from the post.log file of each run. The drain to
-source voltage of the two cascodes is given in the following table, as the
-largest over the corners and crossings, with the corner where it occurs.
+That step resolves the settled figures and the turn-on edge, but at the
+turn-off edge MGD pulls the stack down within a few hundred picoseconds and
+the 5 ns runs read MGC's peak up to 0.24 V low. The two corners with the
+1.98 V supply and the largest figures of that sweep, ff_hot_rchigh and
+ff_cold, were therefore rerun with the 0.1 ns step of the deck by
 
-| Input level (of AVDD) | Case                                  | MGC settled            | MGC peak               | MGU peak               |
+    signoff sim benches/curves/chopper.toml chopper_stress --corner ff_hot_rchigh,ff_cold --at level=0.39,0.5,0.56,0.72,0.88,1.0
+
+The figures were read from the post.log file of each run. The drain to
+source voltage of the two cascodes is given in the following table. The
+settled figure is the largest of both sweeps, the MGC peak that of the 0.1 ns
+runs, and the MGU peak that of the 5 ns sweep, which is larger at the slow
+corners than any 0.1 ns figure.
+
+| Input level (of AVDD) | Case                                  | MGC settled            | MGC peak, 0.1 ns       | MGU peak, 5 ns         |
 |-----------------------|---------------------------------------|------------------------|------------------------|------------------------|
-| 0.39                  | feedback chopper, 7/11 AVDD - 0.4 V   | 0.57 V (ff_hot_rchigh) | 0.64 V (ff_cold)       | 1.03 V (ss_cold)       |
-| 0.50                  | input chopper, mid-rail               | 0.76 V (ff_hot_rchigh) | 1.01 V (ff_cold)       | 1.04 V (ss_cold)       |
-| 0.56                  | input chopper, top of its range       | 0.87 V (ff_hot_rchigh) | 0.93 V (ff_hot_rchigh) | 1.05 V (ss_cold)       |
-| 0.72                  | feedback chopper, output at +15 mV in | 1.15 V (ff_hot_rchigh) | 1.28 V (tt)            | 1.06 V (ss_cold)       |
-| 0.88                  | feedback chopper, 7/11 AVDD + 0.4 V   | 1.42 V (ff_hot_rchigh) | 1.51 V (ff_cold)       | 1.10 V (ss_cold)       |
-| 1.00                  | input at AVDD                         | 1.64 V (ff_cold)       | 1.74 V (ff_hot_rchigh) | 1.08 V (ss_cold_rclow) |
+| 0.39                  | feedback chopper, 7/11 AVDD - 0.4 V   | 0.57 V (ff_hot_rchigh) | 0.87 V (ff_hot_rchigh) | 1.03 V (ss_cold)       |
+| 0.50                  | input chopper, mid-rail               | 0.76 V (ff_hot_rchigh) | 1.07 V (ff_hot_rchigh) | 1.04 V (ss_cold)       |
+| 0.56                  | input chopper, top of its range       | 0.87 V (ff_hot_rchigh) | 1.17 V (ff_hot_rchigh) | 1.05 V (ss_cold)       |
+| 0.72                  | feedback chopper, output at +15 mV in | 1.16 V (ff_cold)       | 1.46 V (ff_hot_rchigh) | 1.06 V (ss_cold)       |
+| 0.88                  | feedback chopper, 7/11 AVDD + 0.4 V   | 1.46 V (ff_cold)       | 1.75 V (ff_hot_rchigh) | 1.10 V (ss_cold)       |
+| 1.00                  | input at AVDD                         | 1.68 V (ff_cold)       | 1.97 V (ff_hot_rchigh) | 1.08 V (ss_cold_rclow) |
+
+With the input at AVDD the turn-off peak of MGC comes within 8 mV of 1.98 V.
+In a single 0.1 ns run at ff_hot_rchigh with the input at AVDD, MGC at
+0.84 um read 1.89 V, and a longer MGD (L = 1 um) read 2.01 V.
 
 Every device of the switch is given in the next table with the largest
 magnitude of its gate to source, gate to drain and drain to source voltages,
-settled and peak, and the largest voltage to its body, over all the levels,
-corners and crossings above. Each figure names its pair, and a peak also its
-corner and input level.
+settled and peak, and the largest voltage to its body, from the 0.1 ns runs
+at ff_hot_rchigh and ff_cold. Each figure names its pair, and a peak also
+its corner and input level. In the 5 ns sweep no gate, drain or source pair
+exceeded 1.73 V at the corners with the 1.62 V supply.
 
 | Device | Settled, gs, gd or ds | Peak, gs, gd or ds                | To the body, peak               |
 |--------|-----------------------|-----------------------------------|---------------------------------|
-| MN     | 1.98 V (gs)           | 1.996 V (gs, ff_hot_rchigh, 1.0)  | 3.79 V (gb, ff_hot_rchigh, 1.0) |
-| MP     | 1.98 V (gs)           | 1.993 V (gs, ff_cold, 0)          | 1.99 V (sb, ff_cold, 0)         |
-| MCH    | 1.98 V (gs)           | 2.037 V (gd, ff_hot_rchigh, 0.56) | body on the drain               |
-| MTR    | 1.98 V (gd)           | 2.037 V (ds, ff_hot_rchigh, 0.56) | body on the source              |
-| MBI    | 1.98 V (gs)           | 1.996 V (gs, ff_hot_rchigh, 1.0)  | 3.79 V (gb, ff_hot_rchigh, 1.0) |
-| MPG    | 1.98 V (gd)           | 2.003 V (gd, ff_hot, 0)           | 3.79 V (gb, ff_hot_rchigh, 1.0) |
-| MPE    | 1.98 V (gs)           | 1.999 V (ds, ff_hot_rchigh, 0.5)  | 1.99 V (db, ff_cold, 0.88)      |
-| MPU    | 1.98 V (gs)           | 2.008 V (ds, ff_cold, 0.5)        | body on the source              |
-| MBD    | 1.98 V (gs)           | 1.981 V (gd, ff_hot_rchigh, 0.72) | body on the source              |
-| MGU    | 1.98 V (gs)           | 2.038 V (gs, ff_hot_rchigh, 0.56) | 3.79 V (db, ff_hot_rchigh, 1.0) |
-| MGC    | 1.98 V (gs)           | 1.997 V (gd, ff_hot, 0)           | 3.42 V (db, ff_hot_rchigh, 1.0) |
-| MGD    | 1.98 V (gs)           | 1.992 V (gd, ff_hot, 0)           | body on the source              |
+| MN     | 1.98 V (gs)           | 1.985 V (gs, ff_hot_rchigh, 1.0)  | 3.81 V (gb, ff_hot_rchigh, 1.0) |
+| MP     | 1.98 V (gs)           | 1.980 V (gs, ff_hot_rchigh, 1.0)  | 1.98 V (gb, ff_cold, 0.56)      |
+| MCH    | 1.98 V (gs)           | 2.033 V (gd, ff_hot_rchigh, 1.0)  | body on the drain               |
+| MTR    | 1.98 V (gd)           | 2.033 V (ds, ff_hot_rchigh, 1.0)  | body on the source              |
+| MBI    | 1.98 V (gs)           | 2.026 V (ds, ff_cold, 1.0)        | 3.81 V (gb, ff_hot_rchigh, 1.0) |
+| MPG    | 1.98 V (gd)           | 2.000 V (ds, ff_hot_rchigh, 0.39) | 3.81 V (gb, ff_hot_rchigh, 1.0) |
+| MPE    | 1.98 V (gd)           | 2.000 V (ds, ff_hot_rchigh, 0.39) | 2.00 V (db, ff_cold, 0.5)       |
+| MPU    | 1.98 V (gs)           | 1.989 V (ds, ff_cold, 0.39)       | body on the source              |
+| MBD    | 1.98 V (gs)           | 1.981 V (ds, ff_cold, 1.0)        | body on the source              |
+| MGU    | 1.98 V (gs)           | 2.033 V (gs, ff_hot_rchigh, 1.0)  | 3.81 V (db, ff_hot_rchigh, 1.0) |
+| MGC    | 1.98 V (gs)           | 1.987 V (gd, ff_cold, 1.0)        | 3.45 V (db, ff_hot_rchigh, 1.0) |
+| MGD    | 1.98 V (gs)           | 2.002 V (ds, ff_hot_rchigh, 1.0)  | body on the source              |
 
-Settled, no gate, drain or source pair exceeds the supply, so every one stays
-within 1.98 V. The switching edges carry some pairs past the supply by up to
-59 mV for less than a nanosecond. The largest is at the turn-on edge, where
-MPE empties pgate onto the bottom plate before MBI ties that plate to the
-input, and the top plate rises above AVDD with it while the gate is still at
-VSS (MCH, MTR and MGU). The other edge excursions are those of pgate, the
-bottom plate and the gate a few tens of millivolts below VSS. After the
-turn-off the top plate returns to AVDD through MCH from about 10 mV above it.
-A wider MBD was tried against the turn-on excursion and is described in the
-design notes (chopper edge excursions).
+Settled, no gate, drain or source pair exceeds the supply in either sweep, so
+every one stays within 1.98 V. The switching edges carry some pairs past the
+supply by up to 53 mV for less than a nanosecond. The largest is at the
+turn-on edge, where MPE empties pgate onto the bottom plate before MBI ties
+that plate to the input, and the top plate rises above AVDD with it while
+the gate is still at VSS (MCH, MTR and MGU). The other edge excursions are
+those of pgate, the bottom plate and the gate a few tens of millivolts below
+VSS. After the turn-off the top plate returns to AVDD through MCH from about
+10 mV above it. A wider MBD was tried against the turn-on excursion and is
+described in the design notes (chopper edge excursions).
 
 The pairs to the body exceed the supply only on the boosted nodes. The gates
 of MN, MBI and MPG and the gate and drain of MGU follow the input plus
-0.93 AVDD against a body at VSS, up to 2.96 V over the input range, 3.56 V
-over the feedback range and 3.79 V with the input at AVDD (all at
+0.93 AVDD against a body at VSS, up to 2.96 V over the input range, 3.59 V
+over the feedback range and 3.81 V with the input at AVDD (all at
 ff_hot_rchigh). The drain of MGC sits a threshold lower. While such a gate is above threshold its channel is inverted
 and the oxide carries the gate to source voltage of the table, and the drain
 and source junctions to VSS are reverse biased, well inside their breakdown.
@@ -266,7 +284,9 @@ section 4), giving 4.2 to 5.1 uV of input offset at abs(mean) + 3 sigma, and
 Ron with mismatch (same document, section 6) has a sigma of 8.7 to 9.7 Ohm.
 The PMOS width was not tuned for injection.
 
-The edge excursions of up to 59 mV beyond the supply and the voltages from
+The turn-off peak of MGC with the input at AVDD (1.97 V, section 1) has no
+margin to 1.98 V and was not run at 0.1 ns over the other corners. The edge
+excursions of up to 53 mV beyond the supply and the voltages from
 the boosted nodes to the bodies at VSS (section 1) have not been judged
 against a rating, because the kit on this machine gives none for the 1.8 V
 devices. The drawn switch tiles of the core do not hold MGU yet, so the

@@ -3,7 +3,8 @@
 ## Failure
 
 The boosted gate of each chopper switch was discharged through one cascode,
-MGC, with AVDD on its gate, above MGD. In the clocked stress bench its drain
+MGC, with AVDD on its gate, above MGD. In the clocked stress bench, with a
+5 ns maximum step, its drain
 to source voltage settled at 1.31 V (ss_cold) with the input at mid-rail,
 1.97 V at 0.88 of AVDD and 2.15 V with the input at AVDD (ff_cold), and the
 turn-on edge reached 1.62 V, 2.34 V and 2.53 V. At ss_cold it exceeded the
@@ -21,7 +22,8 @@ the top plate of the boost capacitor. The top plate is at AVDD in the off
 phase and at the gate's own level in the on phase, so MGU passes the
 discharge as before and, in the on phase, holds its source one threshold
 below the gate. MGC then takes the input less the difference of the two
-thresholds. Its drain to source voltage is at most 1.74 V with the input at
-AVDD and 1.51 V over the feedback range, and MGU's is at most 1.10 V (chopper
+thresholds. Its drain to source voltage peaks at 1.75 V over the feedback
+range and at 1.97 V with the input at AVDD, at the turn-off edge at
+ff_hot_rchigh with a 0.1 ns step, and MGU's stays below 1.10 V (chopper
 document, section 1). The charge of the new cascode node costs up to 3.5% of
 Ron and 3 nA of chopping current at ff_hot.

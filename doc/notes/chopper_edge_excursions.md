@@ -4,8 +4,9 @@
 
 With the two-cascode stack, every gate, drain and source pair of the switch
 settles within the supply, but at the fast corners some pairs pass 1.98 V at
-the switching edges. The largest, 2.038 V at ff_hot_rchigh, is on MCH, MTR
-and MGU at the turn-on edge. MPE empties pgate onto the bottom plate while
+the switching edges. The largest, 2.038 V at ff_hot_rchigh in the stress
+sweep with a 5 ns maximum step (2.033 V at 0.1 ns), is on MCH, MTR and MGU
+at the turn-on edge. MPE empties pgate onto the bottom plate while
 MBD is turning off, the bottom plate rises by up to 59 mV, and the top plate
 follows it above AVDD while the gate is still at VSS.
 
@@ -13,7 +14,7 @@ follows it above AVDD while the gate is still at VSS.
 
 MBD was widened from 0.42 um to 0.84 um so that it would sink more of the
 pgate charge before it turns off. At ff_hot_rchigh, ff_cold and ff_hot with
-the input at 0, 0.5 and 0.56 of AVDD the top-plate excursion fell from
+the input at 0, 0.5 and 0.56 of AVDD (5 ns step) the top-plate excursion fell from
 58 mV to 33 mV, but the stronger pull on the bottom plate carried pgate
 further below VSS, and MPU's drain to source voltage rose from 2.008 V to
 2.030 V. No pair came within 1.98 V at every edge, so MBD stays at 0.42 um.
