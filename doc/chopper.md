@@ -88,7 +88,7 @@ magnitude of its gate to source, gate to drain and drain to source voltages,
 settled and peak, and the largest voltage to its body, from the 0.1 ns runs
 at ff_hot_rchigh and ff_cold. Each figure names its pair, and a peak also
 its corner and input level. In the 5 ns sweep no gate, drain or source pair
-exceeded 1.73 V at the corners with the 1.62 V supply.
+exceeded 1.78 V at the corners with the 1.62 V supply.
 
 | Device | Settled, gs, gd or ds | Peak, gs, gd or ds                | To the body, peak               |
 |--------|-----------------------|-----------------------------------|---------------------------------|

@@ -14,8 +14,8 @@ follows it above AVDD while the gate is still at VSS.
 
 MBD was widened from 0.42 um to 0.84 um so that it would sink more of the
 pgate charge before it turns off. At ff_hot_rchigh, ff_cold and ff_hot with
-the input at 0, 0.5 and 0.56 of AVDD (5 ns step) the top-plate excursion fell from
-58 mV to 33 mV, but the stronger pull on the bottom plate carried pgate
+the input at 0, 0.5 and 0.56 of AVDD (5 ns step) the top-plate excursion
+fell from 58 mV to 33 mV, but the stronger pull on the bottom plate carried pgate
 further below VSS, and MPU's drain to source voltage rose from 2.008 V to
 2.030 V. No pair came within 1.98 V at every edge, so MBD stays at 0.42 um.
 
