@@ -282,7 +282,13 @@ The turn-on time of the bootstrap was not measured. Charge injection and
 clock feedthrough with mismatch were run with clkgen (recorded runs document,
 section 4), giving 4.2 to 5.1 uV of input offset at abs(mean) + 3 sigma, and
 Ron with mismatch (same document, section 6) has a sigma of 8.7 to 9.7 Ohm.
-The PMOS width was not tuned for injection.
+Those runs predate MGU. With it, `signoff sim benches/curves/injection.toml
+injection --corner tt` gives the input chopper 0.20 uV mean and 1.79 uV sigma
+over 30 samples (5.57 uV at abs(mean) + 3 sigma), against 0.10 uV and
+1.35 uV from the same command on the single cascode. The new devices change
+the order of the mismatch draws, so the two sets of samples differ. Without
+mismatch the term is below 0.001 uV in both. ss_cold and ff_hot were not
+rerun. The PMOS width was not tuned for injection.
 
 The turn-off peak of MGC with the input at AVDD (1.97 V, section 1) has no
 margin to 1.98 V and was not run at 0.1 ns over the other corners. The edge
