@@ -33,7 +33,7 @@ holds its own source at AVDD less a threshold. MGC therefore takes the input
 less the difference of the two thresholds and MGU its own threshold, so
 neither sees more than the supply. In the off phase the top plate is back at
 AVDD, and the stack pulls the gate below 0.3 V within 1.19 ns of the falling
-phase at every level, corner and crossing of the stress runs below, against
+phase at every level, corner and crossing of the 5 ns stress sweep below, against
 1.05 ns with the single cascode that it replaces. That cascode, with AVDD on
 its gate and the boosted gate on its drain, reached 2.15 V settled and 2.53 V
 at the turn-on edge with the input at AVDD (ff_cold).
