@@ -94,17 +94,18 @@ CROSSINGS`, and the OTA's operating point and CMFB sweep with `signoff sim
 benches/curves/ota.toml ota_op dda_sweep --corner CROSSINGS`. Ron is the
 largest over the input range, on the schematic and then drawn. The
 non-overlap is that of the input chopper (the feedback chopper's agrees
-within 0.1 ns), the overlap is that of c1 and c2, and the OTA margin is the
+within 0.2 ns, and it breaks 0.42 ns to 0.91 ns after the input chopper
+makes), the overlap is that of c1 and c2, and the OTA margin is the
 smallest Vds minus Vdsat of any stage-1, stage-2 or CMFB device.
 
 | Crossing      | Ron, schematic | Ron, drawn | Non-overlap | Overlap | clkgen state errors | Smallest OTA margin   | CMFB error at +-0.4 V |
 |---------------|----------------|------------|-------------|---------|---------------------|-----------------------|-----------------------|
-| ss_hot        | 0.768 kOhm     | 0.87 kOhm  | 53.5 ns     | 0.68 ns | 0                   | 103 mV (MSKN)         | 1.31 mV               |
-| ff_cold       | 0.371 kOhm     | 0.35 kOhm  | 15.2 ns     | 0.31 ns | 0                   | 116 mV (MSCN)         | 1.02 mV               |
-| ff_low        | 0.613 kOhm     | 0.68 kOhm  | 31.6 ns     | 0.50 ns | 0                   | 53 mV (MT)            | 1.47 mV               |
-| ss_cold_rclow | 0.575 kOhm     | 0.74 kOhm  | 34.7 ns     | 0.71 ns | 0                   | 41 mV (MT)            | -1.70 mV              |
-| ff_hot_rchigh | 0.488 kOhm     | 0.46 kOhm  | 28.6 ns     | 0.35 ns | 0                   | 123 mV (MSCN)         | 0.89 mV               |
-| ss_cold_dvdd  | 0.561 kOhm     | 0.66 kOhm  | 42.7 ns     | 0.71 ns | 0                   | 75 mV (MB2)           | -0.14 mV              |
+| ss_hot        | 0.768 kOhm     | 0.87 kOhm  | 17.9 ns     | 0.68 ns | 0                   | 103 mV (MSKN)         | 1.31 mV               |
+| ff_cold       | 0.371 kOhm     | 0.35 kOhm  | 5.1 ns      | 0.31 ns | 0                   | 116 mV (MSCN)         | 1.02 mV               |
+| ff_low        | 0.613 kOhm     | 0.68 kOhm  | 10.4 ns     | 0.50 ns | 0                   | 53 mV (MT)            | 1.47 mV               |
+| ss_cold_rclow | 0.575 kOhm     | 0.74 kOhm  | 12.0 ns     | 0.71 ns | 0                   | 41 mV (MT)            | -1.70 mV              |
+| ff_hot_rchigh | 0.488 kOhm     | 0.46 kOhm  | 9.1 ns      | 0.35 ns | 0                   | 123 mV (MSCN)         | 0.89 mV               |
+| ss_cold_dvdd  | 0.561 kOhm     | 0.66 kOhm  | 14.7 ns     | 0.71 ns | 0                   | 75 mV (MB2)           | -0.14 mV              |
 
 The chopper stays below 1 kOhm at every crossing, drawn and on the schematic
 (the chopper Ron of ss_cold_dvdd is that of ss_cold, because the chopper cell
