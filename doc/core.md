@@ -37,7 +37,7 @@ pair and the PMOS cascodes stand on their own axis at x = 35 um.
 | PMOS cascodes           | MPCP, MPCN (4 units each)                      | P N P N P N P N, one n-well per unit               |
 | tail and sources        | MT (12 units), MSRP, MSRN (1 unit each)        | 3 MT, MSRP, MSRN, 3 MT over 6 MT                   |
 | PMOS cascodes, switches | MCPP, MCPN, SPP1 to SPN2                       | P N, then SPP1 SPP2 SPN2 SPN1, then P N            |
-| NMOS cascodes, switches | MCNP, MCNN, SNP1 to SNN2, MRS, park devices    | park, P N, SNP1 SNP2 MRS SNN2 SNN1, P N, park      |
+| NMOS cascodes, switches | MCNP, MCNN, SNP1 to SNN2, MRS, park devices    | parks of up and qp, parks, P N, SNP1 SNP2 MRS SNN2 SNN1, P N, parks, parks of qn and un |
 | input chopper           | 4 switches of chopper_tg                       | tiles 3, 1, 2, 4, with 2 and 4 mirrored            |
 | feedback chopper        | 4 switches of chopper_tg                       | as the input chopper                               |
 
@@ -52,6 +52,11 @@ stand on the mirror axis between tiles 1 and 2, and a net used on both sides
 (the four phases, ya and yb) is drawn as two halves joined on a bridge track
 below the tiles. The bridges of ya and yb lie between VSS tracks, below those
 of the phases.
+
+The power-down parks of up, un, qp and qn (W=0.42 L=0.5 on pda) stand
+outermost in the NMOS row, P left and N right. Their tracks lie between VSS
+shield tracks below those of o1p and o1n, because beside them o1p and o1n
+differed by 0.67 fF to VSS, over the twin bound of section 4.2.
 
 ![Core layout](img/core_layout.png)
 
@@ -125,11 +130,11 @@ of each pin. Every pin is a labelled port of the top cell.
 | o1p, o1n              | output    | stage-1 outputs                                  | metal2, trunks at x = 8.8 um and 130.2 um   |
 | vbp, vbpc, vbn, vbnc  | input     | bias lines of stage 1                            | metal3, on their tracks                     |
 | vcmfb                 | input     | common-mode control of the split sinks           | metal3, on its track                        |
-| ip1, ip1b, ip2, ip2b  | input     | phases of the input chopper                      | metal3, left edge, y = 120.3 um to 122.4 um |
-| fp1, fp1b, fp2, fp2b  | input     | phases of the feedback chopper                   | metal3, left edge, y = 177.7 um to 179.8 um |
-| c1, c1b, c2, c2b      | input     | phases of the stage-1 choppers                   | metal3, left edge, y = 95.0 um to 114.1 um  |
-| rstf                  | input     | reset of the stage-1 outputs                     | metal3, left edge, y = 113.4 um             |
-| pda                   | input     | power-down park of the stage-1 outputs           | metal3, left edge, y = 111.3 um             |
+| ip1, ip1b, ip2, ip2b  | input     | phases of the input chopper                      | metal3, left edge, y = 123.1 um to 125.2 um |
+| fp1, fp1b, fp2, fp2b  | input     | phases of the feedback chopper                   | metal3, left edge, y = 180.5 um to 182.6 um |
+| c1, c1b, c2, c2b      | input     | phases of the stage-1 choppers                   | metal3, left edge, y = 95.0 um to 116.9 um  |
+| rstf                  | input     | reset of the stage-1 outputs                     | metal3, left edge, y = 116.2 um             |
+| pda                   | input     | power-down park of the stage-1 outputs           | metal3, left edge, y = 114.1 um             |
 
 The virtual-ground pins stand 21 um either side of the pair's axis on the
 bottom edge, and the nearest phase pin lies 95 um above them on the left
@@ -144,14 +149,14 @@ in the following table.
 | Check | Result                                                                 |
 |-------|------------------------------------------------------------------------|
 | drc   | no violation in the kit's KLayout deck or in Magic's full rules        |
-| lvs   | 132 schematic devices and 33 ports match, in the port order of the configuration |
-| pex   | 2516 fF of wiring capacitance, no resistors                            |
-| area  | 31914 um2 (139.0 um x 229.6 um)                                        |
+| lvs   | 136 schematic devices and 33 ports match, in the port order of the configuration |
+| pex   | 2652 fF of wiring capacitance, no resistors                            |
+| area  | 32304 um2 (139.0 um x 232.4 um)                                        |
 
-The extracted netlist holds 189 transistors (91 nfet_01v8, 66 pfet_01v8, 24
-pfet_01v8_hvt) and 8 cap_mim_m3_1. The wiring capacitance is 775 fF more than
+The extracted netlist holds 185 transistors (95 nfet_01v8, 66 pfet_01v8, 24
+pfet_01v8_hvt) and 8 cap_mim_m3_1. The wiring capacitance is 911 fF more than
 on the previous drawing, mostly on the full-length twin tracks, the shield
-tracks and the VSS plate. o1p and o1n carry 66.2 fF and 64.6 fF of wiring
+tracks and the VSS plate. o1p and o1n carry 73.0 fF and 71.4 fF of wiring
 against 24.5 fF and 23.9 fF before, and vgp and vgn 62.6 fF each against
 51.0 fF and 50.7 fF.
 
@@ -280,8 +285,11 @@ the layout's coupling and the drawn choppers count in them. Their figures in
 the results table of the README come from the previous drawing. On this
 drawing the offset bench was run at tt with 10 mismatch samples, by
 `signoff sim signoff/mirrorchop.toml offset --corner tt --samples 10 --seed
-4242 -j 2 --out build/sim/offset`, and gave OFFSET_RESULT. The stability,
-noise and wake rows were not run on this drawing.
+4242 -j 2 --out build/sim/offset` before the clock generator was reordered
+and the stage-1 parks were drawn. The offset of this drawing with the
+reordered clock, on 30 samples of that seed at four corners and both duty
+edges, is in the recorded runs document, section 7.2, and the rows of the
+specification on it are in the results table of the README.
 
 The small-signal decks hold the conducting chopper gates at their charged
 level. signoff renames a drawn cell's inner nets to those of its extracted
