@@ -17,11 +17,15 @@ the following table.
 | ss_cold_dvdd  | ss      | 1.62 V | 1.52 V | -40 C       | high                     |
 
 Every run below used the schematics of every block, the core included. The
-whole-circuit, clkgen and chopper Ron runs were made with the final netlists,
-and the bias and vgbias runs after the last change to those cells. The OTA
-runs were made after the last change to stage 1, bias and cmfb_dda but with
-the earlier 7 x 7 um boost capacitor of chopper_tg, which is open at the
-operating point that those two DC benches take. Each command was run
+whole-circuit, OTA, bias and vgbias runs were made before the clock generator
+was reordered, the chopper gained its second gate-discharge cascode and the
+power-down parks were added, and they have not been repeated on the present
+netlists. The clkgen and chopper Ron runs were repeated after those changes
+(clkgen and chopper documents). The crossing ff_hot_rchigh is now also a
+corner of the sign-off configuration, where every row without a corners key
+runs. The OTA
+runs were made with the earlier 7 x 7 um boost capacitor of chopper_tg, which
+is open at the operating point that those two DC benches take. Each command was run
 from the repository root with the crossings as a comma-separated list after
 `--corner`, and each figure was read from the printed line of that crossing.
 
@@ -49,11 +53,8 @@ row in the first circuit, 49.4 nV/rtHz at ss_hot and 51.4 nV/rtHz at
 ff_hot_rchigh, where the bias current is lowest for its process and the
 folding sinks dominated. The stage-1 fold that fixed them is described in the
 OTA document. The ss_hot case is kept as the row input_noise_slow_hot.
-The ff_hot_rchigh case cannot be a row of signoff's own, because a row takes
-its resistor and capacitor corner from its process corner. The command bench
-noise_rc (tools/rc_corner.py) runs the noise deck at ff_hot through a header
-moved to res and cap high, and its own row input_noise_fast_rchigh keeps the
-case in CI. The limitation stays listed in signoff/pending (noise_ff_rchigh).
+The ff_hot_rchigh case is a corner of the sign-off configuration of its own,
+and the row input_noise_fast_rchigh, limited to it, keeps the case in CI.
 
 ## 3. Bias and virtual-ground bias
 
