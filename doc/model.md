@@ -207,4 +207,12 @@ equations of section 2.4. The offset terms that need mismatch come from the
 kit's matching coefficients times sensitivities of nominal runs, not from
 mismatch samples, and cover only the devices named in section 3. The CMRR
 depends on an assumed bridge imbalance of 25 Ohm, and leaves out the
-common-mode dependence of the choppers' injection.
+common-mode dependence of the choppers' injection. That dependence was
+measured once, outside CI, on the injection deck of the model's own tt run
+with the bridge's common mode raised by 0.1 V (scratch copies of the deck,
+not kept): the offset without steps moved by 0.0007 uV, and the change per
+volt of a 10 mV step on MBD, the largest of the stepped devices, fell from
+11.1 uV to 10.6 uV. Taken over the four MBD of the input chopper at 3 sigma,
+this is about 1.8 uV of offset per volt of common mode, a flat term near
+115 dB that the model does not carry and that would sit below the total at
+50 Hz at every corner but ss_cold.
