@@ -214,5 +214,5 @@ not kept): the offset without steps moved by 0.0007 uV, and the change per
 volt of a 10 mV step on MBD, the largest of the stepped devices, fell from
 11.1 uV to 10.6 uV. Taken over the four MBD of the input chopper at 3 sigma,
 this is about 1.8 uV of offset per volt of common mode, a flat term near
-115 dB that the model does not carry and that would sit below the total at
-50 Hz at every corner but ss_cold.
+115 dB that the model does not carry. Where the model's CMRR at 50 Hz is
+above that (section 4), this term would set it instead.
