@@ -204,14 +204,15 @@ beside each one.
 
 The averaged gain against the bridge imbalance at tt, from `signoff sim
 signoff/mirrorchop.toml gain --corner tt --at
-imbalance=1m,2m,5m,10m,15m,20m,25m` and `--at imbalance=30m,40m,50m`, is
-shown below.
+imbalance=1m,2m,5m,10m,15m,20m,25m` and `--at imbalance=30m,40m,50m` on the
+design before the clock generator was reordered and the core redrawn, is
+shown below. It has not been repeated on the present design.
 
 ![Gain against input level](img/gain_level.png)
 
 The output ripple of mismatch sample 8 at ff_hot (Vos = 1.27 mV) after
 release and drained, from `signoff sim benches/curves/ripple.toml
-settled_ripple --corner ff_hot`, is shown below against the model's
+settled_ripple --corner ff_hot` on the same earlier design, is shown below against the model's
 amplitudes for that offset (93.8 mV and 458 mV peak to peak).
 
 ![Output ripple against the model](img/ripple.png)
@@ -243,7 +244,7 @@ outputs are shorted until rst falls, and READY rises at 170 us.
 ## 6. Layout
 
 The core (the input chopper, the feedback chopper and stage 1) is drawn in
-Magic by layout/core.tcl. It is 139.0 um by 229.6 um, with a common-centroid
+Magic by layout/core.tcl. It is 139.0 um by 232.4 um, with a common-centroid
 input pair (ABBA in two rows with dummies) in a p+ ring under a VSS plate,
 interdigitated sinks, mirrored P and N wiring, choppers in mirrored tiles
 and virtual grounds shielded by VSS. It
@@ -272,7 +273,7 @@ input capacitors through the bridge and the switch, which lowers the
 averaged gain by 4 fch (Rs/2 + Ron) Cin, about 0.38% at tt for Rs = 5 kOhm
 differential. The model carries this term (section 3.2), and a lower bridge
 resistance raises the gain toward 32 (31.951 V/V with a 10 Ohm source at
-tt). An imbalance of the two output resistances turns the input common-mode
+tt, on the design before the clock generator was reordered). An imbalance of the two output resistances turns the input common-mode
 current into a differential input, one of the terms of the CMRR (section
 3.2, assumed 25 Ohm).
 
