@@ -85,41 +85,47 @@ layout, so the table names the drawn cell beside the label. The model rows
 come from the model bench, whose block runs use the same netlists, and the
 logic rows from the RTL and the routed sequencer. The rows from
 `input_noise_slow_hot` on are the project's own, and the core row comes from
-the core's own configuration. The datasheet gives the same figures as
+the core's own configuration. The column ff_hot_rchigh is the project's own
+corner (ff, 1.98 V, 85 C, resistors and capacitors high), where every row
+without a corners key also runs. The datasheet gives the same figures as
 minimum, typical and maximum.
 
 <!-- results table: written by tools/results_table.py, do not edit -->
-Generated from the values of the CI run of commit cd7f0b0 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
+Generated from the values of the CI run of commit 436e094 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| function_typical | 30.4 to 33.6 V/V | 31.85 |  |  | gain | core extracted, other blocks schematic | met |
-| function | 30.4 to 33.6 V/V | 31.85 | 31.84 | 31.88 | gain | core extracted, other blocks schematic | met |
-| closed_loop_gain | 31.68 to 32.32 V/V | 31.85 | 31.84 | 31.88 | gain | core extracted, other blocks schematic | met |
-| input_offset | 50 uV, abs(mean) + 3 sigma | 29.67 (30 samples) |  |  | offset | core extracted, other blocks schematic | met |
-| input_noise | at most 45 nV/rtHz | 30.96 | 29.6 | 30.27 | noise | core extracted, other blocks schematic | met |
-| phase_margin_dm | at least 55 deg | 86.06 | 86.68 | 84.98 | stability | core extracted, other blocks schematic | met |
-| phase_margin_cm | at least 55 deg | 68.28 | 69.67 | 65.56 | stability | core extracted, other blocks schematic | met |
-| wake_up_time | at most 250 us | 143.4 | 153.8 | 141.5 | wake | core extracted, other blocks schematic | met |
-| supply_current | at most 60 uA | 42.71 |  |  | current | core extracted, other blocks schematic | met |
-| powerdown_current | at most 200 nA |  |  | 2.801 | powerdown | core extracted, other blocks schematic | met |
-| cmrr_50hz | at least 100 dB | 150.7 | 150.9 | 147.2 | model | model, block runs with core extracted, other blocks schematic | met (stretch, gates nothing) |
-| bias_startup | at most 20 us | 7.848 | 7.839 | 7.481 | startup | core extracted, other blocks schematic | met |
-| model_gain_agreement | at most 0.3 % | 0.08452 | 0.06167 | 0.05793 | model | model, block runs with core extracted, other blocks schematic | met |
-| sequencer_bench | at most 0 | 0 |  |  | sequencer | RTL in Verilator and Icarus | met |
-| sequencer_reset | at most 0 | 0 |  |  | sequencer | RTL in Verilator and Icarus | met |
-| flow_setup_slack | at least 0 ns | 17998 |  |  | flow | layout routed by OpenROAD | met |
-| flow_hold_slack | at least 0 ns | 0.2568 |  |  | flow | layout routed by OpenROAD | met |
-| flow_violations | at most 0 | 0 |  |  | flow | layout routed by OpenROAD | met |
-| input_noise_slow_hot | at most 45 nV/rtHz |  | 36.61 (temp=85) |  | noise | core extracted, other blocks schematic | met |
-| input_offset_ss_cold | 50 uV, abs(mean) + 3 sigma |  | 36.92 (30 samples) |  | offset | core extracted, other blocks schematic | met |
-| input_offset_ff_hot | 50 uV, abs(mean) + 3 sigma |  |  | 26.53 (30 samples) | offset | core extracted, other blocks schematic | met |
-| loop_crossover_dm | at most 250 kHz | 108.2 | 80.96 | 154.4 | stability | core extracted, other blocks schematic | met |
-| wake_up_time_mismatch | at most 250 us |  | 155.3 (worst of 10 samples) |  | wake | core extracted, other blocks schematic | met |
-| wake_ready_average | at most 1 % | 0.0004755 | 0.03614 | 0.0002927 | wake | core extracted, other blocks schematic | met |
-| input_noise_fast_rchigh | at most 45 nV/rtHz |  |  | 37.63 | noise_rc | core extracted, other blocks schematic | met |
-| model_gain | 31.68 to 32.32 V/V | 31.88 | 31.86 | 31.9 | model | model, block runs with core extracted, other blocks schematic | met |
-| core: core_gain | 31.68 to 32.32 V/V | 31.85 | 31.84 | 31.88 | loop | core extracted, other blocks schematic | met, pending |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_rchigh | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | 30.4 to 33.6 V/V | 31.94 |  |  |  | gain | core extracted, other blocks schematic | met |
+| function | 30.4 to 33.6 V/V | 31.94 | 31.96 | 31.95 | 31.93 | gain | core extracted, other blocks schematic | met |
+| closed_loop_gain | 31.68 to 32.32 V/V | 31.94 | 31.96 | 31.95 | 31.93 | gain | core extracted, other blocks schematic | met |
+| input_offset | 50 uV, abs(mean) + 3 sigma | 34.2 (30 samples) |  |  |  | offset | core extracted, other blocks schematic | met |
+| input_noise | at most 45 nV/rtHz | 31.01 | 29.64 | 30.32 | 37.69 | noise | core extracted, other blocks schematic | met |
+| phase_margin_dm | at least 55 deg | 85.97 | 86.61 | 84.86 | 86.69 | stability | core extracted, other blocks schematic | met |
+| phase_margin_cm | at least 55 deg | 68.45 | 69.87 | 65.67 | 71.71 | stability | core extracted, other blocks schematic | met |
+| wake_up_time | at most 250 us | 143.4 | 153.8 | 141.5 | 144.4 | wake | core extracted, other blocks schematic | met |
+| supply_current | at most 60 uA | 42.78 |  |  |  | current | core extracted, other blocks schematic | met |
+| powerdown_current | at most 200 nA |  |  | 3.583 |  | powerdown | core extracted, other blocks schematic | met |
+| cmrr_50hz | at least 100 dB | 124.7 | 105.9 | 108.1 | 122.8 | model | model, block runs with core extracted, other blocks schematic | met (stretch, gates nothing) |
+| bias_startup | at most 20 us | 8.162 | 8.528 | 7.696 | 9.289 | startup | core extracted, other blocks schematic | met |
+| model_gain_agreement | at most 0.3 % | 0.01975 | 0.01252 | 0.01256 | 0.009474 | model | model, block runs with core extracted, other blocks schematic | met |
+| sequencer_bench | at most 0 | 0 |  |  |  | sequencer | RTL in Verilator and Icarus | met |
+| sequencer_reset | at most 0 | 0 |  |  |  | sequencer | RTL in Verilator and Icarus | met |
+| flow_setup_slack | at least 0 ns | 17998 |  |  |  | flow | layout routed by OpenROAD | met |
+| flow_hold_slack | at least 0 ns | 0.2568 |  |  |  | flow | layout routed by OpenROAD | met |
+| flow_violations | at most 0 | 0 |  |  |  | flow | layout routed by OpenROAD | met |
+| input_noise_slow_hot | at most 45 nV/rtHz |  | 36.66 (temp=85) |  |  | noise | core extracted, other blocks schematic | met |
+| input_offset_ss_cold | 50 uV, abs(mean) + 3 sigma |  | 47.62 (30 samples) |  |  | offset | core extracted, other blocks schematic | met |
+| input_offset_ff_hot | 50 uV, abs(mean) + 3 sigma |  |  | 26.86 (30 samples) |  | offset | core extracted, other blocks schematic | met |
+| input_offset_slow_hot | 50 uV, abs(mean) + 3 sigma |  | 43.16 (30 samples) |  |  | offset | core extracted, other blocks schematic | met |
+| loop_crossover_dm | at most 250 kHz | 108 | 80.84 | 154.1 | 77.98 | stability | core extracted, other blocks schematic | met |
+| wake_up_time_mismatch | at most 250 us |  | 155 (worst of 10 samples) |  |  | wake | core extracted, other blocks schematic | met |
+| wake_ready_average | at most 1 % | 3.565e-05 | 0.03581 | 2.976e-06 | 0.0003357 | wake | core extracted, other blocks schematic | met |
+| input_noise_fast_rchigh | at most 45 nV/rtHz |  |  |  | 37.69 | noise | core extracted, other blocks schematic | met |
+| powerdown_second_wake | at most 250 us | 142.7 | 144.2 | 141.5 | 144.4 | powerdown | core extracted, other blocks schematic | met |
+| powerdown_rest_vss | at least -20 mV | -0.004434 | -0.005312 | -0.0061 | -0.005667 | powerdown | core extracted, other blocks schematic | met |
+| powerdown_rest_avdd | at least -20 mV | 1.86e-05 | 2.06e-05 | 3.79e-05 | 3.79e-05 | powerdown | core extracted, other blocks schematic | met |
+| model_gain | 31.68 to 32.32 V/V | 31.95 | 31.97 | 31.95 | 31.93 | model | model, block runs with core extracted, other blocks schematic | met |
+| core: core_gain | 31.68 to 32.32 V/V | 31.94 | 31.96 | 31.95 |  | loop | core extracted, other blocks schematic | met, pending |
 <!-- end of results table -->
 
 The noise figure is an estimate from .noise with the choppers held, because
@@ -129,6 +135,15 @@ conducting chopper gate at its charged level, the input plus 0.93 AVDD, as
 the chopper document gives it, and hold the virtual grounds at vcmi for DC
 only (benches/lib). Every unmet row and every part not built yet
 is listed with its reason in `signoff/pending`, which `make check` prints.
+
+The offset rows draw signoff's own seeds. The same offset bench on a seed
+set of the project's own (`make offset_seeds`, seed 4242, 30 samples) gives
+23.5 uV at tt, 32.2 uV at ss_cold, 18.1 uV at ff_hot and 28.8 uV at ss with
+85 C, the larger of the two duty edges each, against 34.2, 47.6, 26.9 and
+43.2 uV on CI's seeds above. The CI draws have about 1.5 times the sigma of
+the project's at every corner, because the same 30 draws serve every corner;
+the recorded runs document, section 7, gives both sets and the split of the
+offset into its terms.
 
 Some runs outside CI bear on the review findings, all with the core
 extracted. They were made on the design of commit cd7f0b0, before the clock
@@ -151,11 +166,11 @@ recorded runs and OTA documents.
 
 `signoff` is a tool that this project needs: it is installed on the machine,
 and CI runs it on every configuration in `signoff/`. Only a last line of
-SIGNOFF PASS is signed off. In the CI run of commit cd7f0b0,
+SIGNOFF PASS is signed off. In the CI run of commit 436e094,
 `signoff run signoff/mirrorchop.toml` ended SIGNOFF PASS, with every row
 and the three planted faults of mirrorchop passed. `signoff run
-signoff/core.toml` ended SIGNOFF OPEN, with only core_gain open, which is
-listed in `signoff/pending` with a reason that starts with 'tool:'.
+signoff/core.toml` ended SIGNOFF OPEN, with only core_gain open, because the
+blocks around the core in its bench have no layout yet (signoff/pending).
 
 ## 5. Getting started
 
@@ -177,30 +192,33 @@ and one command installs what the checks use and passes the tests, then runs
 The simulation time of the whole `signoff run` on both configurations is
 given in the following table. Each run's minutes are the time from its
 command file to the last write of its log (or of its measurement script's
-log), read from the build folder of the CI run of commit cd7f0b0 on a clean
+log), read from the build folder of the CI run of commit 436e094 on a clean
 clone, where up to 8 runs shared the 8 cores. On 8 cores `bash .ci/run` took
-19 minutes of wall time for 108 CPU minutes of simulation. Every run is at
-reltol 1e-4 with the core extracted. The four planted faults are not in the
-table: they rerun the start-up row, the model's gain row at three corners,
-the sequencer bench and the core's LVS, in checks of 152 s for the three of
-mirrorchop and 7 s for the core.
+43 minutes of wall time for 253 CPU minutes, which misses the 30 minutes that
+CI aims at. The spec check of mirrorchop took 31 minutes, its three planted
+faults 9.5 minutes (the start-up row and the model's gain row at four
+corners and the sequencer bench), and the core's configuration 2 minutes.
+Every run is at reltol 1e-4 with the core extracted.
 
-| Bench           | Span                          | Runs                         | Minutes per run | CPU minutes |
-|-----------------|-------------------------------|------------------------------|-----------------|-------------|
-| offset          | 170 us transient              | 30 samples at 3 corners      | 0.66 to 0.82    | 63.1        |
-| wake            | 410 us transient              | 3 corners, 10 samples        | 1.98 to 2.32    | 28.3        |
-| gain            | 380 us transient              | 3 corners                    | 2.02 to 2.23    | 6.4         |
-| model           | block runs, 270 us transient  | 3 corners                    | 1.14 to 1.23    | 3.6         |
-| loop (core)     | 270 us transient              | 3 corners                    | 1.17 to 1.21    | 3.6         |
-| flow            | OpenROAD, slow and fast       | once                         | 1.03            | 1.0         |
-| current         | 170 us transient              | tt                           | 0.66            | 0.7         |
-| powerdown       | 100 us transient              | ff_hot                       | 0.25            | 0.3         |
-| stability       | 4 ac sweeps                   | 3 corners                    | 0.04 to 0.06    | 0.2         |
-| sequencer       | Verilator bench, Icarus test  | once                         | 0.13            | 0.1         |
-| noise           | .noise at 50 kHz              | 3 corners, ss_cold at 85 C   | 0.02            | 0.1         |
-| startup         | 261 us transient              | 3 corners                    | 0.04            | 0.1         |
-| noise_rc        | .noise at 50 kHz              | ff_hot with res and cap high | 0.02            | 0.0         |
-| total           |                               | 127                          |                 | 107.5       |
+| Bench           | Span                          | Runs                          | Minutes per run | CPU minutes |
+|-----------------|-------------------------------|-------------------------------|-----------------|-------------|
+| offset          | 170 us transient              | 30 samples at 4 corners       | 0.94 to 1.31    | 124.2       |
+| wake            | 410 us transient              | 4 corners, 10 samples         | 3.48 to 3.98    | 51.8        |
+| model           | block runs, 270 us transient  | 4 corners                     | 4.63 to 4.99    | 19.2        |
+| powerdown       | 650 us transient              | 4 corners                     | 4.34 to 4.97    | 18.6        |
+| gain            | 380 us transient              | 4 corners                     | 3.21 to 3.37    | 13.2        |
+| loop (core)     | 270 us transient              | 3 corners                     | 1.66 to 1.79    | 5.2         |
+| flow            | OpenROAD, slow and fast       | once                          | 1.13            | 1.1         |
+| current         | 170 us transient              | tt                            | 1.02            | 1.0         |
+| stability       | 4 ac sweeps                   | 4 corners                     | 0.05 to 0.07    | 0.2         |
+| startup         | 261 us transient              | 4 corners                     | 0.04 to 0.05    | 0.2         |
+| sequencer       | Verilator bench, Icarus test  | once                          | 0.16            | 0.2         |
+| noise           | .noise at 50 kHz              | 4 corners, ss_cold at 85 C    | 0.02 to 0.03    | 0.1         |
+| total           |                               | 165                           |                 | 235.0       |
+
+The four corners are tt, ss_cold, ff_hot and ff_hot_rchigh. The offset rows
+carry the largest share, 120 samples at four places, and the powerdown and
+wake benches the longest single runs.
 
 ## 7. Repository
 

@@ -29,12 +29,12 @@ The macro has the following main features.
 
 | Feature                    | Value                                             |
 |----------------------------|---------------------------------------------------|
-| Closed-loop gain           | 32 V/V nominal, 31.84 to 31.88 V/V averaged       |
-| Input offset               | 26.5 to 36.9 uV, abs(mean) + 3 sigma, untrimmed   |
+| Closed-loop gain           | 32 V/V nominal, 31.93 to 31.96 V/V averaged       |
+| Input offset               | 26.9 to 47.6 uV, abs(mean) + 3 sigma, untrimmed   |
 | Input noise                | 31 nV/rtHz at 50 kHz with the bridge (estimate)   |
 | Supply                     | 1.62 V to 1.98 V, 43 uA at 1.8 V                  |
-| Power-down current         | below 3 nA at ff, 1.98 V, 85 C                    |
-| Wake-up to a valid output  | below 160 us, READY at 140 to 160 us              |
+| Power-down current         | below 4 nA at ff, 1.98 V, 85 C                    |
+| Wake-up to a valid output  | below 160 us, READY at 160 us                     |
 | Chopping clock             | 50 kHz, duty 50% +- 0.07%                         |
 | Temperature                | -40 C to 85 C                                     |
 
@@ -69,70 +69,81 @@ figure is an estimate from .noise with the choppers held, because ngspice
 has no periodic noise analysis.
 
 <!-- results table: written by tools/results_table.py, do not edit -->
-Generated from the values of the CI run of commit cd7f0b0 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
+Generated from the values of the CI run of commit 436e094 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | whole circuit with its sequencer, chop-period-averaged output, typical corner | 31.85 | 31.85 | 31.85 | V/V | 30.4 to 33.6 V/V | core extracted, other blocks schematic | gain |
-| function | whole circuit with its sequencer, chop-period-averaged output, every corner | 31.84 | 31.85 | 31.88 | V/V | 30.4 to 33.6 V/V | core extracted, other blocks schematic | gain |
-| closed_loop_gain | chop-period-averaged output over a DC bridge input, extracted core | 31.84 | 31.85 | 31.88 | V/V | 31.68 to 32.32 V/V | core extracted, other blocks schematic | gain |
-| input_offset | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods, schematic blocks with the core extracted once drawn |  |  | 29.67 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
-| input_noise | at 50 kHz with the bridge, estimate from .noise with the choppers held | 29.6 | 30.96 | 30.96 | nV/rtHz | at most 45 nV/rtHz | core extracted, other blocks schematic | noise |
-| phase_margin_dm | differential loop at gain 32 into 5 pF, choppers held, extracted core | 84.98 | 86.06 | 86.68 | deg | at least 55 deg | core extracted, other blocks schematic | stability |
-| phase_margin_cm | common-mode loop into 5 pF, choppers held, extracted core | 65.56 | 68.28 | 69.67 | deg | at least 55 deg | core extracted, other blocks schematic | stability |
+| function_typical | whole circuit with its sequencer, chop-period-averaged output, typical corner | 31.94 | 31.94 | 31.94 | V/V | 30.4 to 33.6 V/V | core extracted, other blocks schematic | gain |
+| function | whole circuit with its sequencer, chop-period-averaged output, every corner | 31.93 | 31.94 | 31.96 | V/V | 30.4 to 33.6 V/V | core extracted, other blocks schematic | gain |
+| closed_loop_gain | chop-period-averaged output over a DC bridge input, extracted core | 31.93 | 31.94 | 31.96 | V/V | 31.68 to 32.32 V/V | core extracted, other blocks schematic | gain |
+| input_offset | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods, schematic blocks with the core extracted once drawn |  |  | 34.2 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
+| input_noise | at 50 kHz with the bridge, estimate from .noise with the choppers held | 29.64 | 31.01 | 37.69 | nV/rtHz | at most 45 nV/rtHz | core extracted, other blocks schematic | noise |
+| phase_margin_dm | differential loop at gain 32 into 5 pF, choppers held, extracted core | 84.86 | 85.97 | 86.69 | deg | at least 55 deg | core extracted, other blocks schematic | stability |
+| phase_margin_cm | common-mode loop into 5 pF, choppers held, extracted core | 65.67 | 68.45 | 71.71 | deg | at least 55 deg | core extracted, other blocks schematic | stability |
 | wake_up_time | power-down release to averaged output within 1% of final, 1 mV input, with the sequencer | 141.5 | 143.4 | 153.8 | us | at most 250 us | core extracted, other blocks schematic | wake |
-| supply_current | analog supply, chopping, averaged over whole chopping periods | 42.71 | 42.71 | 42.71 | uA | at most 60 uA | core extracted, other blocks schematic | current |
-| powerdown_current | analog supply in power-down, sequencer excluded | 2.801 |  | 2.801 | nA | at most 200 nA | core extracted, other blocks schematic | powerdown |
-| cmrr_50hz | model | 147.2 | 150.7 | 150.9 | dB | at least 100 dB | model, block runs with core extracted, other blocks schematic | model |
-| bias_startup | bias current within 5% of final after a supply ramp and after power-down release | 7.481 | 7.848 | 7.848 | us | at most 20 us | core extracted, other blocks schematic | startup |
-| model_gain_agreement | model closed-loop gain against the transistors at the same corner | 0.05793 | 0.08452 | 0.08452 | % | at most 0.3 % | model, block runs with core extracted, other blocks schematic | model |
+| supply_current | analog supply, chopping, averaged over whole chopping periods | 42.78 | 42.78 | 42.78 | uA | at most 60 uA | core extracted, other blocks schematic | current |
+| powerdown_current | analog supply in power-down, sequencer excluded | 3.583 |  | 3.583 | nA | at most 200 nA | core extracted, other blocks schematic | powerdown |
+| cmrr_50hz | model | 105.9 | 124.7 | 124.7 | dB | at least 100 dB | model, block runs with core extracted, other blocks schematic | model |
+| bias_startup | bias current within 5% of final after a supply ramp and after power-down release | 7.696 | 8.162 | 9.289 | us | at most 20 us | core extracted, other blocks schematic | startup |
+| model_gain_agreement | model closed-loop gain against the transistors at the same corner | 0.009474 | 0.01975 | 0.01975 | % | at most 0.3 % | model, block runs with core extracted, other blocks schematic | model |
 | sequencer_bench | self-checking bench against the sequencer model, Verilator | 0 | 0 | 0 |  | at most 0 | RTL in Verilator and Icarus | sequencer |
 | sequencer_reset | reset test in Icarus, any unknown output fails | 0 | 0 | 0 |  | at most 0 | RTL in Verilator and Icarus | sequencer |
 | flow_setup_slack | worst of slow and fast, 5% derate | 17998 | 17998 | 17998 | ns | at least 0 ns | layout routed by OpenROAD | flow |
 | flow_hold_slack | worst of slow and fast, 5% derate | 0.2568 | 0.2568 | 0.2568 | ns | at least 0 ns | layout routed by OpenROAD | flow |
 | flow_violations | detailed-route violations of the routed sequencer | 0 | 0 | 0 |  | at most 0 | layout routed by OpenROAD | flow |
-| input_noise_slow_hot | at 50 kHz with the bridge, ss, 1.62 V, 85 C, res and cap high, estimate from .noise with the choppers held | 36.61 |  | 36.61 | nV/rtHz | at most 45 nV/rtHz | core extracted, other blocks schematic | noise |
-| input_offset_ss_cold | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods |  |  | 36.92 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
-| input_offset_ff_hot | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods |  |  | 26.53 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
-| loop_crossover_dm | differential loop crossover, choppers held in phase 1; a held chopper gate that misses its net in the extracted core moves it above 600 kHz | 80.96 | 108.2 | 154.4 | kHz | at most 250 kHz | core extracted, other blocks schematic | stability |
-| wake_up_time_mismatch | power-down release to averaged output within 1% of final, 1 mV input, with the sequencer and mismatch | 149.7 |  | 155.3 | us | at most 250 us | core extracted, other blocks schematic | wake |
-| wake_ready_average | average over the period that ends as READY rises, against the final output | 0.0002927 | 0.0004755 | 0.03614 | % | at most 1 % | core extracted, other blocks schematic | wake |
-| input_noise_fast_rchigh | at 50 kHz with the bridge, ff, 1.98 V, 85 C, res and cap high, estimate from .noise with the choppers held | 37.63 |  | 37.63 | nV/rtHz | at most 45 nV/rtHz | core extracted, other blocks schematic | noise_rc |
-| model_gain | closed-loop gain of the model from the netlist's capacitor units, the loop gain and the bridge sampling term | 31.86 | 31.88 | 31.9 | V/V | 31.68 to 32.32 V/V | model, block runs with core extracted, other blocks schematic | model |
-| core: core_gain | extracted core in the signal path, bench-driven reset release, chop-period-averaged output over a DC bridge input | 31.84 | 31.85 | 31.88 | V/V | 31.68 to 32.32 V/V | core extracted, other blocks schematic | loop |
+| input_noise_slow_hot | at 50 kHz with the bridge, ss, 1.62 V, 85 C, res and cap high, estimate from .noise with the choppers held | 36.66 |  | 36.66 | nV/rtHz | at most 45 nV/rtHz | core extracted, other blocks schematic | noise |
+| input_offset_ss_cold | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods |  |  | 47.62 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
+| input_offset_ff_hot | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods |  |  | 26.86 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
+| input_offset_slow_hot | \|mean\| + 3 sigma, chopped transient averaged over whole chopping periods, ss, 1.62 V, 85 C |  |  | 43.16 | uV | 50 uV, abs(mean) + 3 sigma | core extracted, other blocks schematic | offset |
+| loop_crossover_dm | differential loop crossover, choppers held in phase 1; a held chopper gate that misses its net in the extracted core moves it above 600 kHz | 77.98 | 108 | 154.1 | kHz | at most 250 kHz | core extracted, other blocks schematic | stability |
+| wake_up_time_mismatch | power-down release to averaged output within 1% of final, 1 mV input, with the sequencer and mismatch | 150.9 |  | 155 | us | at most 250 us | core extracted, other blocks schematic | wake |
+| wake_ready_average | average over the period that ends as READY rises, against the final output | 2.976e-06 | 3.565e-05 | 0.03581 | % | at most 1 % | core extracted, other blocks schematic | wake |
+| input_noise_fast_rchigh | at 50 kHz with the bridge, ff, 1.98 V, 85 C, res and cap high, estimate from .noise with the choppers held | 37.69 |  | 37.69 | nV/rtHz | at most 45 nV/rtHz | core extracted, other blocks schematic | noise |
+| powerdown_second_wake | power-down entered while chopping, then released again: release to averaged output within 1% of final, 1 mV input | 141.5 | 142.7 | 144.4 | us | at most 250 us | core extracted, other blocks schematic | powerdown |
+| powerdown_rest_vss | lowest level of any probed node over the last 20 us of a power-down entered while chopping, against VSS | -0.0061 | -0.004434 | -0.004434 | mV | at least -20 mV | core extracted, other blocks schematic | powerdown |
+| powerdown_rest_avdd | least headroom of any probed node below AVDD over the last 20 us of the same power-down | 1.86e-05 | 1.86e-05 | 3.79e-05 | mV | at least -20 mV | core extracted, other blocks schematic | powerdown |
+| model_gain | closed-loop gain of the model from the netlist's capacitor units, the loop gain, the bridge sampling term and the chopper order | 31.93 | 31.95 | 31.97 | V/V | 31.68 to 32.32 V/V | model, block runs with core extracted, other blocks schematic | model |
+| core: core_gain | extracted core in the signal path, bench-driven reset release, chop-period-averaged output over a DC bridge input | 31.94 | 31.94 | 31.96 | V/V | 31.68 to 32.32 V/V | core extracted, other blocks schematic | loop |
 <!-- end of results table -->
 
 ### 3.2 Model figures
 
 The model (doc/model.md) takes the OTA's open-loop response, the feedback
-factor, the chopper's on-resistance, the operating point of both stages and
-the noise of every device from its own block runs at each corner, and the
-capacitor units from the netlist. Its figures, printed by the model bench of
-the CI run of commit cd7f0b0 (`signoff sim signoff/mirrorchop.toml model
---corner tt,ss_cold,ff_hot` gives the same), are given in the following
+factor, the chopper's on-resistance, the operating point of both stages, the
+noise of every device, the chopper injection and the chopper timing from its
+own block runs at each corner, and the capacitor units from the netlist. Its
+figures, printed by the model bench of the CI run of commit 436e094
+(`signoff sim signoff/mirrorchop.toml model --corner
+tt,ss_cold,ff_hot,ff_hot_rchigh` gives the same), are given in the following
 table.
 
-| Figure                                   | tt     | ss_cold | ff_hot | Unit    |
-|------------------------------------------|--------|---------|--------|---------|
-| closed-loop gain, model                  | 31.878 | 31.860  | 31.896 | V/V     |
-| closed-loop gain, own transistor run     | 31.852 | 31.840  | 31.877 | V/V     |
-| agreement                                | 0.085  | 0.062   | 0.058  | %       |
-| capacitor ratio Cin/Cf                   | 32     | 32      | 32     |         |
-| bridge sampling term                     | 0.379  | 0.437   | 0.325  | %       |
-| input chopper Ron                        | 463    | 503     | 404    | Ohm     |
-| parasitic capacitance at a virtual ground | 672   | 706     | 665    | fF      |
-| OTA GBW                                  | 3.95   | 2.94    | 5.72   | MHz     |
-| offset, abs(mean) + 3 sigma              | 20.8   | 28.9    | 14.7   | uV      |
-| stage-1 modulated offset, sigma          | 0.710  | 0.715   | 0.705  | mV      |
-| input noise at 10 Hz, averaged output    | 32.7   | 32.4    | 31.5   | nV/rtHz |
-| input noise, 0.1 Hz to 10 Hz             | 113    | 118     | 108    | nV rms  |
-| CMRR at 50 Hz                            | 150.7  | 150.9   | 147.2  | dB      |
+| Figure                                    | tt     | ss_cold | ff_hot | ff_hot_rchigh | Unit    |
+|-------------------------------------------|--------|---------|--------|---------------|---------|
+| closed-loop gain, model                   | 31.949 | 31.968  | 31.950 | 31.929        | V/V     |
+| closed-loop gain, own transistor run      | 31.943 | 31.964  | 31.946 | 31.926        | V/V     |
+| agreement                                 | 0.020  | 0.013   | 0.013  | 0.009         | %       |
+| capacitor ratio Cin/Cf                    | 32     | 32      | 32     | 32            |         |
+| bridge sampling term                      | 0.379  | 0.437   | 0.325  | 0.422         | %       |
+| feedback chopper's later make             | 0.222  | 0.339   | 0.168  | 0.203         | %       |
+| input chopper Ron                         | 463    | 503     | 404    | 404           | Ohm     |
+| parasitic capacitance at a virtual ground | 685    | 719     | 678    | 646           | fF      |
+| OTA GBW                                   | 3.95   | 2.94    | 5.72   | 2.81          | MHz     |
+| offset, abs(mean) + 3 sigma               | 20.7   | 28.5    | 14.6   | 20.2          | uV      |
+| stage-1 modulated offset, sigma           | 0.710  | 0.715   | 0.705  | 0.714         | mV      |
+| input noise at 10 Hz, averaged output     | 32.8   | 32.5    | 31.6   | 38.8          | nV/rtHz |
+| input noise, 0.1 Hz to 10 Hz              | 114    | 118     | 108    | 128           | nV rms  |
+| CMRR at 50 Hz                             | 124.7  | 105.9   | 108.1  | 122.8         | dB      |
+| CMRR floor, 0.1 Hz                        | 133.1  | 115.9   | 137.9  | 139.7         | dB      |
 
-The model's offset leaves out the rectified ripple of stage 2 and the CMFB,
-so it lies below the transistor rows of section 3.1. The noise at 10 Hz
-contains the baseband flicker of the cascodes, which chopping cannot remove,
-and the CMRR assumes a bridge whose two output resistances differ by
-25 Ohm.
+The model's offset leaves out the edge charge that the bridge returns and
+the rectified ripple of stage 2 and the CMFB, so it lies below the
+transistor rows of section 3.1. The noise at 10 Hz contains the baseband
+flicker of the cascodes, which chopping cannot remove. The CMRR at 50 Hz is
+set by the input pair's mismatch at the virtual grounds and the OTA's
+common mode, and it assumes a bridge whose two output resistances differ by
+25 Ohm. The common-mode dependence of the choppers' injection, about 115 dB
+from one measurement outside CI, is not in these figures (model document,
+section 6).
 
 ### 3.3 Output ripple
 
@@ -218,7 +229,7 @@ amplitudes for that offset (93.8 mV and 458 mV peak to peak).
 ![Output ripple against the model](img/ripple.png)
 
 The input noise of the averaged output from the model's long spectrum at tt,
-written by the model bench of the CI run of commit cd7f0b0
+written by the model bench of the CI run of commit 436e094
 (model_spectrum.txt in its run folder), is shown below. The flicker of the
 cascodes, which stay at baseband, sets the corner near 1 Hz, and the period
 average rolls the spectrum off toward 25 kHz.
@@ -236,7 +247,7 @@ frequency, take over (model document, section 2.5).
 ![CMRR against frequency](img/cmrr.png)
 
 The wake-up transient at tt, from the wake bench of the CI run of commit
-cd7f0b0 (wake.txt), is shown below with PD and READY. PD falls at 10 us, the
+436e094 (wake.txt), is shown below with PD and READY. PD falls at 10 us, the
 outputs are shorted until rst falls, and READY rises at 170 us.
 
 ![Wake-up transient](img/wake.png)
@@ -287,7 +298,7 @@ at 50.07% duty.
 ### 7.3 Power-down between samples
 
 A measurement cycle asserts PD between samples, releases it and takes the
-averaged output once READY is high. The analog supply draws below 3 nA in
+averaged output once READY is high. The analog supply draws below 4 nA in
 power-down. Each wake costs 140 us to 160 us of supply current at 43 uA,
 about 7 nC per sample, so the average current is set by the sample rate.
 READY must be respected, because the ripple right after reset and the

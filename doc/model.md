@@ -153,36 +153,69 @@ section 2.5.
 
 ## 4. Results
 
-The model bench of the sign-off configuration was run with `signoff sim
-signoff/mirrorchop.toml model --corner tt,ss_cold,ff_hot`. Its gains are
-given in the following table.
+The model bench ran in the CI run of commit 436e094 at the four corners of
+the sign-off configuration (`signoff sim signoff/mirrorchop.toml model
+--corner tt,ss_cold,ff_hot,ff_hot_rchigh` gives the same). Its gains are given
+in the following table.
 
-| Corner  | Model gain | Transistor gain | Agreement | Sampling term | Ron     | Cp     | GBW      |
-|---------|------------|-----------------|-----------|---------------|---------|--------|----------|
-| tt      | 31.878     | 31.852          | 0.085%    | 0.379%        | 463 Ohm | 672 fF | 3.95 MHz |
-| ss_cold | 31.860     | 31.840          | 0.062%    | 0.437%        | 503 Ohm | 706 fF | 2.94 MHz |
-| ff_hot  | 31.896     | 31.877          | 0.058%    | 0.325%        | 404 Ohm | 665 fF | 5.72 MHz |
+| Corner        | Model gain | Transistor gain | Agreement | Sampling term | Make delay | Delay term | Ron     | Cp     | GBW      |
+|---------------|------------|-----------------|-----------|---------------|------------|------------|---------|--------|----------|
+| tt            | 31.949     | 31.943          | 0.020%    | 0.379%        | 11.1 ns    | 0.222%     | 463 Ohm | 685 fF | 3.95 MHz |
+| ss_cold       | 31.968     | 31.964          | 0.013%    | 0.437%        | 16.9 ns    | 0.339%     | 503 Ohm | 719 fF | 2.94 MHz |
+| ff_hot        | 31.950     | 31.946          | 0.013%    | 0.325%        | 8.4 ns     | 0.168%     | 404 Ohm | 678 fF | 5.72 MHz |
+| ff_hot_rchigh | 31.929     | 31.926          | 0.009%    | 0.422%        | 10.1 ns    | 0.203%     | 404 Ohm | 646 fF | 2.81 MHz |
 
 The loop-gain term is below 0.001% at every corner (A0 above 130 dB), so the
-sampling term carries the gain error. Without it the model would read 32.0,
-0.39% to 0.50% from the transistors, and miss the agreement row.
+sampling term and the delay term carry the gain error. Without the delay
+term the model would read 0.17% to 0.34% below the transistors, and at
+ss_cold it would miss the agreement row.
 
 The offset terms are given in the following table (uV, sigma unless
 stated).
 
-| Corner  | Modulated Vos | Cascodes | Stage 2 | Input chopper | Stage-1 switches | Duty residue | abs(mean) + 3 sigma |
-|---------|---------------|----------|---------|---------------|------------------|--------------|---------------------|
-| tt      | 710           | 6.69     | 0.12    | 1.35          | 0.23             | 0.99         | 20.8                |
-| ss_cold | 715           | 9.32     | 0.17    | 1.60          | 0.36             | 1.00         | 28.9                |
-| ff_hot  | 705           | 4.55     | 0.08    | 1.40          | 0.16             | 0.99         | 14.7                |
+| Corner        | Modulated Vos | Cascodes | Stage 2 | Input chopper | Stage-1 switches | Duty residue, 3 sigma | abs(mean) + 3 sigma |
+|---------------|---------------|----------|---------|---------------|------------------|-----------------------|---------------------|
+| tt            | 710           | 6.69     | 0.12    | 1.34          | 0.012            | 2.98                  | 20.7                |
+| ss_cold       | 715           | 9.32     | 0.17    | 1.47          | 0.074            | 3.00                  | 28.5                |
+| ff_hot        | 705           | 4.55     | 0.08    | 1.33          | 0.018            | 2.96                  | 14.6                |
+| ff_hot_rchigh | 714           | 6.49     | 0.16    | 1.49          | 0.016            | 3.00                  | 20.2                |
 
-Two terms were checked against transistor runs with mismatch. The cascode
-sigma agrees with the unchopped term of the injection runs (6.34, 9.43 and
-4.22 uV, recorded runs document, section 4) within 8%. The drained ripple of
-ten samples at ff_hot is 0.92 to 1.03 times the settled term (section 5 of
-the same document). The offset rows of the specification, 29.7, 36.9 and
-26.5 uV, also contain the rectified ripple of stage 2 and the CMFB and the
-extracted wiring, which the model leaves out.
+The spreads from the gate steps were checked against the recorded mismatch
+runs of the schematic chopper (recorded runs document, sections 4 and 6). The
+input chopper's sigma, 1.33 uV to 1.49 uV, agrees with the recorded 1.35 uV
+to 1.60 uV, and six scratch runs of the model's own injection deck with every
+device's mismatch on gave 1.7 uV at tt. The three bootstrap devices carry
+most of it: a 10 mV step on MBD moved the figure 2.7 times as much as one on
+MN, and MBD's sigma is 55 mV. The stage-1 switches read 0.01 uV to 0.07 uV
+against the recorded 0.16 uV to 0.36 uV, and the switch resistance 2.5 Ohm
+to 6.9 Ohm against 8.7 Ohm to 9.7 Ohm, because the steps reach only the
+switch devices and ota_ac.sp holds the boosted gate with a source, so the
+spread that the bootstrap devices give the gate level is left out. Both
+terms are small against the total (the switch resistance sets a CMRR term
+above 170 dB). The cascode sigma agrees with the unchopped term of the
+injection runs (6.34, 9.43 and 4.22 uV) within 8%. The drained ripple of ten
+samples at ff_hot is 0.92 to 1.03 times the settled term (section 5 of the
+same document).
+
+The model's offset, 14.6 uV to 28.5 uV, lies below the offset rows of CI
+(26.9 uV to 47.6 uV) and within those of the project's own seed set
+(18.1 uV to 32.2 uV, recorded runs document, section 7.2). The rows also
+contain the edge charge returned through the bridge, the rectified ripple of
+stage 2 and the CMFB and the extracted wiring, which the model leaves out.
+
+The CMRR terms at 50 Hz are given in the following table (dB).
+
+| Corner        | Total | Floor (0.1 Hz) | Source | Switch | Capacitors | Drawn asymmetry | Pair mismatch | OTA  |
+|---------------|-------|----------------|--------|--------|------------|-----------------|---------------|------|
+| tt            | 124.7 | 133.1          | 172.7  | 179.1  | 151.9      | 158.9           | 130.9         | 131.9 |
+| ss_cold       | 105.9 | 115.9          | 172.0  | 173.6  | 152.3      | 160.0           | 109.5         | 115.4 |
+| ff_hot        | 108.1 | 137.9          | 170.4  | 181.1  | 148.3      | 157.7           | 108.5         | 139.6 |
+| ff_hot_rchigh | 122.8 | 139.7          | 169.6  | 180.2  | 150.0      | 160.0           | 124.5         | 141.7 |
+
+The pair's mismatch at the virtual grounds and, at ss_cold, the OTA term set
+the CMRR at 50 Hz, 106 dB at the lowest against the stretch row's 100 dB. The
+earlier figure of 147 dB to 151 dB had left out the measured reading and the
+pair. The injection term of section 6, about 115 dB, is not in these figures.
 
 The noise, ripple and CMRR figures are in the datasheet, sections 3.2 and
 3.3.
