@@ -140,10 +140,11 @@ The offset rows draw signoff's own seeds. The same offset bench on a seed
 set of the project's own (`make offset_seeds`, seed 4242, 30 samples) gives
 23.5 uV at tt, 32.2 uV at ss_cold, 18.1 uV at ff_hot and 28.8 uV at ss with
 85 C, the larger of the two duty edges each, against 34.2, 47.6, 26.9 and
-43.2 uV on CI's seeds above. The CI draws have about 1.5 times the sigma of
-the project's at every corner, because the same 30 draws serve every corner;
-the recorded runs document, section 7, gives both sets and the split of the
-offset into its terms.
+43.2 uV on CI's seeds above, and a second seed of the project's own gives
+38.1 uV at ss_cold. The CI draws have about 1.5 times the sigma of seed 4242
+at every corner, because the same 30 draws serve every corner. The recorded
+runs document, section 7, gives the three sets and the split of the offset
+into its terms.
 
 Some runs outside CI bear on the review findings, all with the core
 extracted. They were made on the design of commit cd7f0b0, before the clock

@@ -350,3 +350,19 @@ At 3 sigma this is 3.4 uV to 5.3 uV, against the model's duty term of about
 3.0 uV (model document, section 4) and the 5 uV of the offset budget, which
 ss_cold passes by 0.3 uV at 3 sigma. The split of section 7.1 was not
 repeated on this design.
+
+### 7.3 A second seed and CI's seeds at ss_cold
+
+The offset rows of the CI run of commit 436e094 drew signoff's own seeds and
+gave 34.2 uV at tt, 47.6 uV at ss_cold, 26.9 uV at ff_hot and 43.2 uV at ss
+with 85 C (sigma 10.5, 14.7, 8.3 and 13.3 uV), about 1.5 times the sigma of
+seed 4242 at every corner, because each row draws the same 30 samples. A
+second seed of the project's own at ss_cold,
+
+    signoff sim benches/curves/offset.toml offset --corner ss_cold -j 8 --samples 30 --seed 777
+
+gave a mean of -5.0 uV and a sigma of 11.0 uV, so abs(mean) + 3 sigma of
+38.1 uV, with the largest sample at -33.3 uV. The three sets of 30 at
+ss_cold therefore read 32.2 uV, 38.1 uV and 47.6 uV. Two of them meet the
+design target of 45 uV and all three the specification's 50 uV, and the
+spread between them is what 30 samples leave of a sigma near 12 uV.
