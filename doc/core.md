@@ -311,7 +311,12 @@ drawing.
 
 ## 8. Open items
 
-Charge injection of the drawn switches has not been simulated (pending
-chopper_injection). The on-resistance of the drawn switches, the stability,
-noise and wake rows and the loop gain at ss_cold and ff_hot have not been
-repeated on this drawing.
+The charge injection of the drawn switches is simulated by the model's
+injection deck at every corner of CI (model document, section 3), and the
+rows of the specification on this drawing are in the results table of the
+README. The clocked on-resistance of section 5 and the twin couplings of the
+switch tiles in section 4.2 were measured before MGU was added, and have not
+been repeated. The drawn input chopper couples ip2b about six times more
+than ip1b to the Cin plates, so the two chop edges are not alike (clkgen
+document, section 5); making them alike is a change to the switch tiles that
+has not been made.
