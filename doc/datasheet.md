@@ -292,8 +292,10 @@ current into a differential input, one of the terms of the CMRR (section
 
 A duty error D - 0.5 of CHOP_CLK leaves a residue 2 (D - 0.5) Vos of the
 modulated offset Vos at the averaged output. The port table's 50% +- 0.07%
-keeps it near 3 uV at 3 sigma of the stage-1 offset. The offset rows are run
-at 50.07% duty.
+keeps it near 3 uV at 3 sigma of the stage-1 offset in the model. Run sample
+by sample at both duty edges, half the change reads 3.4 uV to 5.3 uV at
+3 sigma (the larger at ss_cold) and at most 5.6 uV in one sample (recorded
+runs document, section 7.2). The offset rows are run at 50.07% duty.
 
 ### 7.3 Power-down between samples
 
