@@ -142,9 +142,9 @@ set of the project's own (`make offset_seeds`, seed 4242, 30 samples) gives
 85 C, the larger of the two duty edges each, against 34.2, 47.6, 26.9 and
 43.2 uV on CI's seeds above, and a second seed of the project's own gives
 38.1 uV at ss_cold. The CI draws have about 1.5 times the sigma of seed 4242
-at every corner, because the same 30 draws serve every corner. The recorded
-runs document, section 7, gives the three sets and the split of the offset
-into its terms.
+at every corner, as one set of 30 draws that serves every corner would. The
+recorded runs document, section 7, gives the three sets and the split of the
+offset into its terms.
 
 Some runs outside CI bear on the review findings, all with the core
 extracted. They were made on the design of commit cd7f0b0, before the clock

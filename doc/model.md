@@ -183,10 +183,11 @@ stated).
 The spreads from the gate steps were checked against the recorded mismatch
 runs of the schematic chopper (recorded runs document, sections 4 and 6). The
 input chopper's sigma, 1.33 uV to 1.49 uV, agrees with the recorded 1.35 uV
-to 1.60 uV, and six scratch runs of the model's own injection deck with every
-device's mismatch on gave 1.7 uV at tt. The three bootstrap devices carry
-most of it: a 10 mV step on MBD moved the figure 2.7 times as much as one on
-MN, and MBD's sigma is 55 mV. The stage-1 switches read 0.01 uV to 0.07 uV
+to 1.60 uV. On the earlier drawing, before MGU was added, six scratch runs of
+the model's own injection deck with every device's mismatch on gave 1.7 uV at
+tt, and a 10 mV step on MBD moved the figure 2.7 times as much as one on MN,
+with a sigma of 55 mV for MBD against 11 mV for MN, so the bootstrap devices
+carry most of the spread. The stage-1 switches read 0.01 uV to 0.07 uV
 against the recorded 0.16 uV to 0.36 uV, and the switch resistance 2.5 Ohm
 to 6.9 Ohm against 8.7 Ohm to 9.7 Ohm, because the steps reach only the
 switch devices and ota_ac.sp holds the boosted gate with a source, so the

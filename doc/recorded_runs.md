@@ -280,8 +280,8 @@ core extracted.
 
 With the clkgen and core of the earlier drawing, the 30 samples at ss_cold
 gave a mean of -0.7 uV and a sigma of 17.2 uV, so abs(mean) + 3 sigma was
-52.3 uV, with two samples beyond 50 uV
-(`signoff sim signoff/mirrorchop.toml offset --corner ss_cold --samples 30
+52.3 uV, against the specification's 50 uV; the largest sample was
+-28.5 uV (`signoff sim signoff/mirrorchop.toml offset --corner ss_cold --samples 30
 --seed 4242`).
 
 The first ten samples were split into terms by three more runs of the same
