@@ -107,17 +107,19 @@ that these lines bias is given at the corners and the crossings in the OTA
 document (section 4).
 
 The start-up figures of the bias_startup row are given in the following
-table. The ramp event runs AVDD and DVDD from 0 V to vdd in 10 us with bias_en
-following DVDD through 1 kOhm. The enable event releases bias_en with a 1 ns
-edge on a steady supply after 40 us of power-down. Each time runs from the
-event to the last moment either unit current is outside 5% of its value 100
-us later.
+table. The start-up bench holds the bias cell inside the analog part, loaded
+by the extracted core and the signal path with their wire loads, with the
+clock and chop_en low and rst high. The ramp event runs AVDD and DVDD from
+0 V to vdd in 10 us with bias_en following DVDD through 1 kOhm. The enable
+event releases bias_en with a 1 ns edge on a steady supply after 40 us of
+power-down. Each time runs from the event to the last moment either unit
+current is outside 5% of its value 100 us later.
 
 | Figure             | tt    | ss_cold | ff_hot | Unit |
 |--------------------|-------|---------|--------|------|
-| settle_ramp_us     | 4.85  | 4.49    | 5.37   | us   |
-| settle_enable_us   | 7.82  | 7.83    | 7.45   | us   |
-| bias_settle_us     | 7.82  | 7.83    | 7.45   | us   |
+| settle_ramp_us     | 5.39  | 7.93    | 2.16   | us   |
+| settle_enable_us   | 7.60  | 8.56    | 7.02   | us   |
+| bias_settle_us     | 7.60  | 8.56    | 7.02   | us   |
 
 The enable event now sets the figure. The vbn reference waits for vbnc,
 which waits for the core, so vbn is the last line to settle.
@@ -126,13 +128,13 @@ which waits for the core, so vbn is the last line to settle.
 
 The figures above were made with these commands from the repository root:
 
-    make netlists
+    make
     signoff sim benches/curves/bias.toml bias_outputs --corner tt,ss_cold,ff_hot
-    signoff sim signoff/mirrorchop.toml startup --corner tt,ss_cold,ff_hot
+    signoff sim benches/curves/bias.toml startup --corner tt,ss_cold,ff_hot
 
 The start-up bench prints 100 us (the whole window) when a unit current ends
 below 0.1 uA, so a core that never starts fails the row instead of voiding
 the run. The planted fault of this row gates MS3A with pdab. Applied to a copy
-of the repository, it gave bias_settle_us = 100 at tt, ss_cold and ff_hot
-(the ramp never starts the core), also with the vbn reference in place. The crossings outside the three corners
-have not been run on this cell alone.
+of the repository, it gave bias_settle_us = 100 at ss_cold with the bias cell
+inside the analog part (the ramp never starts the core). The start-up at the
+crossings is in the crossings document, section 3.

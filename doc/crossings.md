@@ -16,18 +16,19 @@ the following table.
 | ff_hot_rchigh | ff      | 1.98 V | 1.98 V | 85 C        | high                     |
 | ss_cold_dvdd  | ss      | 1.62 V | 1.52 V | -40 C       | high                     |
 
-Every run below used the schematics of every block, the core included. The
-whole-circuit, OTA, bias and vgbias runs were made before the clock generator
-was reordered, the chopper gained its second gate-discharge cascode and the
-power-down parks were added, and they have not been repeated on the present
-netlists. The clkgen and chopper Ron runs were repeated after those changes
-(clkgen and chopper documents). The crossing ff_hot_rchigh is now also a
-corner of the sign-off configuration, where every row without a corners key
-runs. The OTA
-runs were made with the earlier 7 x 7 um boost capacitor of chopper_tg, which
-is open at the operating point that those two DC benches take. Each command was run
-from the repository root with the crossings as a comma-separated list after
-`--corner`, and each figure was read from the printed line of that crossing.
+Every run below used the schematics of every block, the core included, except
+the start-up runs of section 3. The whole-circuit, OTA, bias and vgbias runs
+were made before the clock generator was reordered, the chopper gained its
+second gate-discharge cascode and the power-down parks were added, and they
+have not been repeated on the present netlists. The start-up runs were made on
+the present netlists with the core extracted. The clkgen and chopper Ron runs
+were repeated after those changes (clkgen and chopper documents). The crossing
+ff_hot_rchigh is now also a corner of the sign-off configuration, where every
+row without a corners key runs. The OTA runs were made with the earlier 7 x 7
+um boost capacitor of chopper_tg, which is open at the operating point that
+those two DC benches take. Each command was run from the repository root with
+the crossings as a comma-separated list after `--corner`, and each figure was
+read from the printed line of that crossing.
 
 ## 2. Whole circuit
 
@@ -59,25 +60,28 @@ and the row input_noise_fast_rchigh, limited to it, keeps the case in CI.
 ## 3. Bias and virtual-ground bias
 
 The bias cell and vgbias were run with `signoff sim benches/curves/bias.toml
-startup bias_outputs vgbias_pseudo --corner tt,ss_cold,ff_hot,CROSSINGS`. The
-start-up time is the later of the settling after the supply ramp and after
-the enable (row bias_startup, 20 us), the unit current is that of one vbp
-unit, and the tail margin is Vsd minus Vdsat of the vcmi replica's tail,
+bias_outputs vgbias_pseudo --corner tt,ss_cold,ff_hot,CROSSINGS`, and the
+start-up with `signoff sim benches/curves/bias.toml startup --corner
+tt,ss_cold,ff_hot,CROSSINGS`, whose bench holds the bias cell inside the
+analog part with the core extracted. The start-up time is the later of the
+settling after the supply ramp and after the enable (row bias_startup,
+20 us), the unit current is that of one vbp unit at the end of the start-up
+run, and the tail margin is Vsd minus Vdsat of the vcmi replica's tail,
 which carries the same current density as the stage-1 tail.
 
 | Corner        | Start-up (us) | Unit current (uA) | vcmi (V) | Tail margin (mV) |
 |---------------|---------------|-------------------|----------|------------------|
-| tt            | 7.82          | 1.007             | 0.205    | 278              |
-| ss_cold       | 7.83          | 0.664             | 0.144    | 132              |
-| ff_hot        | 7.45          | 1.516             | 0.281    | 371              |
-| ss_hot        | 7.78          | 0.953             | 0.220    | 149              |
-| ff_cold       | 6.87          | 1.011             | 0.176    | 423              |
-| ff_low        | 6.71          | 1.405             | 0.258    | 55               |
-| ss_cold_rclow | 4.89          | 1.022             | 0.164    | 42               |
-| ff_hot_rchigh | 9.04          | 0.907             | 0.225    | 550              |
-| ss_cold_dvdd  | 7.83          | 0.664             | 0.144    | 132              |
+| tt            | 7.60          | 1.007             | 0.205    | 278              |
+| ss_cold       | 8.56          | 0.664             | 0.144    | 132              |
+| ff_hot        | 7.02          | 1.516             | 0.281    | 371              |
+| ss_hot        | 8.68          | 0.953             | 0.220    | 149              |
+| ff_cold       | 6.30          | 1.011             | 0.176    | 423              |
+| ff_low        | 5.53          | 1.405             | 0.258    | 55               |
+| ss_cold_rclow | 5.92          | 1.022             | 0.164    | 42               |
+| ff_hot_rchigh | 8.28          | 0.907             | 0.225    | 550              |
+| ss_cold_dvdd  | 8.56          | 0.664             | 0.144    | 132              |
 
-The bias starts within 9.1 us everywhere. The unit current moves from -34%
+The bias starts within 8.7 us everywhere. The unit current moves from -34%
 (ss_cold) to +51% (ff_hot) around tt, and the rows that it sets are met at
 both extremes and at every crossing (OTA document, section 9). The tail keeps
 only 42 mV and 55 mV above Vdsat at ss_cold_rclow and ff_low, where a large

@@ -191,13 +191,14 @@ the analog part as given in the following table. One period is 20 us.
 
 | Edge after PD falls | Output change | Purpose                                          |
 |---------------------|---------------|--------------------------------------------------|
-| 2                   | bias_en high  | PD synchronised, bias starts (within 9.1 us)     |
+| 2                   | bias_en high  | PD synchronised, bias starts (within 8.7 us)     |
 | 3                   | chop_en high  | chopping starts with the virtual grounds forced  |
 | 6                   | rst low       | the loop closes with no charge on Cf             |
 | 8                   | READY high    | two whole periods after rst falls                |
 
 READY therefore rises 140 us to 160 us after PD falls, depending on where in
-the period PD falls. The chop-period-averaged output is within 1% of its
+the period PD falls. The start-up time of the bias is the largest of the
+start-up runs at the corners and crossings (crossings document, section 3). The chop-period-averaged output is within 1% of its
 final value when READY rises (row wake_ready_average).
 
 ### 4.3 Reset release
