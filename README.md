@@ -91,7 +91,7 @@ without a corners key also runs. The datasheet gives the same figures as
 minimum, typical and maximum.
 
 <!-- results table: written by tools/results_table.py, do not edit -->
-Generated from the values of the CI run of commit 436e094 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
+Generated from the values of the CI run of commit d93b377 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_rchigh | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ Generated from the values of the CI run of commit 436e094 on a clean clone (bash
 | supply_current | at most 60 uA | 42.78 |  |  |  | current | core extracted, other blocks schematic | met |
 | powerdown_current | at most 200 nA |  |  | 3.583 |  | powerdown | core extracted, other blocks schematic | met |
 | cmrr_50hz | at least 100 dB | 124.7 | 105.9 | 108.1 | 122.8 | model | model, block runs with core extracted, other blocks schematic | met (stretch, gates nothing) |
-| bias_startup | at most 20 us | 8.162 | 8.528 | 7.696 | 9.289 | startup | core extracted, other blocks schematic | met |
+| bias_startup | at most 20 us | 7.605 | 8.555 | 7.018 | 8.277 | startup | core extracted, other blocks schematic | met |
 | model_gain_agreement | at most 0.3 % | 0.01975 | 0.01252 | 0.01256 | 0.009474 | model | model, block runs with core extracted, other blocks schematic | met |
 | sequencer_bench | at most 0 | 0 |  |  |  | sequencer | RTL in Verilator and Icarus | met |
 | sequencer_reset | at most 0 | 0 |  |  |  | sequencer | RTL in Verilator and Icarus | met |
@@ -167,7 +167,7 @@ recorded runs and OTA documents.
 
 `signoff` is a tool that this project needs: it is installed on the machine,
 and CI runs it on every configuration in `signoff/`. Only a last line of
-SIGNOFF PASS is signed off. In the CI run of commit 436e094,
+SIGNOFF PASS is signed off. In the CI run of commit d93b377,
 `signoff run signoff/mirrorchop.toml` ended SIGNOFF PASS, with every row
 and the three planted faults of mirrorchop passed. `signoff run
 signoff/core.toml` ended SIGNOFF OPEN, with only core_gain open, because the
@@ -190,32 +190,37 @@ and one command installs what the checks use and passes the tests, then runs
 
 ## 6. Compute budget
 
-The simulation time of the whole `signoff run` on both configurations is
-given in the following table. Each run's minutes are the time from its
-command file to the last write of its log (or of its measurement script's
-log), read from the build folder of the CI run of commit 436e094 on a clean
-clone, where up to 8 runs shared the 8 cores. On 8 cores `bash .ci/run` took
-43 minutes of wall time for 253 CPU minutes, which misses the 30 minutes that
-CI aims at. The spec check of mirrorchop took 31 minutes, its three planted
-faults 9.5 minutes (the start-up row and the model's gain row at four
-corners and the sequencer bench), and the core's configuration 2 minutes.
-Every run is at reltol 1e-4 with the core extracted.
+The simulation time of the whole `signoff run` on both configurations is given
+in the following table. Each run's minutes are the time from its command file
+to the last write of its log (or of its measurement script's log), read from
+the build folder of the CI run of commit d93b377 on a clean clone, where up to
+8 runs shared the 8 cores. On 8 cores `bash .ci/run` took 68 minutes of wall
+time for 399 CPU minutes (user plus system time). That misses the 30 minutes
+that CI aims at, and it is three times the 130 CPU minutes within which a
+2-core machine would finish inside CI's 120 minutes. The spec check of
+mirrorchop took 49 minutes, its three planted faults 15 minutes, and the
+core's configuration 3 minutes. The faults take 31 CPU minutes: the start-up
+row at four corners 2.2, the model's gain row at four corners 29.0 and the
+sequencer bench 0.2. Every run is at reltol 1e-4 with the core extracted. The
+benches other than startup are unchanged since the CI run of commit 436e094
+and gave the same figures in the results table, but each of their runs took
+1.3 to 1.8 times as long as it did there.
 
 | Bench           | Span                          | Runs                          | Minutes per run | CPU minutes |
 |-----------------|-------------------------------|-------------------------------|-----------------|-------------|
-| offset          | 170 us transient              | 30 samples at 4 corners       | 0.94 to 1.31    | 124.2       |
-| wake            | 410 us transient              | 4 corners, 10 samples         | 3.48 to 3.98    | 51.8        |
-| model           | block runs, 270 us transient  | 4 corners                     | 4.63 to 4.99    | 19.2        |
-| powerdown       | 650 us transient              | 4 corners                     | 4.34 to 4.97    | 18.6        |
-| gain            | 380 us transient              | 4 corners                     | 3.21 to 3.37    | 13.2        |
-| loop (core)     | 270 us transient              | 3 corners                     | 1.66 to 1.79    | 5.2         |
-| flow            | OpenROAD, slow and fast       | once                          | 1.13            | 1.1         |
-| current         | 170 us transient              | tt                            | 1.02            | 1.0         |
-| stability       | 4 ac sweeps                   | 4 corners                     | 0.05 to 0.07    | 0.2         |
-| startup         | 261 us transient              | 4 corners                     | 0.04 to 0.05    | 0.2         |
-| sequencer       | Verilator bench, Icarus test  | once                          | 0.16            | 0.2         |
+| offset          | 170 us transient              | 30 samples at 4 corners       | 1.13 to 2.47    | 186.6       |
+| wake            | 410 us transient              | 4 corners, 10 samples         | 5.63 to 7.15    | 85.9        |
+| powerdown       | 650 us transient              | 4 corners                     | 6.85 to 8.80    | 30.8        |
+| model           | block runs, 270 us transient  | 4 corners                     | 6.48 to 7.30    | 27.3        |
+| gain            | 380 us transient              | 4 corners                     | 5.58 to 6.10    | 23.0        |
+| loop (core)     | 270 us transient              | 3 corners                     | 2.43 to 2.46    | 7.3         |
+| startup         | 261 us transient, analog part | 4 corners                     | 0.41 to 0.57    | 2.0         |
+| current         | 170 us transient              | tt                            | 1.34            | 1.3         |
+| flow            | OpenROAD, slow and fast       | once                          | 1.21            | 1.2         |
+| stability       | 4 ac sweeps                   | 4 corners                     | 0.06 to 0.12    | 0.3         |
+| sequencer       | Verilator bench, Icarus test  | once                          | 0.19            | 0.2         |
 | noise           | .noise at 50 kHz              | 4 corners, ss_cold at 85 C    | 0.02 to 0.03    | 0.1         |
-| total           |                               | 165                           |                 | 235.0       |
+| total           |                               | 165                           |                 | 366.0       |
 
 The four corners are tt, ss_cold, ff_hot and ff_hot_rchigh. The offset rows
 carry the largest share, 120 samples at four places, and the powerdown and

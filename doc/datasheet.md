@@ -69,7 +69,7 @@ figure is an estimate from .noise with the choppers held, because ngspice
 has no periodic noise analysis.
 
 <!-- results table: written by tools/results_table.py, do not edit -->
-Generated from the values of the CI run of commit 436e094 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
+Generated from the values of the CI run of commit d93b377 on a clean clone (bash .ci/run with an empty HOME, 8 cores).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Generated from the values of the CI run of commit 436e094 on a clean clone (bash
 | supply_current | analog supply, chopping, averaged over whole chopping periods | 42.78 | 42.78 | 42.78 | uA | at most 60 uA | core extracted, other blocks schematic | current |
 | powerdown_current | analog supply in power-down, sequencer excluded | 3.583 |  | 3.583 | nA | at most 200 nA | core extracted, other blocks schematic | powerdown |
 | cmrr_50hz | model | 105.9 | 124.7 | 124.7 | dB | at least 100 dB | model, block runs with core extracted, other blocks schematic | model |
-| bias_startup | bias current within 5% of final after a supply ramp and after power-down release | 7.696 | 8.162 | 9.289 | us | at most 20 us | core extracted, other blocks schematic | startup |
+| bias_startup | bias current within 5% of final after a supply ramp and after power-down release | 7.018 | 7.605 | 8.555 | us | at most 20 us | core extracted, other blocks schematic | startup |
 | model_gain_agreement | model closed-loop gain against the transistors at the same corner | 0.009474 | 0.01975 | 0.01975 | % | at most 0.3 % | model, block runs with core extracted, other blocks schematic | model |
 | sequencer_bench | self-checking bench against the sequencer model, Verilator | 0 | 0 | 0 |  | at most 0 | RTL in Verilator and Icarus | sequencer |
 | sequencer_reset | reset test in Icarus, any unknown output fails | 0 | 0 | 0 |  | at most 0 | RTL in Verilator and Icarus | sequencer |

@@ -12,10 +12,10 @@ changes. Nothing in CI compared the two.
 ## Cause
 
 The lumped devices stood for the consumers' gates alone. On the present
-netlists the consumers hold 496 um2 of gate on vbp and 700 um2 on vbn against 480 um2 and
-800 um2 of the lumped devices, but 32 um2 each on vbpc and vbnc against
-8 um2, and the lumped loads carry none of the consumers' junctions, wiring
-or couplings to the outputs.
+netlists the consumers hold 496 um2 of gate on vbp and 700 um2 on vbn
+against 480 um2 and 800 um2 of the lumped devices, but 32 um2 each on vbpc
+and vbnc against 8 um2, and the lumped loads carry none of the consumers'
+junctions, wiring or couplings to the outputs.
 
 ## Fix
 
@@ -26,10 +26,11 @@ the unit probes have their gates on the analog part's vbp and vbn.
 
 ## Runs
 
-Each figure below is the later of the two probes, at ss_cold with the core
-extracted and reltol 1e-4, from `signoff sim signoff/mirrorchop.toml startup
---corner ss_cold` or a scratch copy of that bench changed as the first
-column says.
+Each figure below is the later of the two probes at ss_cold, with reltol
+1e-4, from `signoff sim signoff/mirrorchop.toml startup --corner ss_cold` on
+the bench before and after the change, or on a scratch copy of the new bench
+changed as the first column says. The core is extracted in every run of the
+analog part.
 
 | Bench                                        | After the ramp (us) | After the enable (us) |
 |----------------------------------------------|---------------------|-----------------------|
@@ -41,7 +42,15 @@ column says.
 | analog part with every lumped load added     | 13.73               | 14.29                 |
 
 The lumped loads gave the start-up of the analog part within 0.05 us at
-ss_cold. The time follows the vbp load most, and a second vbp load of 30
+ss_cold. At the other sign-off corners they read longer, as the following
+table of bias_settle_us from the two CI runs shows.
+
+| Bench                                      | tt    | ss_cold | ff_hot | ff_hot_rchigh |
+|--------------------------------------------|-------|---------|--------|---------------|
+| lumped loads, CI run of commit 436e094     | 8.162 | 8.528   | 7.696  | 9.289         |
+| analog part, CI run of commit d93b377      | 7.605 | 8.555   | 7.018  | 8.277         |
+
+At ss_cold the time follows the vbp load most, and a second vbp load of 30
 units adds 4 us. The run with the vbp load added used 200 ns steps, which
-read about 0.1 us early. The bench keeps 50 ns steps, which read within
-0.03 us of 10 ns steps. Its run time is in the README's compute table.
+read about 0.1 us early. The bench keeps 50 ns steps, which read within 0.03
+us of 10 ns steps. Its run time is in the README's compute table.
