@@ -203,8 +203,9 @@ core's configuration 3 minutes. The faults take 31 CPU minutes: the start-up
 row at four corners 2.2, the model's gain row at four corners 29.0 and the
 sequencer bench 0.2. Every run is at reltol 1e-4 with the core extracted. The
 benches other than startup are unchanged since the CI run of commit 436e094
-and gave the same figures in the results table, but each of their runs took
-1.3 to 1.8 times as long as it did there.
+and gave the same figures in the results table, but the transient benches
+among them (offset, wake, powerdown, model, gain, loop and current) took 1.3
+to 1.7 times the CPU minutes that they took there.
 
 | Bench           | Span                          | Runs                          | Minutes per run | CPU minutes |
 |-----------------|-------------------------------|-------------------------------|-----------------|-------------|

@@ -198,8 +198,9 @@ the analog part as given in the following table. One period is 20 us.
 
 READY therefore rises 140 us to 160 us after PD falls, depending on where in
 the period PD falls. The start-up time of the bias is the largest of the
-start-up runs at the corners and crossings (crossings document, section 3). The chop-period-averaged output is within 1% of its
-final value when READY rises (row wake_ready_average).
+start-up runs at the corners and crossings (crossings document, section 3).
+The chop-period-averaged output is within 1% of its final value when READY
+rises (row wake_ready_average).
 
 ### 4.3 Reset release
 
