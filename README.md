@@ -66,8 +66,9 @@ The macro has the following ports.
 | READY      | output | high when the chop-period-averaged output is valid                    |
 
 Over the linear input range the gain stays within 0.1% of its value at
-+-5 mV and the output common mode within 7 mV of 7/11 of AVDD at tt, ss_cold
-and ff_hot (OTA document, section 6), against 1% and 25 mV.
++-5 mV at tt, ss_cold and ff_hot, and the output common mode within 7 mV of
+7/11 of AVDD at tt and ff_hot and more than 7 mV below it at ss_cold (OTA
+document, section 6), against 1% and 25 mV.
 
 The duty tolerance of CHOP_CLK is the one that keeps the residue of the
 modulated offset, 2 (D - 0.5) Vos x 1.12, within the 5 uV that the offset

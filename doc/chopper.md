@@ -106,15 +106,17 @@ exceeded 1.78 V at the corners with the 1.62 V supply.
 | MGD    | 1.98 V (gs)           | 2.002 V (ds, ff_hot_rchigh, 1.0)  | body on the source              |
 
 Settled, no gate, drain or source pair exceeds the supply in either sweep, so
-every one stays within 1.98 V. The switching edges carry some pairs past the
-supply by up to 53 mV for less than a nanosecond. The largest is at the
-turn-on edge, where MPE empties pgate onto the bottom plate before MBI ties
-that plate to the input, and the top plate rises above AVDD with it while
-the gate is still at VSS (MCH, MTR and MGU). The other edge excursions are
-those of pgate, the bottom plate and the gate a few tens of millivolts below
-VSS. After the turn-off the top plate returns to AVDD through MCH from about
-10 mV above it. A wider MBD was tried against the turn-on excursion and is
-described in the design notes (chopper edge excursions).
+every one stays within 1.98 V. On this bench the switching edges carry some
+pairs past the supply by up to 53 mV for less than a nanosecond. Driven by
+clkgen in the macro, the turn-on edge carries MCH, MTR and MGU further past
+it. The largest is at the turn-on edge, where MPE empties pgate onto the
+bottom plate before MBI ties that plate to the input, and the top plate rises
+above AVDD with it while the gate is still at VSS (MCH, MTR and MGU). The
+other edge excursions are those of pgate, the bottom plate and the gate a few
+tens of millivolts below VSS. After the turn-off the top plate returns to AVDD
+through MCH from about 10 mV above it. A wider MBD was tried against the
+turn-on excursion and is described in the design notes (chopper edge
+excursions).
 
 The pairs to the body exceed the supply only on the boosted nodes. The gates
 of MN, MBI and MPG and the gate and drain of MGU follow the input plus
@@ -292,8 +294,8 @@ rerun. The PMOS width was not tuned for injection.
 
 The turn-off peak of MGC with the input at AVDD (1.97 V, section 1) has no
 margin to 1.98 V and was not run at 0.1 ns over the other corners. The edge
-excursions of up to 53 mV beyond the supply and the voltages from
-the boosted nodes to the bodies at VSS (section 1) have not been judged
-against a rating, because the kit on this machine gives none for the 1.8 V
-devices. The drawn switch tiles of the core do not hold MGU yet, so the
-extracted figures of the core document predate the two-cascode stack.
+excursions past the supply and the voltages from the boosted nodes to the
+bodies at VSS (section 1) have not been judged against a rating, because the
+kit on this machine gives none for the 1.8 V devices. The drawn switch tiles
+of the core do not hold MGU yet, so the extracted figures of the core document
+predate the two-cascode stack.

@@ -135,15 +135,16 @@ table.
 | CMRR at 50 Hz                             | 124.7  | 105.9   | 108.1  | 122.8         | dB      |
 | CMRR floor, 0.1 Hz                        | 133.1  | 115.9   | 137.9  | 139.7         | dB      |
 
-The model's offset leaves out the edge charge that the bridge returns and
-the rectified ripple of stage 2 and the CMFB, so it lies below the
-transistor rows of section 3.1. The noise at 10 Hz contains the baseband
-flicker of the cascodes, which chopping cannot remove. The CMRR at 50 Hz is
-set by the input pair's mismatch at the virtual grounds and the OTA's
-common mode, and it assumes a bridge whose two output resistances differ by
-25 Ohm. The common-mode dependence of the choppers' injection, about 115 dB
-from one measurement outside CI, is not in these figures (model document,
-section 6).
+The model's offset leaves out the edge charge that the bridge returns and the
+rectified ripple of stage 2 and the CMFB, so it lies below the transistor rows
+of section 3.1. The noise at 10 Hz contains the baseband flicker of the
+cascodes, which chopping cannot remove. The CMRR at 50 Hz is set by the input
+pair's mismatch at the virtual grounds and the OTA's common mode, and it
+assumes a bridge whose two output resistances differ by 25 Ohm. The
+common-mode dependence of the choppers' injection, about 115 dB from one
+measurement outside CI, is not in these figures (model document, section 6).
+These CMRR figures are the model's alone. Transistor runs with mismatch can
+read below them, and below 100 dB.
 
 ### 3.3 Output ripple
 

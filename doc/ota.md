@@ -207,7 +207,8 @@ The linear input range of the whole amplifier is +-15 mV at the bridge
 a parameter (`signoff sim signoff/mirrorchop.toml gain --corner
 tt,ss_cold,ff_hot --at imbalance=0.015`), and prints the averaged output
 common mode of both windows against 7/11 of AVDD. The results at the ends of
-the range and beyond are given in the following table.
+the range and beyond, run on an earlier design and not repeated, are given
+in the following table.
 
 | Bridge step | Corner  | Gain (V/V) | Common mode, + window | Common mode, - window |
 |-------------|---------|------------|-----------------------|-----------------------|
@@ -221,14 +222,15 @@ the range and beyond are given in the following table.
 | +-20 mV     | ss_cold | 31.854     | 35.3 mV               | 35.1 mV               |
 | +-20 mV     | ff_hot  | 31.922     | -7.7 mV               | -7.9 mV               |
 
-At +-15 mV the gain stays within 0.1% of its +-5 mV value and the common
-mode within 7 mV of 7/11 of AVDD at every corner, against the 1% and 25 mV
-that the range is held to. About 4 mV of the common-mode figure is the vcmo
-divider itself, which sits that far below 7/11 of AVDD. At +-20 mV the common
-mode at ss_cold moves 35 mV, so +-15 mV is given as the range. The CMFB
-amplifier alone stays within 6 mV up to +-0.3 V a side at ss_cold (section
-above), so the cause at +-20 mV lies elsewhere in the output stage and has
-not been traced.
+At +-15 mV the gain stays within 0.1% of its +-5 mV value at every corner, and
+the common mode within 7 mV of 7/11 of AVDD at tt and ff_hot, against the 1%
+and 25 mV that the range is held to. At ss_cold the common mode falls more
+than 7 mV below 7/11 of AVDD on the present design. About 4 mV of the
+common-mode figure is the vcmo divider itself, which sits that far below 7/11
+of AVDD. At +-20 mV the common mode at ss_cold moves 35 mV, so +-15 mV is
+given as the range. The CMFB amplifier alone stays within 6 mV up to +-0.3 V a
+side at ss_cold (section above), so the cause at +-20 mV lies elsewhere in the
+output stage and has not been traced.
 
 ## 7. Power-down
 
@@ -302,11 +304,12 @@ chopper and on the cold-corner offset describe the mechanisms.
 
 The unit current of the bias moves from -34% to +51% around tt and was not
 narrowed. Instead, the rows that the OTA sets are shown at both extremes and
-at the crossings in the following table, against the specification's limits
-and the design targets (noise 40 nV/rtHz, margins 60 deg). The gain is the
-+-5 mV run of the gain deck (`signoff sim signoff/mirrorchop.toml gain
---corner tt,ss_cold,ff_hot` and `signoff sim benches/curves/loop.toml gain
---corner CROSSING`), and the other columns come from the runs of section 5.
+at the crossings in the following table, run on an earlier design and not
+repeated, against the specification's limits and the design targets (noise 40
+nV/rtHz, margins 60 deg). The gain is the +-5 mV run of the gain deck
+(`signoff sim signoff/mirrorchop.toml gain --corner tt,ss_cold,ff_hot` and
+`signoff sim benches/curves/loop.toml gain --corner CROSSING`), and the other
+columns come from the runs of section 5.
 
 | Corner        | Gain (V/V) | Noise (nV/rtHz) | DM margin | CM margin | Output common mode against 7/11 AVDD |
 |---------------|------------|-----------------|-----------|-----------|--------------------------------------|
