@@ -206,7 +206,12 @@ sequencer bench 0.2. Every run is at reltol 1e-4 with the core extracted. The
 benches other than startup are unchanged since the CI run of commit 436e094
 and gave the same figures in the results table, but the transient benches
 among them (offset, wake, powerdown, model, gain, loop and current) took 1.3
-to 1.7 times the CPU minutes that they took there.
+to 1.7 times the CPU minutes that they took there. The CI run of commit
+7530cef, which changed documents only, printed the same figures and took 93
+minutes of wall time and 571 CPU minutes. Its runs took 1.3 to 1.5 times the
+minutes of the table for each transient bench (offset 283, wake 115), and 1.8
+and 2.2 times for the short startup and current runs. The cause of the spread
+was not traced.
 
 | Bench           | Span                          | Runs                          | Minutes per run | CPU minutes |
 |-----------------|-------------------------------|-------------------------------|-----------------|-------------|
